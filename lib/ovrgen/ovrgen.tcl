@@ -1,0 +1,60 @@
+namespace eval ::ovrgen {
+    variable library [file dirname [file normalize [info script]]]
+}
+
+# user errors, reported without a stack trace
+proc ::ovrgen::fail {message} {
+    throw {OVRGEN} $message
+}
+
+proc ::ovrgen::relative {root path} {
+    set root [file split [file normalize $root]]
+    set parts [file split [file normalize $path]]
+    if {[llength $parts] > [llength $root] && [lrange $parts 0 [llength $root]-1] eq $root} {
+        return [file join {*}[lrange $parts [llength $root] end]]
+    }
+    return $path
+}
+
+proc ::ovrgen::with_environment {settings script} {
+    set saved {}
+    foreach {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        set ::env($name) $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        foreach {name value} $settings {
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            } else {
+                unset ::env($name)
+            }
+        }
+    }
+}
+
+# $PDK may name another kit on a shared machine, so it is never read here.
+proc ::ovrgen::kit {kit} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set, so kit $kit cannot be found"
+    }
+    if {![regexp {^[A-Za-z0-9][A-Za-z0-9_.-]*$} $kit]} {
+        fail "\"$kit\" is not a kit name"
+    }
+    set folder [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory $folder]} {
+        fail "unknown kit $kit (no folder $kit under \$PDK_ROOT)"
+    }
+    return $folder
+}
+
+foreach file {xschem.tcl params.tcl results.tcl netlist.tcl layout.tcl} {
+    source [file join $::ovrgen::library $file]
+}
+unset file
+
+package provide ovrgen 0.1

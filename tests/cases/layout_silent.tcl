@@ -1,0 +1,1 @@
+puts "layout stub: writes nothing"
