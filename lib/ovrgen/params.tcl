@@ -43,17 +43,30 @@ proc ::ovrgen::topology {root name} {
         fail "$shown declares no parameters"
     }
 
-    if {[catch {xschem::pins $records} pins]} {
-        fail "$shown: $pins"
+    if {[catch {xschem::pins $records} pairs]} {
+        fail "$shown: $pairs"
     }
-    if {![llength $pins]} {
+    if {![llength $pairs]} {
         fail "$shown has no pins"
     }
-    if {[llength [lsort -unique $pins]] != [llength $pins]} {
-        fail "$shown has a pin name twice"
+    set pins {}
+    set directions {}
+    foreach {pin direction} $pairs {
+        if {$pin in $pins} {
+            fail "$shown has a pin name twice"
+        }
+        if {$direction eq ""} {
+            fail "$shown: pin $pin has no dir (in, out or inout)"
+        }
+        if {$direction ni {in out inout}} {
+            fail "$shown: pin $pin has dir=$direction, not in, out or inout"
+        }
+        lappend pins $pin
+        dict set directions $pin $direction
     }
 
-    return [dict create name $name symbol $symbol schematic $schematic pins $pins params $params]
+    return [dict create name $name symbol $symbol schematic $schematic pins $pins \
+        directions $directions params $params]
 }
 
 # PARAMETER VALUES

@@ -145,6 +145,7 @@ proc ::ovrgen::xschem::attributes {text} {
 # SYMBOL PINS
 
 # xschem orders the .subckt line by the symbol's pin boxes in file order.
+# Pins come back as name and direction pairs, with "" for a pin without dir.
 proc ::ovrgen::xschem::pins {records} {
     set pins {}
     foreach record $records {
@@ -153,7 +154,11 @@ proc ::ovrgen::xschem::pins {records} {
             if {![dict exists $attributes name]} {
                 error "a pin has no name"
             }
-            lappend pins [dict get $attributes name]
+            set direction ""
+            if {[dict exists $attributes dir]} {
+                set direction [dict get $attributes dir]
+            }
+            lappend pins [dict get $attributes name] $direction
         }
     }
     return $pins

@@ -1,0 +1,29 @@
+CELLS ?= ovr_srdff_1
+BUILD ?= build
+OVRGEN = bin/ovrgen
+
+.PHONY: all netlist layout inputs test signoff check clean
+
+all: netlist
+
+netlist:
+	$(OVRGEN) netlist --build $(BUILD) $(CELLS)
+
+# The layout procedure still draws the circuit before the R18 to R20 fixes,
+# so it is not part of the default build yet.
+layout: netlist
+	$(OVRGEN) layout --build $(BUILD) $(CELLS)
+
+inputs: netlist
+	$(OVRGEN) check --build $(BUILD) $(CELLS)
+
+test:
+	tclsh tests/all.tcl
+
+signoff: netlist
+	signoff run signoff/ovrgen.toml
+
+check: netlist inputs test signoff
+
+clean:
+	rm -rf $(BUILD)

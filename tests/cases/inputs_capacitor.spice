@@ -1,0 +1,7 @@
+* A loaded by a plain capacitor next to its gates
+.subckt inputs_capacitor A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+XMP Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XMN Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+C1 VSS A 1f
+.ends

@@ -1,0 +1,4 @@
+.subckt inputs_no_pininfo A Y VDD VSS
+XMP Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XMN Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+.ends

@@ -1,0 +1,39 @@
+# ovrgen
+
+ovrgen generates scan and state-retention flip-flops for IHP SG13G2, together with the header switch, always-on buffer and isolation cell that a power-gated block needs around them. The cells sit in ordinary sg13g2_stdcell rows. The retention flip-flop keeps its bit in the LSSD scan latch, which runs from the always-on supply VDDR while the rest of the cell runs from the switched rail.
+
+Release 0.1 is in progress. Only ovr_srdff_1 exists so far, as a schematic and a Verilog model. Its layout, Liberty and the other cells are listed in signoff/pending.
+
+## Building
+
+On a fresh machine, from the repository root:
+
+```
+make          # netlists every cell into build/
+make check    # tests, structural checks and signoff run
+```
+
+`make CELLS=name` builds one cell. A new variant is a copy of a cell schematic in cells/ with other values.
+
+The build needs these tools on PATH: tclsh (8.6, with tcllib), xschem, magic, netgen, klayout, ngspice, openroad, sta, yosys, iverilog and signoff, and `PDK_ROOT` must hold ihp-sg13g2. `.ci/run` checks for each of them, installs the Debian packages it uses, and runs both commands with an empty home folder.
+
+## Sign-off
+
+`signoff run signoff/ovrgen.toml` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end. That file also lists every cell, view, bench, fault and block check of the plan that is not built yet.
+
+While designing, `signoff sim signoff/ovrgen.toml BENCH --schematic` runs one bench on the schematic netlist. signoff/skewed.toml adds the skewed corners (mos_sf at -40 and 125 C) for `signoff sim` only.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| bin/ | the ovrgen command (netlist, layout, build, check) |
+| lib/ovrgen/ | Tcl package: parameters, netlisting, input check, layout driver |
+| topologies/ | xschem schematics and symbols, one per topology |
+| cells/ | one xschem schematic per cell, holding its sizes |
+| layout/ | Magic Tcl layout procedures and the physical template |
+| benches/ | ngspice benches that signoff runs |
+| views/ | committed Verilog, and later LEF and Liberty |
+| doc/ | design notes and the design review table |
+| signoff/ | configuration, the specification's limits, pending list |
+| tests/ | tcltest files, their inputs in tests/cases |
