@@ -1,6 +1,228 @@
 ovrgen design notes
 ===================
 
+ovr_srdff_1 circuit
+-------------------
+
+ovr_srdff_1 is a transmission-gate master-slave flip-flop with an LSSD scan latch that doubles as the retention latch (Zyuban and Kosonocky, section 2). The master, the slave, the Q driver and the scan write networks run from the rail VDD, which is the switched VDDV in a gated block. The retention latch, its save stacks and the SO driver run from VDDR. The topology is topologies/srdff.sch and every width is a parameter of its symbol, with the values of the cell in cells/ovr_srdff_1.sch.
+
+The datapath is as follows:
+
+- D enters through an inverter (d_n) and then the master transmission gate, so that no input pin touches a diffusion (R18). Every input of the cell reaches gates only, which ``bin/ovrgen check`` enforces on every netlist (R25).
+- The master (m1, m2) is transparent while CLK is low and the slave (s1, s2) while CLK is high. Both hold through a clocked inverter. CLK is buffered by two inverters (clkn, clkp).
+- Q is buffered from s1 by two inverters (q_n, Q), as in the kit's flip-flops, so that the output load never touches a storage node and the slave's forward inverter (s1 to s2) can stay weak.
+- SI drives one minimum inverter (si_n), which drives a second local inverter (si_p). The write stacks take both scan polarities from these local nodes (R22). RESTORE drives a local inverter (restore_n).
+- Each slave node has a pull-down network to VSS that is active while A is high: A in series with either RESTORE_N and the scan bit, or RESTORE and the saved bit. The A device is shared by the two paths of a side. A write into s1 (Q = 0) fights the clocked feedback, and a write into s2 (Q = 1) fights the forward inverter.
+- The retention latch (r, r_n) is a pair of cross-coupled inverters on VDDR. While B is high, the stack of B and s1 pulls r_n low and the stack of B and s2 pulls r low. The slave nodes drive only gates here, so a save never disturbs the slave.
+- SO is an inverter on VDDR from r_n.
+
+The cell has 52 devices (33 NMOS, 19 PMOS). The kit's sg13g2_sdfrbpq_1 has 32.
+
+Sizes
+~~~~~
+
+All lengths are 0.13 um except where given. Widths are in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 12 8
+
+   * - Group
+     - Parameters
+     - NMOS W
+     - PMOS W
+     - L
+   * - clock inverters
+     - wn_clk, wp_clk
+     - 0.74
+     - 1.12
+     -
+   * - D input inverter
+     - wn_d, wp_d
+     - 0.42
+     - 0.42
+     -
+   * - master transmission gate
+     - wn_tg, wp_tg
+     - 0.42
+     - 0.42
+     -
+   * - master forward inverter (m2)
+     - wn_master, wp_master
+     - 0.74
+     - 1.00
+     -
+   * - clocked feedback, master and slave
+     - wn_core, wp_core
+     - 0.42
+     - 0.42
+     -
+   * - slave transmission gate
+     - wn_tgs, wp_tgs
+     - 0.74
+     - 1.00
+     -
+   * - slave forward inverter (s2)
+     - wn_slave, wp_slave
+     - 0.42
+     - 0.30
+     -
+   * - Q buffer, first and second stage
+     - wn_qb, wp_qb, wn_q, wp_q, nf_q
+     - 0.74
+     - 1.12
+     -
+   * - SI inverter (si_n)
+     - wn_si, wp_si
+     - 0.15
+     - 0.15
+     -
+   * - si_p and restore_n inverters
+     - wn_local, wp_local
+     - 0.30
+     - 0.42
+     -
+   * - s1 write network (A, scan, RESTORE devices)
+     - wn_write1
+     - 0.70
+     -
+     -
+   * - s2 write network (A, scan, RESTORE devices)
+     - wn_write2
+     - 0.80
+     -
+     -
+   * - saved-bit restore devices
+     - wn_saved
+     - 0.50
+     -
+     -
+   * - save stacks
+     - wn_save
+     - 0.42
+     -
+     -
+   * - retention latch
+     - wn_ret, wp_ret, l_ret
+     - 0.15
+     - 0.15
+     - 0.20
+   * - SO driver
+     - wn_so, wp_so, l_so
+     - 0.15
+     - 0.15
+     - 0.20
+
+How the sizes were chosen
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizes were set in exploratory ngspice runs on a hand-written copy of the netlist at mos_tt, mos_ss and mos_sf, which are not kept. The figures below all come from the committed benches on the netlist that ``bin/ovrgen netlist`` writes.
+
+- With D behind an inverter, Q equals the forward-inverter node s2 inverted. Driving Q from s2 would have put the Q driver's gate on s2 and forced a strong forward inverter, which the s2 write must overpower. In the exploratory runs that arrangement was 241 ps for Q falling at typ with the slave inverter at 0.42, against about 218 ps for sg13g2_sdfrbpq_1, and widening the inverter to fix it made the s2 write harder. Buffering Q from s1 costs two devices and keeps the slave loop small.
+- The master forward inverter and the slave transmission gate take the kit's sizes (sg13g2_dfrbpq_1), which brought clock to Q under the kit's on both edges.
+- The write networks were sized per side (R20). With the slave forward PMOS at 0.30 the s2 side needs 0.80 and the s1 side, which fights two PMOS in series, 0.70. A weaker clocked feedback (PMOS at 0.30) made the s1 write easy but lost the s2 write at mos_sf, -40 C, because after s2 falls the feedback must pull s1 up to regenerate (the same effect as R21). The feedback therefore stays at 0.42.
+- The saved-bit devices (wn_saved) are 0.50, against 1.0 before, because the one whose gate is the saved 1 sits with VDDR on its gate through sleep (R19). Going to 0.30, and the save stacks to 0.30, saved only about 7 pA at typ in the exploratory runs, so we kept the wider devices and their restore margin.
+- The latch and the SO driver are at the minimum width with L = 0.20 (R19). The SO driver's drive limit is a matter for the characteriser (R24).
+
+Results at schematic level
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, ``signoff sim signoff/ovrgen.toml clkq --schematic`` (both cells from their schematic netlists):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ovr_srdff_1 rise
+     - ovr_srdff_1 fall
+     - sg13g2_sdfrbpq_1 rise
+     - sg13g2_sdfrbpq_1 fall
+   * - typ_1p20V_25C
+     - 205 ps
+     - 192 ps
+     - 217 ps
+     - 220 ps
+   * - slow_1p08V_125C
+     - 304 ps
+     - 287 ps
+     - 327 ps
+     - 329 ps
+
+Note that ``signoff run`` simulates kit cells from their extracted layouts, while ovr_srdff_1 has only its schematic until the layout exists. The clkq goals are therefore met against a kit cell with parasitics (213 and 228 ps at typ in that run), and the comparison is fair only after extraction.
+
+Shortest A pulse, 50 % to 50 % with 0.1 ns edges, that writes the slave over the opposite value, ``signoff sim signoff/skewed.toml write_margin --schematic``. Our own rows bound it at 0.5 ns at the locked corners, and the skewed corners are only printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - scan 0
+     - scan 1
+     - restore 0
+     - restore 1
+   * - typ_1p20V_25C
+     - 0.24 ns
+     - 0.20 ns
+     - 0.28 ns
+     - 0.25 ns
+   * - slow_1p08V_125C
+     - 0.36 ns
+     - 0.30 ns
+     - 0.43 ns
+     - 0.36 ns
+   * - mos_sf, 1.08 V, -40 C
+     - 0.33 ns
+     - 0.21 ns
+     - 0.46 ns
+     - 0.46 ns
+   * - mos_sf, 1.08 V, 125 C
+     - 0.37 ns
+     - 0.29 ns
+     - 0.46 ns
+     - 0.38 ns
+
+With mismatch, 30 samples at typ_1p20V_25C (``signoff sim signoff/ovrgen.toml write_margin --schematic --corner typ_1p20V_25C --samples 30``), the longest pulses needed were 0.26 ns for scan 0, 0.22 ns for scan 1, 0.30 ns for restore 0 and 0.28 ns for restore 1, with a sigma of 9 to 15 ps. Every sample wrote.
+
+Retention and standby
+~~~~~~~~~~~~~~~~~~~~~
+
+The retention bench (benches/retention.sp) runs two sequences, one per saved value. Each captures the value, saves it with B, loads the opposite value with CLK, turns the header off, lets VDDV fall, wakes, writes the opposite value by a scan A pulse and then restores. The wake-up write makes the restore a real write of either polarity, whatever state the slave powers up in (R14). D stays at 1 through the second sleep (R18). Until ovr_hdr_4 exists the header is a bare sg13_lv_pmos of 4 um in 8 fingers, and B, RESTORE and SLEEP come from ideal sources in place of ovr_aonbuf_1. The rest of the switched domain is modelled as 200 fF and 200 kohm on VDDV, which is the load that one header is rated for. SO drives the SI of a second ovr_srdff_1 on the same collapsed rail (R22).
+
+The locked rows (restored_one, restored_zero, vddv_collapsed, so_held_one, so_held_zero) and our own rows (loaded_zero, loaded_one, wake_write_zero, wake_write_one) pass on the schematic at both locked corners and at mos_sf, -40 and 125 C, in ``signoff sim signoff/skewed.toml retention --schematic``. VDDV fell to 0.24 % of VDD at slow_1p08V_125C and to 0.58 % at mos_sf, 125 C, where the header's off current is largest.
+
+Standby current of VDDR per bit at the end of a 340 ns sleep, with SO loaded as above, and the header's off current beside it, from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - saved 1
+     - saved 0
+     - header off current
+   * - typ_1p20V_25C
+     - 72 pA
+     - 56 pA
+     - 0.20 nA
+   * - slow_1p08V_125C
+     - 263 pA
+     - 211 pA
+     - 1.5 nA
+   * - mos_sf, 1.08 V, 125 C
+     - 1.16 nA
+     - 1.49 nA
+     - 24 nA
+
+At typ_1p20V_25C a saved 1 costs 86 pW per bit, against 721 pW of leakage for sg13g2_sdfrbpq_1 left powered. The first schematic drew 102 pA at typ with a saved 1 and no SI load.
+
+Rules for the parts not built yet
+---------------------------------
+
+These rules come from the second review of the plan (R15 to R17) and bind the block and the cells that follow:
+
+- B, RESTORE, SLEEP and ISO are always-on signals. Each is two nets, port to ovr_aonbuf_1 and buffer to loads, and both are dont_touch before floorplan. The output net of every ovr_iso_1 is protected in the same way up to its port. A check of the routed netlist, started from the pins, must find every VDDR-domain input driven by ovr_aonbuf_1 and every isolation output reaching its port with no rail-powered cell between.
+- No sg13g2_antennanp may sit on a net driven from VDDR (SO, the buffered always-on nets), because its P+ diode to the VDD rail feeds the collapsed domain in sleep. Such nets are repaired by layer jumps or by a diode of ours to VSS only, and the routed netlist is checked for it.
+- B must fall a characterised time before the next rising edge of CLK or A. The separation goes into the Liberty as a constraint.
+
 Physical template
 -----------------
 
