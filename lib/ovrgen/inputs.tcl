@@ -54,12 +54,7 @@ proc ::ovrgen::inputs::violations {path} {
 # READ A NETLIST
 
 proc ::ovrgen::inputs::read {path shown} {
-    if {![file isfile $path]} {
-        ::ovrgen::fail "$shown does not exist"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [::ovrgen::slurp $path $shown]
 
     # join continuations
     set lines {}

@@ -7,6 +7,16 @@ proc ::ovrgen::fail {message} {
     throw {OVRGEN} $message
 }
 
+proc ::ovrgen::slurp {path shown} {
+    if {![file isfile $path]} {
+        fail "$shown does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc ::ovrgen::relative {root path} {
     set root [file split [file normalize $root]]
     set parts [file split [file normalize $path]]

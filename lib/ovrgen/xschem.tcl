@@ -3,12 +3,7 @@ namespace eval ::ovrgen::xschem {}
 # READ A FILE
 
 proc ::ovrgen::xschem::read {path shown} {
-    if {![file isfile $path]} {
-        ::ovrgen::fail "$shown does not exist"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [::ovrgen::slurp $path $shown]
 
     if {![regexp {^v \{xschem version=[0-9]} $text]} {
         ::ovrgen::fail "$shown is not an xschem file"
