@@ -22,7 +22,7 @@ xload_kit1 load_kit1 q_kit vdd 0 sg13g2_inv_1
 xload_kit2 load_kit2 q_kit vdd 0 sg13g2_inv_1
 xload_kit3 load_kit3 q_kit vdd 0 sg13g2_inv_1
 
-.tran 1p 11n 0 20p
+.tran 1p 11n 0 4p
 
 * CLOCK TO Q AT 50 %
 .meas tran rise trig v(clk) val='vdd/2' rise=1 targ v(q) val='vdd/2' rise=1

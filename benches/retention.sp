@@ -1,6 +1,6 @@
 ovr_srdff_1 save, sleep, wake and restore of both values
 
-* Run 1 (from 0 ns) saves a 1 and run 2 (from 400 ns) saves a 0. Each run
+* Run 1 (from 0) saves a 1 and run 2 (from run2) saves a 0. Each run
 * captures the value, saves it with B, loads the opposite value with CLK,
 * sleeps, wakes, writes the opposite value by scan and then restores.
 * D stays at 1 through the whole second sleep. Figures near the ground
@@ -8,8 +8,12 @@ ovr_srdff_1 save, sleep, wake and restore of both values
 * below 0 V.
 
 .param ramp=0.125n   $ rail to rail, 0.1 ns from 10 to 90 %
-.param run2=400n
-.param sleep_on=10n sleep_off=350n
+.param sleep_on=10n sleep_off=20u
+.param wake={sleep_off+20n}   $ VDDV is back above 99 % by then
+.param run2={wake+50n}
+
+* Sleep is long because the floating nodes of the collapsed domain take
+* microseconds to settle, and the standby current with them.
 
 * SUPPLIES
 * The cell, its scan neighbour and the header each have their own VDDR
@@ -41,15 +45,15 @@ vb b 0 pwl(0 0
 + 3n 0 {3n+ramp} {vdd} 4n {vdd} {4n+ramp} 0
 + {run2+3n} 0 {run2+3n+ramp} {vdd} {run2+4n} {vdd} {run2+4n+ramp} 0)
 vsi si 0 pwl(0 0
-+ {run2+370n} 0 {run2+370n+ramp} {vdd})
++ {run2+wake} 0 {run2+wake+ramp} {vdd})
 va a 0 pwl(0 0
-+ 372n 0 {372n+ramp} {vdd} 373n {vdd} {373n+ramp} 0
-+ 380n 0 {380n+ramp} {vdd} 381n {vdd} {381n+ramp} 0
-+ {run2+372n} 0 {run2+372n+ramp} {vdd} {run2+373n} {vdd} {run2+373n+ramp} 0
-+ {run2+380n} 0 {run2+380n+ramp} {vdd} {run2+381n} {vdd} {run2+381n+ramp} 0)
++ {wake+2n} 0 {wake+2n+ramp} {vdd} {wake+3n} {vdd} {wake+3n+ramp} 0
++ {wake+10n} 0 {wake+10n+ramp} {vdd} {wake+11n} {vdd} {wake+11n+ramp} 0
++ {run2+wake+2n} 0 {run2+wake+2n+ramp} {vdd} {run2+wake+3n} {vdd} {run2+wake+3n+ramp} 0
++ {run2+wake+10n} 0 {run2+wake+10n+ramp} {vdd} {run2+wake+11n} {vdd} {run2+wake+11n+ramp} 0)
 vrestore restore 0 pwl(0 0
-+ 378n 0 {378n+ramp} {vdd} 383n {vdd} {383n+ramp} 0
-+ {run2+378n} 0 {run2+378n+ramp} {vdd} {run2+383n} {vdd} {run2+383n+ramp} 0)
++ {wake+8n} 0 {wake+8n+ramp} {vdd} {wake+13n} {vdd} {wake+13n+ramp} 0
++ {run2+wake+8n} 0 {run2+wake+8n+ramp} {vdd} {run2+wake+13n} {vdd} {run2+wake+13n+ramp} 0)
 
 * CELL AND SCAN NEIGHBOUR
 * The neighbour's SI is the cell's SO and its VDD is the same switched rail.
@@ -57,38 +61,38 @@ xdut clk d si a b restore q so vddv vddr 0 ovr_srdff_1
 xnext clk d so a 0 0 q_next so_next vddv vddr_next 0 ovr_srdff_1
 cq q 0 8.6f   $ three sg13g2_inv_1 inputs
 
-.tran 10p 800n 0 0.5n
+.tran 10p {2*run2} 0 10n
 
 * CAPTURE AND LOAD
 .meas tran capture1_q_frac find par('v(q)/vdd') at=2.9n
 .meas tran save1_so_frac find par('v(so)/vdd') at=4.4n
 .meas tran load0_q_frac find par('abs(v(q))/vdd') at=9n
-.meas tran capture0_q_frac find par('abs(v(q))/vdd') at=402.9n
-.meas tran save0_so_frac find par('abs(v(so))/vdd') at=404.4n
-.meas tran load1_q_frac find par('v(q)/vdd') at=409n
+.meas tran capture0_q_frac find par('abs(v(q))/vdd') at={run2+2.9n}
+.meas tran save0_so_frac find par('abs(v(so))/vdd') at={run2+4.4n}
+.meas tran load1_q_frac find par('v(q)/vdd') at={run2+9n}
 
 * SLEEP
-.meas tran vddv_min_frac min par('v(vddv)/vdd') from=11n to=349n
-.meas tran so1_min_frac min par('v(so)/vdd') from=11n to=349n
-.meas tran vddv_min_frac min par('v(vddv)/vdd') from=411n to=749n
-.meas tran so0_max_frac max par('abs(v(so))/vdd') from=411n to=749n
+.meas tran vddv_min_frac min par('v(vddv)/vdd') from={sleep_on+1n} to={sleep_off-1n}
+.meas tran so1_min_frac min par('v(so)/vdd') from={sleep_on+1n} to={sleep_off-1n}
+.meas tran vddv_min_frac min par('v(vddv)/vdd') from={run2+sleep_on+1n} to={run2+sleep_off-1n}
+.meas tran so0_max_frac max par('abs(v(so))/vdd') from={run2+sleep_on+1n} to={run2+sleep_off-1n}
 
-* STANDBY CURRENT AT THE END OF EACH SLEEP
-.meas tran vddr_saved1 avg i(vvddr) from=330n to=349n
-.meas tran header_off1 avg i(vvddr_header) from=330n to=349n
-.meas tran vddr_saved0 avg i(vvddr) from=730n to=749n
-.meas tran header_off0 avg i(vvddr_header) from=730n to=749n
+* STANDBY CURRENT OVER THE LAST MICROSECOND OF EACH SLEEP
+.meas tran vddr_saved1 avg i(vvddr) from={sleep_off-1u} to={sleep_off-1n}
+.meas tran header_off1 avg i(vvddr_header) from={sleep_off-1u} to={sleep_off-1n}
+.meas tran vddr_saved0 avg i(vvddr) from={run2+sleep_off-1u} to={run2+sleep_off-1n}
+.meas tran header_off0 avg i(vvddr_header) from={run2+sleep_off-1u} to={run2+sleep_off-1n}
 .meas tran standby_saved1_pa param='-vddr_saved1*1e12'
 .meas tran standby_saved0_pa param='-vddr_saved0*1e12'
 .meas tran header_off_saved1_pa param='-header_off1*1e12'
 .meas tran header_off_saved0_pa param='-header_off0*1e12'
 
 * WAKE, SCAN WRITE OF THE OPPOSITE VALUE, RESTORE
-.meas tran vddv_woken_frac find par('v(vddv)/vdd') at=370n
-.meas tran wake0_q_frac find par('abs(v(q))/vdd') at=376n
-.meas tran q1_frac find par('v(q)/vdd') at=386n
-.meas tran vddv_woken_frac find par('v(vddv)/vdd') at=770n
-.meas tran wake1_q_frac find par('v(q)/vdd') at=776n
-.meas tran q0_frac find par('abs(v(q))/vdd') at=786n
+.meas tran vddv_woken_frac find par('v(vddv)/vdd') at={wake}
+.meas tran wake0_q_frac find par('abs(v(q))/vdd') at={wake+6n}
+.meas tran q1_frac find par('v(q)/vdd') at={wake+16n}
+.meas tran vddv_woken_frac find par('v(vddv)/vdd') at={run2+wake}
+.meas tran wake1_q_frac find par('v(q)/vdd') at={run2+wake+6n}
+.meas tran q0_frac find par('abs(v(q))/vdd') at={run2+wake+16n}
 
 .end
