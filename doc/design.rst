@@ -138,17 +138,17 @@ Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, ``signoff sim signoff/o
      - sg13g2_sdfrbpq_1 rise
      - sg13g2_sdfrbpq_1 fall
    * - typ_1p20V_25C
-     - 205 ps
-     - 192 ps
-     - 217 ps
-     - 220 ps
+     - 203 ps
+     - 190 ps
+     - 215 ps
+     - 218 ps
    * - slow_1p08V_125C
-     - 304 ps
-     - 287 ps
+     - 302 ps
+     - 285 ps
+     - 326 ps
      - 327 ps
-     - 329 ps
 
-Note that ``signoff run`` simulates kit cells from their extracted layouts, while ovr_srdff_1 has only its schematic until the layout exists. The clkq goals are therefore met against a kit cell with parasitics (213 and 228 ps at typ in that run), and the comparison is fair only after extraction.
+Note that ``signoff run`` simulates kit cells from their extracted layouts, while ovr_srdff_1 has only its schematic until the layout exists. The clkq goals are therefore met against a kit cell with parasitics, and the comparison is fair only after extraction. In that run (the run for this issue's closing) the kit cell took 212 ps rising and 226 ps falling at typ_1p20V_25C and 326 and 346 ps at slow_1p08V_125C, against 199 and 187 ps, and 297 and 281 ps, for ovr_srdff_1. The least slack was 13 ps rising and 39 ps falling, both at typ_1p20V_25C.
 
 Shortest A pulse, 50 % to 50 % with 0.1 ns edges, that writes the slave over the opposite value, ``signoff sim signoff/skewed.toml write_margin --schematic``. Our own rows bound it at 0.5 ns at the locked corners, and the skewed corners are only printed:
 
@@ -188,9 +188,9 @@ Retention and standby
 
 The retention bench (benches/retention.sp) runs two sequences, one per saved value. Each captures the value, saves it with B, loads the opposite value with CLK, turns the header off, lets VDDV fall, wakes, writes the opposite value by a scan A pulse and then restores. The wake-up write makes the restore a real write of either polarity, whatever state the slave powers up in (R14). D stays at 1 through the second sleep (R18). Until ovr_hdr_4 exists the header is a bare sg13_lv_pmos of 4 um in 8 fingers, and B, RESTORE and SLEEP come from ideal sources in place of ovr_aonbuf_1. The rest of the switched domain is modelled as 200 fF and 200 kohm on VDDV, which is the load that one header is rated for. SO drives the SI of a second ovr_srdff_1 on the same collapsed rail (R22).
 
-The locked rows (restored_one, restored_zero, vddv_collapsed, so_held_one, so_held_zero) and our own rows (loaded_zero, loaded_one, wake_write_zero, wake_write_one) pass on the schematic at both locked corners and at mos_sf, -40 and 125 C, in ``signoff sim signoff/skewed.toml retention --schematic``. VDDV fell to 0.24 % of VDD at slow_1p08V_125C and to 0.58 % at mos_sf, 125 C, where the header's off current is largest.
+The locked rows (restored_one, restored_zero, vddv_collapsed, so_held_one, so_held_zero) and our own rows (loaded_zero, loaded_one, wake_write_zero, wake_write_one) pass on the schematic at both locked corners and at mos_sf, -40 and 125 C, in ``signoff sim signoff/skewed.toml retention --schematic``. VDDV fell to 0.003 % of VDD at typ_1p20V_25C, 0.03 % at slow_1p08V_125C and 0.44 % at mos_sf, 125 C, where the header's off current is largest.
 
-Standby current of VDDR per bit at the end of a 340 ns sleep, with SO loaded as above, and the header's off current beside it, from the same runs:
+Each sleep lasts 20 us and the standby current is averaged over its last microsecond. The floating nodes of the collapsed domain take microseconds to settle, and a 340 ns sleep, as in the first version of the bench, read 72 pA at typ_1p20V_25C where the settled figure is 46 pA. Standby current of VDDR per bit, with SO loaded as above, and the header's off current beside it, from the same runs:
 
 .. list-table::
    :header-rows: 1
@@ -200,19 +200,23 @@ Standby current of VDDR per bit at the end of a 340 ns sleep, with SO loaded as 
      - saved 0
      - header off current
    * - typ_1p20V_25C
-     - 72 pA
-     - 56 pA
-     - 0.20 nA
+     - 46 pA
+     - 50 pA
+     - 0.19 nA
    * - slow_1p08V_125C
-     - 263 pA
-     - 211 pA
+     - 197 pA
+     - 168 pA
      - 1.5 nA
+   * - mos_sf, 1.08 V, -40 C
+     - 7.0 pA
+     - 7.5 pA
+     - 0.02 nA
    * - mos_sf, 1.08 V, 125 C
-     - 1.16 nA
-     - 1.49 nA
+     - 1.08 nA
+     - 1.40 nA
      - 24 nA
 
-At typ_1p20V_25C a saved 1 costs 86 pW per bit, against 721 pW of leakage for sg13g2_sdfrbpq_1 left powered. The first schematic drew 102 pA at typ with a saved 1 and no SI load.
+At typ_1p20V_25C a saved 1 costs 55 pW per bit, against 721 pW of leakage for sg13g2_sdfrbpq_1 left powered. The first schematic drew 102 pA at typ with a saved 1 and no SI load.
 
 Rules for the parts not built yet
 ---------------------------------

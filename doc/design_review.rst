@@ -100,7 +100,7 @@ The state is that at the end of issue 7. The library holds ovr_srdff_1 alone, as
      - A kit antenna diode on a net driven from VDDR that is high in sleep (SO with a saved 1, the buffered SLEEP) feeds the collapsed VDDV rail. The kit's CDL and SPICE netlists confirm it. sg13g2_antennanp holds a dantenna from VSS to A (0.78 by 0.78 um) and a dpantenna from A to VDD (1.05 by 1.34 um), whose P+ anode on A is forward biased into the VDDV well. It is the kit's only antenna cell.
      - serious
      - sg13g2_antennanp is forbidden on every net driven from VDDR, and the routed netlist is checked for it.
-     - The hazard holds for the corrected circuit. A probe run of the retention deck at typ_1p20V_25C with an sg13g2_antennanp added on SO (not kept in the repository) held VDDV at 0.24 of VDD through the saved-1 sleep and drew 1.44 uA from VDDR, against 72 pA without it. The block and its check are not built yet, pending as ``plan:block:antenna_vddr``.
+     - The hazard holds for the corrected circuit. A probe run of the retention deck at typ_1p20V_25C with an sg13g2_antennanp added on SO (not kept in the repository) held VDDV at 0.24 of VDD through the saved-1 sleep and drew 1.44 uA from VDDR, against 72 pA without it (both at the end of a 340 ns sleep, the bench's length at the time). The block and its check are not built yet, pending as ``plan:block:antenna_vddr``.
    * - R18
      - D entered the master through a transmission gate, so a D held at 1 through sleep forward-biased a P+ junction into the VDDV NWell and held VDDV at 0.59 to 0.70 of VDD, with 3.5 uA from D.
      - serious
@@ -110,7 +110,7 @@ The state is that at the end of issue 7. The library holds ovr_srdff_1 alone, as
      - VDDR drew 102 pA per bit at typ and 385 pA at slow_1p08V_125C in sleep, largely gate leakage of the 1.0 um restore device that reads the saved bit and the wide SO driver and latch.
      - serious
      - The saved-bit devices are 0.50 um, the latch and SO driver 0.15 um with L = 0.20 um.
-     - The standby figures of the retention bench at both corners (72 and 56 pA at typ, 263 and 211 pA at slow, on the schematic), printed as stretch rows. Naming the run in the datasheet is pending as ``plan:views:datasheet``.
+     - The standby figures of the retention bench at both corners (46 pA for a saved 1 and 50 pA for a saved 0 at typ, 197 and 168 pA at slow, on the schematic, after a 20 us sleep), printed as stretch rows. Naming the run in the datasheet is pending as ``plan:views:datasheet``.
    * - R20
      - A write into s2 fights the forward inverter and one into s1 the clocked feedback, so the restore of a 0 failed with W 0.5 write devices, while the W 1.0 devices slowed Q falling to 233 ps against 199 ps for sg13g2_sdfrbpq_1.
      - serious
@@ -130,7 +130,7 @@ The state is that at the end of issue 7. The library holds ovr_srdff_1 alone, as
      - The clock-to-Q comparison with sg13g2_sdfrbpq_1 was only reported, so a slower edge would have passed CI.
      - minor
      - A goal per edge bounds the slack of ovr_srdff_1 against sg13g2_sdfrbpq_1 at each corner. A missed goal keeps a pending row with both figures.
-     - signoff goals on spec.clkq_rise_slack and spec.clkq_fall_slack, met on the schematic (12 and 29 ps of slack at typ).
+     - signoff goals on spec.clkq_rise_slack and spec.clkq_fall_slack, met on the schematic (13 ps of slack rising and 39 ps falling at typ, the least at either corner, in ``signoff run``).
    * - R24
      - A standby-sized SO driver rises in 12.5 ns into 0.3 pF at slow_1p08V_125C, which overruns the B to SO characterisation budget.
      - minor
