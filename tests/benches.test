@@ -8,17 +8,13 @@ namespace eval ::benches_test {
     variable work [file join $root build tests benches]
     variable vdd 1.2
 
+    lappend ::auto_path [file join $root lib]
+    package require ovrgen
+
     file delete -force $work
     file mkdir $work
 
     # FILES
-
-    proc slurp {path} {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        return $text
-    }
 
     proc spill {path text} {
         set channel [open $path w]
@@ -32,10 +28,7 @@ namespace eval ::benches_test {
     }
 
     proc kit {} {
-        if {![info exists ::env(PDK_ROOT)]} {
-            error "PDK_ROOT is not set"
-        }
-        return [file join $::env(PDK_ROOT) ihp-sg13g2]
+        ::ovrgen::kit ihp-sg13g2
     }
 
     # A run that failed fails every test that needs it, without a second try.
@@ -105,7 +98,7 @@ namespace eval ::benches_test {
     proc deck {source {lines {}}} {
         variable root
         variable vdd
-        set text [slurp [file join $root $source]]
+        set text [::ovrgen::slurp [file join $root $source]]
         set title [string range $text 0 [string first \n $text]]
         set header [list \
             ".lib [file join [kit] libs.tech ngspice models cornerMOSlv.lib] mos_tt" \
@@ -127,7 +120,7 @@ namespace eval ::benches_test {
         file delete -force $folder
         file mkdir $folder
         spill [file join $folder .spiceinit] \
-            "set num_threads=1\n[slurp [file join [kit] libs.tech ngspice .spiceinit]]"
+            "set num_threads=1\n[::ovrgen::slurp [file join [kit] libs.tech ngspice .spiceinit]]"
         spill [file join $folder deck.sp] $text
 
         set log [file join $folder run.log]
@@ -138,7 +131,7 @@ namespace eval ::benches_test {
             }
             error "ngspice exited with status $status on $name ([shown $log])"
         }
-        if {[catch {figures [slurp $log] $names} message]} {
+        if {[catch {figures [::ovrgen::slurp $log] $names} message]} {
             error "$name: $message ([shown $log])"
         }
         return $message
@@ -150,7 +143,7 @@ namespace eval ::benches_test {
     # time and one column per vector.
     proc waveform {path} {
         variable number
-        set lines [split [string trim [slurp $path]] \n]
+        set lines [split [string trim [::ovrgen::slurp $path]] \n]
         set header [lindex $lines 0]
         set columns [dict create]
         foreach name $header {
@@ -222,7 +215,7 @@ namespace eval ::benches_test {
 
     proc saved {log names} {
         variable cases
-        figures [slurp [file join $cases $log]] $names
+        figures [::ovrgen::slurp [file join $cases $log]] $names
     }
 
     test benches-1.1 {a clean log gives the figures asked for} -body {
@@ -250,7 +243,7 @@ namespace eval ::benches_test {
     } -returnCodes error -result {rise_ps = "205 ps" is not a number}
 
     test benches-1.7 {ngspice exiting with an error fails} -body {
-        ngspice unknown_subckt [slurp [file join $cases benches_unknown_subckt.sp]]
+        ngspice unknown_subckt [::ovrgen::slurp [file join $cases benches_unknown_subckt.sp]]
     } -returnCodes error -result {ngspice exited with status 1 on unknown_subckt (build/tests/benches/unknown_subckt/run.log)}
 
     # CROSSINGS ON SAVED WAVEFORMS

@@ -27,14 +27,7 @@ namespace eval ::inputs_test {
                 error $message
             }
         }
-        return [list $status [string trim [slurp $out]] [string trim [slurp $err]]]
-    }
-
-    proc slurp {path} {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        return $text
+        return [list $status [string trim [::ovrgen::slurp $out]] [string trim [::ovrgen::slurp $err]]]
     }
 
     # Each case gets its own build folder, with the case as the netlist of
@@ -174,7 +167,7 @@ usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
         set copy [file join $work $name root]
         file mkdir [file join $copy topologies]
         file copy [file join $root topologies srdff.sch] [file join $copy topologies]
-        set text [string map [list $from $to] [slurp [file join $root topologies srdff.sym]]]
+        set text [string map [list $from $to] [::ovrgen::slurp [file join $root topologies srdff.sym]]]
         set channel [open [file join $copy topologies srdff.sym] w]
         puts -nonewline $channel $text
         close $channel
@@ -202,7 +195,7 @@ usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
 
     test inputs-5.1 {the netlist of the cell has the PININFO of its symbol} -body {
         ovrgen netlist --build $real ovr_srdff_1
-        lindex [split [slurp [file join $real netlist ovr_srdff_1.spice]] \n] 2
+        lindex [split [::ovrgen::slurp [file join $real netlist ovr_srdff_1.spice]] \n] 2
     } -result {*.PININFO CLK:I D:I SI:I A:I B:I RESTORE:I Q:O SO:O VDD:B VDDR:B VSS:B}
 
     test inputs-5.2 {the inputs of the cell reach gates only} -body {

@@ -23,7 +23,7 @@ namespace eval ::model_test {
         file mkdir $work
         set binary [file join $work $bench.vvp]
         file delete $binary
-        exec iverilog -g2005 -Wall -o $binary $model [file join $root tests cases $bench.v]
+        exec iverilog -g2005 -Wall -I [file join $root tests cases] -o $binary $model [file join $root tests cases $bench.v]
         set output [exec vvp -n $binary]
 
         set cases {}

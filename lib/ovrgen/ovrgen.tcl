@@ -7,7 +7,11 @@ proc ::ovrgen::fail {message} {
     throw {OVRGEN} $message
 }
 
-proc ::ovrgen::slurp {path shown} {
+# shown names the file in messages, the path itself where it is not given
+proc ::ovrgen::slurp {path {shown ""}} {
+    if {$shown eq ""} {
+        set shown $path
+    }
     if {![file isfile $path]} {
         fail "$shown does not exist"
     }

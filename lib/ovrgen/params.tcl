@@ -26,18 +26,11 @@ proc ::ovrgen::topology {root name} {
         fail "$shown: template: $template"
     }
 
-    set params {}
-    foreach {param value} $template {
-        if {$param eq "name"} {
-            continue
-        }
-        if {[dict exists $params $param]} {
-            fail "$shown declares parameter $param twice"
-        }
+    set params [named $template "$shown declares"]
+    dict for {param value} $params {
         if {[set problem [check_value $param $value]] ne ""} {
             fail "$shown: default $problem"
         }
-        dict set params $param $value
     }
     if {![dict size $params]} {
         fail "$shown declares no parameters"
@@ -70,6 +63,22 @@ proc ::ovrgen::topology {root name} {
 }
 
 # PARAMETER VALUES
+
+# the parameters of an attribute list, without the instance name; whose
+# ("FILE declares" or "FILE gives") begins the message for a repeated one
+proc ::ovrgen::named {attributes whose} {
+    set params {}
+    foreach {param value} $attributes {
+        if {$param eq "name"} {
+            continue
+        }
+        if {[dict exists $params $param]} {
+            fail "$whose parameter $param twice"
+        }
+        dict set params $param $value
+    }
+    return $params
+}
 
 # Parameters named nf... are finger counts, all others are sizes in um.
 proc ::ovrgen::check_value {param value} {
@@ -116,16 +125,7 @@ proc ::ovrgen::cell {root cell} {
     if {[catch {xschem::attributes $text} attributes]} {
         fail "$shown: $attributes"
     }
-    set given {}
-    foreach {param value} $attributes {
-        if {$param eq "name"} {
-            continue
-        }
-        if {[dict exists $given $param]} {
-            fail "$shown gives parameter $param twice"
-        }
-        dict set given $param $value
-    }
+    set given [named $attributes "$shown gives"]
 
     set declared [dict get $topology params]
     set missing {}
