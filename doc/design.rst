@@ -16,7 +16,7 @@ The datapath is as follows:
 - The retention latch (r, r_n) is a pair of cross-coupled inverters on VDDR. While B is high, the stack of B and s1 pulls r_n low and the stack of B and s2 pulls r low. The slave nodes drive only gates here, so a save never disturbs the slave.
 - SO is an inverter on VDDR from r_n.
 
-The cell has 52 devices (33 NMOS, 19 PMOS). The kit's sg13g2_sdfrbpq_1 has 32.
+The cell has 52 devices (33 NMOS, 19 PMOS). The kit's sg13g2_sdfrbpq_1 has 42 (21 NMOS, 21 PMOS) in its SPICE netlist (libs.ref/sg13g2_stdcell/spice).
 
 Sizes
 ~~~~~
@@ -148,7 +148,7 @@ Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, ``signoff sim signoff/o
      - 326 ps
      - 327 ps
 
-Note that ``signoff run`` simulates kit cells from their extracted layouts, while ovr_srdff_1 has only its schematic until the layout exists. The clkq goals are therefore met against a kit cell with parasitics, and the comparison is fair only after extraction. In that run (the run for this issue's closing) the kit cell took 212 ps rising and 226 ps falling at typ_1p20V_25C and 326 and 346 ps at slow_1p08V_125C, against 199 and 187 ps, and 297 and 281 ps, for ovr_srdff_1. The least slack was 13 ps rising and 39 ps falling, both at typ_1p20V_25C.
+Note that ``signoff run`` simulates kit cells from their extracted layouts, while ovr_srdff_1 has only its schematic until the layout exists. The clkq goals are therefore met against a kit cell with parasitics, and the comparison is fair only after extraction. In ``signoff run signoff/ovrgen.toml`` of 22 December 2026 the kit cell took 212 ps rising and 226 ps falling at typ_1p20V_25C and 326 and 346 ps at slow_1p08V_125C, against 199 and 187 ps, and 297 and 281 ps, for ovr_srdff_1. The least slack was 13 ps rising and 39 ps falling, both at typ_1p20V_25C.
 
 Shortest A pulse, 50 % to 50 % with 0.1 ns edges, that writes the slave over the opposite value, ``signoff sim signoff/skewed.toml write_margin --schematic``. Our own rows bound it at 0.5 ns at the locked corners, and the skewed corners are only printed:
 
@@ -216,7 +216,7 @@ Each sleep lasts 20 us and the standby current is averaged over its last microse
      - 1.40 nA
      - 24 nA
 
-At typ_1p20V_25C a saved 1 costs 55 pW per bit, against 721 pW of leakage for sg13g2_sdfrbpq_1 left powered. The first schematic drew 102 pA at typ with a saved 1 and no SI load.
+At typ_1p20V_25C a saved 1 costs 55 pW per bit, against 721 pW of leakage for sg13g2_sdfrbpq_1 left powered (its cell_leakage_power in the kit's typ_1p20V_25C Liberty). The first schematic drew 102 pA at typ with a saved 1 and no SI load (Design review of the architecture, Review of the first schematic).
 
 Rules for the parts not built yet
 ---------------------------------

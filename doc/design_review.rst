@@ -80,7 +80,7 @@ The state is that at the end of issue 7. The library holds ovr_srdff_1 alone, as
      - A latch stays bistable down to about 45 mV at 25 C, so with a 5 % VDDV floor (60 mV) a retention latch wrongly moved to VDD keeps its bit.
      - minor
      - vddv_min_frac is at most 0.01 (the vddv_collapsed row).
-     - The vddv_collapsed row of the retention bench, met on the schematic at both corners (0.24 % at worst) and pending on the extracted layout as ``ovrgen:spec:vddv_collapsed``. The latch-on-VDD fault failing it is pending as ``plan:fault:latch_on_vdd``.
+     - The vddv_collapsed row of the retention bench, met on the schematic at both corners (VDDV at 0.03 % of VDD at worst, slow_1p08V_125C, in ``signoff sim signoff/skewed.toml retention --schematic``) and pending on the extracted layout as ``ovrgen:spec:vddv_collapsed``. The latch-on-VDD fault failing it is pending as ``plan:fault:latch_on_vdd``.
    * - R14
      - The woken flip-flop always powers up the same way, so the retention bench tests one restore polarity only and a restore of 0 can pass without any write.
      - serious
@@ -110,7 +110,7 @@ The state is that at the end of issue 7. The library holds ovr_srdff_1 alone, as
      - VDDR drew 102 pA per bit at typ and 385 pA at slow_1p08V_125C in sleep, largely gate leakage of the 1.0 um restore device that reads the saved bit and the wide SO driver and latch.
      - serious
      - The saved-bit devices are 0.50 um, the latch and SO driver 0.15 um with L = 0.20 um.
-     - The standby figures of the retention bench at both corners (46 pA for a saved 1 and 50 pA for a saved 0 at typ, 197 and 168 pA at slow, on the schematic, after a 20 us sleep), printed as stretch rows. Naming the run in the datasheet is pending as ``plan:views:datasheet``.
+     - The standby figures of the retention bench at both corners (46 pA for a saved 1 and 50 pA for a saved 0 at typ, 197 and 168 pA at slow, on the schematic, after a 20 us sleep, in ``signoff run signoff/ovrgen.toml``), printed as stretch rows. Naming the run in the datasheet is pending as ``plan:views:datasheet``.
    * - R20
      - A write into s2 fights the forward inverter and one into s1 the clocked feedback, so the restore of a 0 failed with W 0.5 write devices, while the W 1.0 devices slowed Q falling to 233 ps against 199 ps for sg13g2_sdfrbpq_1.
      - serious
