@@ -9,8 +9,8 @@ all: netlist
 netlist:
 	$(OVRGEN) netlist --build $(BUILD) $(CELLS)
 
-# The layout procedure still draws the circuit before the R18 to R20 fixes,
-# so it is not part of the default build yet.
+# The router of the layout procedure does not wire every net of ovr_srdff_1
+# yet, so the layout is not part of the default build.
 layout: netlist
 	$(OVRGEN) layout --build $(BUILD) $(CELLS)
 

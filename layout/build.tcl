@@ -11,6 +11,7 @@ if {[catch {
     source $build/params/$cell.tcl
     source $root/layout/template.tcl
     source $root/layout/draw.tcl
+    source $root/layout/route.tcl
     source $root/layout/$topology.tcl
 
     drc off
@@ -20,7 +21,8 @@ if {[catch {
     ::ovrgen::$topology $cell $params
 } message]} {
     puts stderr "ovrgen: layout of $cell failed: $message"
-    exit 1
+    if {![info exists env(OVRGEN_KEEP_BAD)]} {exit 1}
+    set failed 1
 }
 
 # MAGIC DRC
@@ -43,5 +45,5 @@ cd $build/mag
 save $cell
 gds write $build/gds/$cell.gds
 lef write $build/lef/$cell.lef
-if {$errors > 0} {exit 1}
+if {$errors > 0 || [info exists failed]} {exit 1}
 quit -noprompt

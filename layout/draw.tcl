@@ -9,6 +9,8 @@ namespace eval ::ovrgen::draw {
     variable gate_ext 0.18      ;# Gat.c
     variable poly_space 0.18    ;# Gat.b
     variable pc_active 0.14     ;# Cnt.e
+    variable cut_narrow 0.14    ;# dogbone contact to gate, so that the contact's Activ keeps Gat.d from the poly end
+    variable wide_pitch 0.41    ;# contact to gate centre, so that each column holds a Metal1 lane or a via
 
     # VIA1
     variable via 0.20           ;# Via1 with its Metal2 enclosure, as Magic draws it
@@ -17,6 +19,7 @@ namespace eval ::ovrgen::draw {
     variable via_m2_end 0.045
 
     namespace export rect wire pcon via1 strip pin frame snap
+    variable contacts {}
 }
 
 proc ::ovrgen::draw::snap {value} {
@@ -48,8 +51,8 @@ proc ::ovrgen::draw::wire {layer width args} {
     }
 }
 
-# Poly contact centred at x y. The Metal1 pad runs along dir (h or v).
-proc ::ovrgen::draw::pcon {x y {dir h}} {
+# Poly contact of a net centred at x y. The Metal1 pad runs along dir (h or v).
+proc ::ovrgen::draw::pcon {net x y {dir h}} {
     variable cut
     variable cut_encl
     variable m1_end
@@ -58,10 +61,12 @@ proc ::ovrgen::draw::pcon {x y {dir h}} {
     rect poly [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
     rect pc [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
     if {$dir eq "h"} {
-        rect m1 [expr {$x - $c - $m1_end}] [expr {$y - $c}] [expr {$x + $c + $m1_end}] [expr {$y + $c}]
+        set m1 [list [expr {$x - $c - $m1_end}] [expr {$y - $c}] [expr {$x + $c + $m1_end}] [expr {$y + $c}]]
     } else {
-        rect m1 [expr {$x - $c}] [expr {$y - $c - $m1_end}] [expr {$x + $c}] [expr {$y + $c + $m1_end}]
+        set m1 [list [expr {$x - $c}] [expr {$y - $c - $m1_end}] [expr {$x + $c}] [expr {$y + $c + $m1_end}]]
     }
+    rect m1 {*}$m1
+    ::ovrgen::route::record m1 $net {*}$m1
 }
 
 # Via1 centred at x y, with the Metal1 and Metal2 ends along dir.
@@ -89,18 +94,21 @@ proc ::ovrgen::draw::via1 {x y {dir v} {m2dir ""}} {
 }
 
 # A diffusion strip: contacts and gates from left to right, starting with the
-# left diffusion edge at x. Elements are {c NET}, {g NET W ?L?} and {s GAP},
+# left diffusion edge at x. Elements are {c NET ?w?}, {g NET W ?L?} and {s GAP},
 # which widens the next gap between two gates. The strip is aligned at y on
-# its bottom (align b) or top (align t) edge.
+# its bottom (align b) or top (align t) edge. Contacts stop inset short of
+# the other edge.
 # Returns a dict: c.NET and g.NET map to lists of {x y0 y1} for contacts and
 # {x0 x1 y0 y1} for gates, in order; right is the right diffusion edge.
-proc ::ovrgen::draw::strip {type x y align elements} {
+proc ::ovrgen::draw::strip {type x y align elements {inset 0}} {
     variable cut
     variable cut_gate
     variable cut_encl
     variable m1_end
     variable gate_ext
     variable poly_space
+    variable wide_pitch
+    variable cut_narrow
 
     set diff [dict get {n ndiff p pdiff} $type]
     set con [dict get {n ndc p pdc} $type]
@@ -110,16 +118,24 @@ proc ::ovrgen::draw::strip {type x y align elements} {
     set cursor $x
     set previous ""
     set gap $poly_space
+    set wide 0
+    set last_length 0.13
+    set last_narrow 0
     set items {}
     foreach element $elements {
         switch -- [lindex $element 0] {
             c {
+                # a wide contact keeps 0.39 between its centre and the
+                # centres of its gates, room for a poly contact beside it
+                set wide [expr {[lindex $element 2] eq "w"}]
                 if {$previous eq ""} {
                     set cx [expr {$cursor + $cut_encl + $half}]
                 } elseif {$previous eq "c"} {
                     error "two contacts in a row in the strip at x $x"
                 } else {
-                    set cx [expr {$cursor + $cut_gate + $half}]
+                    set gap [expr {$last_narrow ? $cut_narrow : $cut_gate}]
+                    if {$wide} {set gap [expr {max($gap, $wide_pitch - $half - $last_length / 2.0)}]}
+                    set cx [expr {$cursor + $gap + $half}]
                 }
                 lappend items [list c [lindex $element 1] [snap $cx] 0]
                 set cursor [expr {$cx + $half}]
@@ -128,8 +144,11 @@ proc ::ovrgen::draw::strip {type x y align elements} {
             g {
                 lassign $element - net w l
                 if {$l eq ""} {set l 0.13}
+                set narrow [expr {$w < $cut + 2 * $cut_encl - 1e-6}]
                 if {$previous eq "c"} {
-                    set gx [expr {$cursor + $cut_gate}]
+                    set gap [expr {$narrow ? $cut_narrow : $cut_gate}]
+                    if {$wide} {set gap [expr {max($gap, $wide_pitch - $half - $l / 2.0)}]}
+                    set gx [expr {$cursor + $gap}]
                 } elseif {$previous eq "g"} {
                     set gx [expr {$cursor + $gap}]
                 } else {
@@ -137,6 +156,9 @@ proc ::ovrgen::draw::strip {type x y align elements} {
                 }
                 lappend items [list g $net [snap $gx] [snap [expr {$gx + $l}]] $w]
                 set cursor [expr {$gx + $l}]
+                set last_length $l
+                set last_narrow $narrow
+                set wide 0
                 set gap $poly_space
                 set previous g
             }
@@ -154,13 +176,14 @@ proc ::ovrgen::draw::strip {type x y align elements} {
     set count [llength $items]
     for {set i 0} {$i < $count} {incr i} {
         if {[lindex $items $i 0] ne "c"} continue
-        # a contact between gates of two widths takes the smaller, so that
-        # the wider diffusion keeps its distance from the narrower gate's poly
+        # A contact between gates of two widths takes the smaller, so that
+        # the wider diffusion keeps its distance from the narrower gate's
+        # poly. A gate narrower than a contact gets a dogbone.
         set heights {}
         foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
             if {$j >= 0 && $j < $count} {lappend heights [lindex $items $j 4]}
         }
-        lset items $i 3 [tcl::mathfunc::min {*}$heights]
+        lset items $i 3 [expr {max($cut + 2 * $cut_encl, [tcl::mathfunc::min {*}$heights])}]
     }
 
     # DIFFUSION, GATES AND CONTACTS
@@ -171,9 +194,17 @@ proc ::ovrgen::draw::strip {type x y align elements} {
             lassign $item - net cx h
             lassign [Span $y $align $h] y0 y1
             rect $diff [expr {$cx - $half - $cut_encl}] $y0 [expr {$cx + $half + $cut_encl}] $y1
+            # the contact stops inset short of the far edge, where poly
+            # contacts sit
+            set short [expr {min($inset, $h - $cut - 2 * $cut_encl)}]
+            if {$short > 0} {
+                if {$align eq "b"} {set y1 [expr {$y1 - $short}]} else {set y0 [expr {$y0 + $short}]}
+            }
             rect $con [expr {$cx - $half}] [expr {$y0 + $cut_encl}] [expr {$cx + $half}] [expr {$y1 - $cut_encl}]
-            rect m1 [expr {$cx - $half}] [expr {$y0 + $cut_encl - $m1_end}] \
-                [expr {$cx + $half}] [expr {$y1 - $cut_encl + $m1_end}]
+            set m1 [list [expr {$cx - $half}] [expr {$y0 + $cut_encl - $m1_end}] \
+                [expr {$cx + $half}] [expr {$y1 - $cut_encl + $m1_end}]]
+            rect m1 {*}$m1
+            ::ovrgen::route::record m1 $net {*}$m1
             dict lappend result c.$net [list $cx [snap $y0] [snap $y1]]
         } else {
             lassign $item - net gx0 gx1 w
@@ -221,8 +252,10 @@ proc ::ovrgen::draw::frame {width band_from} {
         nwell_overhang overhang nwell_strip nwell_strip site site height height
 
     # RAILS
-    rect m1 0 {*}[lindex $vss_rail 0] $width [lindex $vss_rail 1]
+    rect m1 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
     rect m1 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1]
+    ::ovrgen::route::record m1 VSS 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1] 1
+    ::ovrgen::route::record m1 VDD 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1] 1
 
     # TIES, one cut per site as in the kit's cells
     rect psd 0 [lindex $sub_tie 0] $width [lindex $sub_tie 1]
@@ -253,4 +286,15 @@ proc ::ovrgen::draw::frame {width band_from} {
     property LEFclass CORE
     property LEFsite CoreSite
     property LEFsymmetry "X Y"
+}
+
+# Poly contacts placed so far, as terminals for the router.
+proc ::ovrgen::draw::add_contact {net x y} {
+    variable contacts
+    lappend contacts $net [snap $x] [snap $y]
+}
+
+proc ::ovrgen::draw::contacts {} {
+    variable contacts
+    return $contacts
 }
