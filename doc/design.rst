@@ -321,19 +321,21 @@ Islands across a shared VSS rail
 
 A flipped VDDR cell in the row below has its island at y -1.59 to -0.39, 0.78 from ours. This is legal only because both islands are VDDR, where the same-net spacing NW.b (0.62) applies, and the kit deck treats them as one net only where metal joins them (Design review of the architecture, R1). No geometry avoids it, since 1.80 of clearance would leave 0.69 of island and a PMOS needs 0.77 (a 0.15 Activ with NW.c on both sides). A block always joins the islands through its VDDR grid, and it places VDDR cells in rows that share a VSS rail so that its routed DRC covers this case. The cells declare VDDR as a joined port. If signoff's abutment rows still report NW.b1, that item becomes a 'tool:' row with the kit deck run on two strapped rows standing in.
 
-The Template probe of the same review records that in flat mode the unstrapped pair gave NW.b1 and the strapped pair was clean. In deep mode, which signoff uses for the front-end rules, an unstrapped pair of two instances of one cell was clean as well. An abutment pass of a cell with itself therefore says nothing about this case, and the strapped two-row run is still needed.
+The Template probe of the same review records that in flat mode the unstrapped pair gave NW.b1 and the strapped pair was clean. In deep mode, which signoff uses for the front-end rules, an unstrapped pair of two instances of one cell was clean as well. An abutment pass of a cell with itself therefore says nothing about this case, and the strapped two-row run is still needed. ``ovrgen rows CELL`` builds it. It places the cell and a copy mirrored about its VSS rail, joins the two VDDR tracks with Via2 and Metal3 straps as a block would, and runs the kit's deck in flat mode on the pair, which must give no error. On the skeleton VDDR cell of tests/rows.test the strapped pair is clean and the unstrapped pair gives one NW.b1 error across the shared rail.
 
 Layout of ovr_srdff_1
 ---------------------
 
 layout/srdff.tcl places the 52 devices of the corrected circuit in diffusion strips, from left to right:
 
-- The retention latch, its save stacks and the SO driver. Their PMOS sit in the VDDR island and their NMOS in the row above it (y 1.90), and the island starts at the 2.10 edge clearance (x 2.10 to 6.76). With the latch at the edge, r and r_n stay out of the nets that run to the rail devices.
-- The restore networks with the A devices, then the scan networks, in the same NMOS row. Their poly contacts sit in a row at y 1.55 below the devices, and their contacts keep 0.41 from the gate centres, so that every column has room for a Metal1 lane or a via.
+- The retention latch, its save stacks and the SO driver. Their PMOS sit in the VDDR island and their NMOS in the row above it (y 1.90), and the island starts at the 2.10 edge clearance (x 2.10 to 6.80). The two latch inverters share one VSS contact in the middle, with the save stacks on either side and the SO driver at the right end. Every contact of the latch is 0.41 from its gate centres, so that each column holds a Metal1 lane or a via.
+- The restore networks with the A devices, in two strips in the same NMOS row. r and r_n take the outer ends and the two A gates meet in the middle, inside the span of the RESTORE gates. Then the scan networks. Their poly contacts sit in a row at y 1.55 below the devices.
 - From the VDDV band on, the rail devices: the SI inverters, then the RESTORE and D inverters with the master and slave in one strip, then the Q driver and the clock inverters. The band starts where the scan strip ends plus NW spacing, which is more than 1.80 from the island here. NMOS start at y 0.48 and PMOS end at y 3.30, which keeps every gate 0.33 from the ties. Each clocked pair has its NMOS and PMOS clock gates in one column, so the gates beside it are split. Their poly contacts are at y 1.44 (NMOS) and 2.08 (PMOS), and shared gates take theirs at 1.76.
 
-The supplies of the upper NMOS row reach the VSS rail through a Metal1 bar under the VDD rail (y 3.26) and a drop at x 0.35. The island tap is an N+ cut under the middle VSS contact of the latch, with Via1 to the VDDR track.
+The supplies of the upper NMOS row reach the VSS rail through a Metal1 bar under the VDD rail (y 3.26) and a drop at x 0.35. The island tap is an N+ cut between the two island strips, with Via1 to the VDDR track.
 
-The placement is 28.32 um wide (59 sites). The kit's sg13g2_sdfrbpq_1 is 35 sites and sg13g2_dfrbpq_1 is 27. About 16 um of our width is the latch, restore and scan group, which has to sit apart from the VDDV band.
+The latch and restore wiring is drawn by hand. r, s2, r_n and s1 leave the latch on Metal2 at y 1.55, 1.96, 2.42 and 2.83, and the two B gates are joined on Metal2 at 2.83 left of s1. r and r_n end on their restore gates, and s2 and s1 on their restore contacts. The A gates are joined on Metal1 below the restore strips. The rest is wired by layout/route.tcl, a grid router on Metal1 and Metal2 that keeps the kit's width and spacing from all metal of other nets. Nets that come too close are routed again at a rising price until none do.
 
-The wiring is done by layout/route.tcl, a grid router on Metal1 and Metal2 that keeps the kit's width and spacing from all metal of other nets. Nets that come too close are routed again at a rising price until none do. In ``make layout`` of 22 December 2026 (3 min 21 s), 25 passes left 11 nets in conflict (A, D, RESTORE, clkn, clkp, m1, r, r_n, s1, s2 and si_p) and found no route for d_n and m2, so the cell is not wired and ``make`` does not build it. Most conflicts are in the channel of the master and slave strip, where poly contacts on columns 0.255 apart leave no room for Via1 (0.41 pitch), and in the latch, where r and r_n cross.
+With the rail devices left out of the routing, the left part routed with no conflict in one pass (a development run of 22 December 2026). The whole cell does not route yet. In ``make layout`` of 22 December 2026 (3 min 54 s), 25 passes left 11 nets in conflict (D, RESTORE, clkn, clkp, m1, restore_n, s1, s2, si_p, w1 and w2) and found no route for d_n and m2, so the cell is not wired and ``make`` does not build it. The conflicts are in the channel of the master and slave strip, where poly contacts on columns 0.255 apart leave no room for Via1 (0.41 pitch) and box in the d_n contact of the PMOS and the m2 poly contact of the NMOS.
+
+The placement is 29.28 um wide (61 sites). The kit's sg13g2_sdfrbpq_1 is 35 sites and sg13g2_dfrbpq_1 is 27. About 16 um of our width is the latch, restore and scan group, which has to sit apart from the VDDV band.

@@ -39,39 +39,54 @@ proc ::ovrgen::srdff {cell params} {
     }
 
     # RETENTION LATCH, SAVE STACKS AND SO
-    # The latch comes first, as near the left edge as the island may lie, so
-    # that r and r_n stay out of the nets that run to the rail devices.
-    set xl [expr {$edge_clearance + $well_gap}]
+    # The latch comes first, with its island at the edge clearance, so that r
+    # and r_n stay out of the nets that run to the rail devices. Its two
+    # inverters sit side by side around one VSS contact, and every contact is
+    # wide, so that each column holds a Metal1 lane or a via for the wiring
+    # drawn below.
+    set save_gap 0.19   ;# B to s1, room for two vias side by side
+    set xlr [expr {$edge_clearance + $well_gap + 0.15}]
+    set xl [expr {$xlr - 0.15 - 2 * 0.41 - (0.13 + 0.18 + $stack)}]
     set latch [strip n $xl $yu b [list \
-        {c SO} [list g r_n $wn_so $l_so] {c VSS} [list g r_n $wn_ret $l_ret] {c r} \
-        [list g B $wn_save] [list s $stack] [list g s2 $wn_save] {c VSS} \
-        [list g s1 $wn_save] [list s $stack] [list g B $wn_save] {c r_n} [list g r $wn_ret $l_ret] {c VSS}]]
-    set island_pa [strip p $xl $yi b [list \
-        {c SO} [list g r_n $wp_so $l_so] {c VDDR} [list g r_n $wp_ret $l_ret] {c r}]]
-    set xb [expr {[lindex [dict get $latch c.r_n] 0 0] - 0.15}]
-    set island_pb [strip p $xb $yi b [list {c r_n} [list g r $wp_ret $l_ret] {c VDDR}]]
-    if {abs([lindex [Get $island_pb g.r] 0 0] - [lindex [Get $latch g.r] 0 0]) > 0.001} {
-        error "the island PMOS of the latch do not line up with its NMOS"
+        {c VSS w} [list g s2 $wn_save] [list s $stack] [list g B $wn_save] {c r w} \
+        [list g r_n $wn_ret $l_ret] {c VSS w} [list g r $wn_ret $l_ret] {c r_n w} \
+        [list g B $wn_save] [list s $save_gap] [list g s1 $wn_save] {c VSS w} \
+        [list g r_n $wn_so $l_so] {c SO w}]]
+    set xlr [lindex [Get $latch c.r] 0 0]
+    set xrn [lindex [Get $latch c.r_n] 0 0]
+    set island_pa [strip p [expr {$xlr - 0.15}] $yi b [list \
+        {c r w} [list g r_n $wp_ret $l_ret] {c VDDR w} [list g r $wp_ret $l_ret] {c r_n w}]]
+    set xv [lindex [Get $latch c.VSS] 2 0]
+    set island_pb [strip p [expr {$xv - 0.15}] $yi b [list {c VDDR w} [list g r_n $wp_so $l_so] {c SO w}]]
+    foreach {strip net index} [list $island_pa r_n 0 $island_pa r 0 $island_pb r_n 1] {
+        if {abs([lindex [Get $strip g.$net] 0 0] - [lindex [Get $latch g.$net] $index 0]) > 0.001} {
+            error "the island PMOS of the latch do not line up with its NMOS"
+        }
     }
-    set island_x0 [expr {$xl - $well_gap}]
+    set island_x0 [expr {$xlr - 0.15 - $well_gap}]
     set island_x1 [expr {[dict get $latch right] + $well_gap}]
+    if {$island_x0 < $edge_clearance - 0.001} {error "the island starts [format %.3f $island_x0] from the left edge"}
     rect nwell $island_x0 [lindex $::ovrgen::template::island 0] $island_x1 [lindex $::ovrgen::template::island 1]
 
-    # island tap, under the VSS contact between the save stacks
-    set xtap [lindex [dict get $latch c.VSS] 1 0]
+    # island tap, between the two island strips
+    set xtap [expr {([dict get $island_pa right] + $xv - 0.15) / 2.0}]
     rect nsd [expr {$xtap - 0.15}] 0.77 [expr {$xtap + 0.15}] 1.21
     rect nsc [expr {$xtap - 0.08}] 0.84 [expr {$xtap + 0.08}] 1.14
     rect m1 [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
     ::ovrgen::route::record m1 VDDR [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
 
     # RESTORE PATHS AND A, IN THE UPPER NMOS ROW RIGHT OF THE LATCH
+    # Two strips, so that r and r_n sit at the outer ends and the two A
+    # gates meet in the middle, inside the span of the RESTORE gates.
     set xr [expr {[dict get $latch right] + $act_gap}]
-    set restore [strip n $xr $yu b [Wide [list \
-        {c s2} [list g A $wn_write2] {c w2} [list g RESTORE $wn_write2] {c wr2} [list g r $wn_saved] \
-        {c VSS} [list g r_n $wn_saved] {c wr1} [list g RESTORE $wn_write1] {c w1} [list g A $wn_write1] {c s1}]]]
+    set restore_a [strip n $xr $yu b [Wide [list \
+        {c VSS} [list g r $wn_saved] {c wr2} [list g RESTORE $wn_write2] {c w2} [list g A $wn_write2] {c s2}]]]
+    set xr [expr {[dict get $restore_a right] + $act_gap}]
+    set restore_b [strip n $xr $yu b [Wide [list \
+        {c s1} [list g A $wn_write1] {c w1} [list g RESTORE $wn_write1] {c wr1} [list g r_n $wn_saved] {c VSS}]]]
 
     # SCAN PATHS, IN THE UPPER NMOS ROW BETWEEN THE ISLAND AND THE BAND
-    set xs [expr {[dict get $restore right] + $act_gap}]
+    set xs [expr {[dict get $restore_b right] + $act_gap}]
     set scan [strip n $xs $yu b [Wide [list \
         {c w1} [list g restore_n $wn_write1] {c ws1} [list g si_n $wn_write1] {c VSS} \
         [list g si_p $wn_write2] {c ws2} [list g restore_n $wn_write2] {c w2}]]]
@@ -137,7 +152,7 @@ proc ::ovrgen::srdff {cell params} {
     # the left edge, where nothing else is drawn.
     set left 0.35
     Wire m1 VSS $left 0 $left $bar [lindex [Get $scan c.VSS] end 0] $bar
-    foreach strip [list $restore $latch $scan] {
+    foreach strip [list $restore_a $restore_b $latch $scan] {
         foreach c [Get $strip c.VSS] {
             lassign $c x y0 y1
             Wire m1 VSS $x [expr {$y1 - 0.1}] $x $bar
@@ -148,9 +163,8 @@ proc ::ovrgen::srdff {cell params} {
     ::ovrgen::route::record m2 VDDR 0 [lindex $vddr_track 0] $width [lindex $vddr_track 1] 1
     foreach c [concat [Get $island_pa c.VDDR] [Get $island_pb c.VDDR] [list [list $xtap]]] {
         set x [lindex $c 0]
-        via1 $x $track v h
-        ::ovrgen::route::record v1 VDDR [expr {$x - 0.095}] [expr {$track - 0.095}] [expr {$x + 0.095}] [expr {$track + 0.095}]
-        ::ovrgen::route::record m1 VDDR [expr {$x - 0.105}] [expr {$track - 0.145}] [expr {$x + 0.105}] [expr {$track + 0.145}]
+        Via VDDR $x $track
+        Pad VDDR $x 0.5 [expr {$track + 0.145}]
     }
 
     # GATES SHARED BY NMOS AND PMOS
@@ -163,29 +177,14 @@ proc ::ovrgen::srdff {cell params} {
         Join [lindex [Get $ms_n g.$net] $index] [Pick $ms_p g.$net [lindex [Get $ms_n g.$net] $index]]
     }
     Join [lindex [Get $ms_n g.s1] 0] [lindex [Get $ms_p g.s1] 0]
-    foreach {net index} {r_n 0 r_n 1} {
-        Join [lindex [Get $island_pa g.$net] $index] [lindex [Get $latch g.$net] $index]
-    }
-    Join [lindex [Get $island_pb g.r] 0] [lindex [Get $latch g.r] 0]
+    Join [lindex [Get $island_pa g.r_n] 0] [lindex [Get $latch g.r_n] 0]
+    Join [lindex [Get $island_pa g.r] 0] [lindex [Get $latch g.r] 0]
+    Join [lindex [Get $island_pb g.r_n] 0] [lindex [Get $latch g.r_n] 1]
 
     # POLY CONTACTS
-    # latch: the two r_n gates joined under the first VSS, r beside the last
-    lassign [Get $latch g.r_n] g1 g2
-    set xv [lindex [Get $latch c.VSS] 0 0]
-    rect poly [lindex $g1 0] [expr {$ch - 0.15}] [lindex $g2 1] [expr {$ch + 0.15}]
-    Pcon r_n $xv $ch
-    set g [lindex [Get $latch g.r] 0]
-    set xv [lindex [Get $latch c.VSS] 2 0]
-    rect poly [lindex $g 0] [expr {$ch - 0.15}] [expr {$xv + 0.15}] [expr {$ch + 0.15}]
-    Pcon r $xv $ch
-    # save stacks: B above, the slave nodes below
-    set above [expr {$yu + $wn_save + $pc_gap}]
-    foreach g [Get $latch g.B] {Contact B $g $above}
-    Contact s2 [lindex [Get $latch g.s2] 0] $ch
-    Contact s1 [lindex [Get $latch g.s1] 0] $ch
     # restore paths and scan paths
-    foreach net {A RESTORE r r_n} {
-        foreach g [Get $restore g.$net] {Contact $net $g $ch}
+    foreach strip [list $restore_a $restore_b] {
+        foreach g [Get $strip g.RESTORE] {Contact RESTORE $g $ch}
     }
     foreach net {restore_n si_p si_n} {
         foreach g [Get $scan g.$net] {Contact $net $g $ch}
@@ -231,11 +230,89 @@ proc ::ovrgen::srdff {cell params} {
         Wire m1 $net [lindex $cp 0] [expr {[lindex $cp 2] - 0.1}] [lindex $cn 0] [expr {[lindex $cn 1] + 0.1}]
     }
 
+    # LATCH WIRING
+    # r, s2, r_n and s1 leave the latch on Metal2 tracks to the right, and B
+    # joins its two gates on Metal2 left of s1. The router starts from the
+    # ends of these tracks.
+    set tracks {r 1.55 s2 1.96 r_n 2.42 s1 2.83}
+    set above [expr {$yu + $wn_save + $pc_gap}]
+    lassign [Get $latch g.r_n] l2 so
+    set l1 [lindex [Get $latch g.r] 0]
+    lassign [Get $latch g.B] b2 b1
+    set gs2 [lindex [Get $latch g.s2] 0]
+    set gs1 [lindex [Get $latch g.s1] 0]
+    set starts [dict create]
+
+    Via r $xlr 1.55
+    Contact r $l1 1.55 0
+    Via r [Middle $l1] 1.55
+    Pad r [Middle $l1] 1.12 1.55
+    dict set starts r $xlr
+
+    Contact s2 $gs2 $ch 0
+    Wire m1 s2 [Middle $gs2] $ch [Middle $gs2] 1.96
+    Via s2 [Middle $gs2] 1.96
+    dict set starts s2 [Middle $gs2]
+
+    foreach gate [list $l2 $so] {
+        Contact r_n $gate 2.42 0
+        Via r_n [Middle $gate] 2.42
+        Pad r_n [Middle $gate] 2.42 2.71
+    }
+    Wire m1 r_n $xrn 2.1 $xrn 2.42
+    Via r_n $xrn 2.42
+    dict set starts r_n [Middle $l2]
+
+    Contact s1 $gs1 $ch 0
+    Wire m1 s1 [Middle $gs1] $ch [Middle $gs1] 2.83
+    Via s1 [Middle $gs1] 2.83
+    dict set starts s1 [Middle $gs1]
+
+    foreach gate [list $b2 $b1] {
+        Contact B $gate $above 0
+        Wire m1 B [Middle $gate] $above [Middle $gate] 2.83
+        Via B [Middle $gate] 2.83
+    }
+    Wire m2 B [Middle $b2] 2.83 [Middle $b1] 2.83
+
+    # r and r_n end on their restore gates, s2 and s1 on their restore
+    # contacts, which the router takes on to the rail devices
+    set gate [lindex [Get $restore_a g.r] 0]
+    Contact r $gate $ch 0
+    Via r [Middle $gate] $ch
+    dict set ends r [Middle $gate]
+    set gate [lindex [Get $restore_b g.r_n] 0]
+    Contact r_n $gate $ch 0
+    Wire m1 r_n [Middle $gate] $ch [Middle $gate] 2.42
+    Via r_n [Middle $gate] 2.42
+    dict set ends r_n [Middle $gate]
+    set x [lindex [Get $restore_a c.s2] 0 0]
+    Via s2 $x 1.96
+    dict set ends s2 $x
+    set x [lindex [Get $restore_b c.s1] 0 0]
+    Wire m1 s1 $x 2.5 $x 2.83
+    Via s1 $x 2.83
+    dict set ends s1 $x
+    dict for {net y} $tracks {
+        Wire m2 $net [dict get $starts $net] $y [dict get $ends $net] $y
+    }
+
+    # Metal1 area of the contacts between two devices in series
+    foreach {strip net} [list $restore_a wr2 $restore_b wr1] {
+        lassign [lindex [Get $strip c.$net] 0] x y0 y1
+        Pad $net $x [expr {$y0 + 0.02}] [expr {$y0 + 0.55}]
+    }
+
+    # the two A gates meet below the restore strips
+    lassign [list [lindex [Get $restore_a g.A] 0] [lindex [Get $restore_b g.A] 0]] left right
+    foreach gate [list $left $right] {Contact A $gate $ch 0}
+    Wire m1 A [Middle $left] $ch [Middle $left] 1.1 [Middle $right] 1.1 [Middle $right] $ch
+
     # ROUTING
-    set nets {r r_n s1 s2 w1 w2 A B RESTORE restore_n si_n si_p m1 m2 d_n D clkn clkp q_n}
+    set nets {s1 s2 w1 w2 RESTORE restore_n si_n si_p m1 m2 d_n D clkn clkp q_n}
     set terminals [dict create]
     foreach net $nets {dict set terminals $net {}}
-    foreach strip [list $restore $latch $island_pa $island_pb $scan $si_n $si_p $ms_n $ms_p $q_n $q_p $ck_n $ck_p] {
+    foreach strip [list $restore_a $restore_b $scan $si_n $si_p $ms_n $ms_p $q_n $q_p $ck_n $ck_p] {
         foreach key [dict keys $strip c.*] {
             set net [string range $key 2 end]
             if {![dict exists $terminals $net]} continue
@@ -260,7 +337,7 @@ proc ::ovrgen::srdff {cell params} {
         set list [dict get $terminals $net]
         if {[llength $list] > 1} {dict set routable $net $list}
     }
-    set failed [::ovrgen::route::route_all $routable 25]
+    set failed [::ovrgen::route::route_all $routable [expr {[info exists ::env(OVRGEN_PASSES)] ? $::env(OVRGEN_PASSES) : 25}]]
     ::ovrgen::route::paint
 
     # PINS
@@ -279,7 +356,7 @@ proc ::ovrgen::srdff {cell params} {
     pin VSS m1 0 -0.22 $width 0.22 inout ground
 
     if {[info exists ::env(OVRGEN_DUMP)]} {
-        foreach name {restore latch island_pa island_pb scan si_n si_p ms_n ms_p q_n q_p ck_n ck_p} {
+        foreach name {restore_a restore_b latch island_pa island_pb scan si_n si_p ms_n ms_p q_n q_p ck_n ck_p} {
             puts "DUMP $name [set $name]"
         }
         puts "DUMP width $width band_from $band_from island $island_x0 $island_x1"
@@ -335,20 +412,41 @@ proc ::ovrgen::Join {lower upper} {
     ::ovrgen::draw::rect poly [lindex $lower 0] [lindex $lower 3] [lindex $upper 1] [lindex $upper 2]
 }
 
-proc ::ovrgen::Pcon {net x y} {
+proc ::ovrgen::Pcon {net x y {terminal 1}} {
     ::ovrgen::draw::pcon $net $x $y v
-    ::ovrgen::draw::add_contact $net $x $y
+    if {$terminal} {::ovrgen::draw::add_contact $net $x $y}
 }
 
-# Poly contact on a gate at height y.
-proc ::ovrgen::Contact {net gate y} {
+proc ::ovrgen::Middle {gate} {
+    return [expr {([lindex $gate 0] + [lindex $gate 1]) / 2.0}]
+}
+
+# Metal1 as wide as a via pad from y0 to y1, for the minimum area of a
+# contact that has no wire.
+proc ::ovrgen::Pad {net x y0 y1} {
+    set box [list [expr {$x - 0.105}] $y0 [expr {$x + 0.105}] $y1]
+    ::ovrgen::draw::rect m1 {*}$box
+    ::ovrgen::route::record m1 $net {*}$box
+}
+
+# Via1 with its pads, recorded for the router.
+proc ::ovrgen::Via {net x y} {
+    ::ovrgen::draw::via1 $x $y v h
+    ::ovrgen::route::record v1 $net [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
+    ::ovrgen::route::record m1 $net [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+    ::ovrgen::route::record m2 $net [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+}
+
+# Poly contact on a gate at height y; a terminal for the router unless told
+# otherwise.
+proc ::ovrgen::Contact {net gate y {terminal 1}} {
     lassign $gate x0 x1 y0 y1
     if {$y > $y1} {
         ::ovrgen::draw::rect poly $x0 $y1 $x1 $y
     } else {
         ::ovrgen::draw::rect poly $x0 $y $x1 $y0
     }
-    Pcon $net [expr {($x0 + $x1) / 2.0}] $y
+    Pcon $net [expr {($x0 + $x1) / 2.0}] $y $terminal
 }
 
 # Points of a contact's Metal1 stub on the routing grid.

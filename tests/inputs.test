@@ -155,7 +155,8 @@ namespace eval ::inputs_test {
         ovrgen check --kit ihp-sg13g2 ovr_srdff_1
     } -result {1 {} {ovrgen: check reads netlists only and takes no --kit
 usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
-       ovrgen check [--build DIR] CELL ...}}
+       ovrgen check [--build DIR] CELL ...
+       ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] CELL ...}}
 
     # SYMBOL PIN DIRECTIONS
 

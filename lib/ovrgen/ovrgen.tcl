@@ -66,7 +66,7 @@ proc ::ovrgen::kit {kit} {
     return $folder
 }
 
-foreach file {xschem.tcl params.tcl results.tcl netlist.tcl layout.tcl inputs.tcl} {
+foreach file {xschem.tcl params.tcl results.tcl netlist.tcl layout.tcl inputs.tcl rows.tcl} {
     source [file join $::ovrgen::library $file]
 }
 unset file

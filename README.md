@@ -15,7 +15,7 @@ make check    # tests, structural checks and signoff run
 
 `make CELLS=name` builds one cell. A new variant is a copy of a cell schematic in cells/ with other values.
 
-The build needs these tools on PATH: tclsh (8.6, with tcllib), xschem, magic, netgen, klayout, ngspice, openroad, sta, yosys, iverilog and signoff, and `PDK_ROOT` must hold ihp-sg13g2. `.ci/run` checks for each of them, installs the Debian packages it uses, and runs both commands with an empty home folder.
+The build needs these tools on PATH: tclsh (8.6, with tcllib), xschem, magic, netgen, klayout, ngspice, openroad, sta, yosys, iverilog and signoff, `PDK_ROOT` must hold ihp-sg13g2, and `PYTHON_EXE` must name a Python with the klayout module, which runs the kit's DRC deck for `ovrgen rows`. `.ci/run` checks for each of them, installs the Debian packages it uses, and runs both commands with an empty home folder.
 
 ## Sign-off
 
@@ -27,7 +27,7 @@ While designing, `signoff sim signoff/ovrgen.toml BENCH --schematic` runs one be
 
 | folder | contents |
 |---|---|
-| bin/ | the ovrgen command (netlist, layout, build, check) |
+| bin/ | the ovrgen command (netlist, layout, build, check, rows) |
 | lib/ovrgen/ | Tcl package: parameters, netlisting, input check, layout driver |
 | topologies/ | xschem schematics and symbols, one per topology |
 | cells/ | one xschem schematic per cell, holding its sizes |
