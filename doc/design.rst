@@ -334,8 +334,8 @@ layout/srdff.tcl places the 52 devices of the corrected circuit in diffusion str
 
 The supplies of the upper NMOS row reach the VSS rail through a Metal1 bar under the VDD rail (y 3.26) and a drop at x 0.35. The island tap is an N+ cut between the two island strips, with Via1 to the VDDR track.
 
-The latch and restore wiring is drawn by hand. r, s2, r_n and s1 leave the latch on Metal2 at y 1.55, 1.96, 2.42 and 2.83, and the two B gates are joined on Metal2 at 2.83 left of s1. r and r_n end on their restore gates, and s2 and s1 on their restore contacts. The A gates are joined on Metal1 below the restore strips. The rest is wired by layout/route.tcl, a grid router on Metal1 and Metal2 that keeps the kit's width and spacing from all metal of other nets. Nets that come too close are routed again at a rising price until none do.
+The latch and restore wiring is drawn by hand. r, s2, r_n and s1 leave the latch on Metal2 at y 1.55, 1.96, 2.42 and 2.83, and the two B gates are joined on Metal2 at 2.83 left of s1. r and r_n end on their restore gates, and s2 and s1 on their restore contacts. The A gates are joined on Metal1 below the restore strips. The rest is wired by layout/route.tcl, a grid router on Metal1 and Metal2 that keeps the kit's width and spacing from all metal of other nets. Nets that come too close are routed again at a rising price until none do. Afterwards every Metal1 island of a net that is under the 0.09 um2 of M1.d is grown where spacing allows.
 
-With the rail devices left out of the routing, the left part routed with no conflict in one pass (a development run of 22 December 2026). The whole cell does not route yet. In ``make layout`` of 22 December 2026 (3 min 54 s), 25 passes left 11 nets in conflict (D, RESTORE, clkn, clkp, m1, restore_n, s1, s2, si_p, w1 and w2) and found no route for d_n and m2, so the cell is not wired and ``make`` does not build it. The conflicts are in the channel of the master and slave strip, where poly contacts on columns 0.255 apart leave no room for Via1 (0.41 pitch) and box in the d_n contact of the PMOS and the m2 poly contact of the NMOS.
+With the rail devices left out of the routing, the left part routed with no conflict in one pass (a development run of 22 December 2026). The whole cell does not route yet. In ``make layout`` of 22 December 2026 (2 min 19 s), 25 passes left 11 nets in conflict (D, RESTORE, clkn, clkp, m1, restore_n, s1, s2, si_p, w1 and w2) and found no route for d_n and m2, so the cell is not wired and ``make`` does not build it. The conflicts are in the channel of the master and slave strip, where poly contacts on columns 0.255 apart leave no room for Via1 (0.41 pitch) and box in the d_n contact of the PMOS and the m2 poly contact of the NMOS.
 
 The placement is 29.28 um wide (61 sites). The kit's sg13g2_sdfrbpq_1 is 35 sites and sg13g2_dfrbpq_1 is 27. About 16 um of our width is the latch, restore and scan group, which has to sit apart from the VDDV band.

@@ -22,6 +22,9 @@ namespace eval ::ovrgen::route {
     variable shapes {}          ;# {layer net x0 y0 x1 y1 wide}
     variable later {}           ;# drawing commands of routed metal
     variable present 200        ;# price of a key held by another net, in 5 nm of wire
+    variable present_start 200
+    variable present_growth 1.3
+    variable history_step 100
     variable soft
     array set soft {}
     variable history
@@ -269,7 +272,10 @@ proc ::ovrgen::route::route_all {terminals passes} {
     variable soft
     variable shapes
     variable later
-    set present 200
+    variable present_start
+    variable present_growth
+    variable history_step
+    set present $present_start
     set routed [dict create]
     set used [dict create]
     set todo [dict keys $terminals]
@@ -306,7 +312,7 @@ proc ::ovrgen::route::route_all {terminals passes} {
                         puts "CONFLICT $pass $net $other $key [lindex $xs $i] [lindex $ys $j]"
                     }
                     if {![info exists history($key)]} {set history($key) 0}
-                    incr history($key) 100
+                    incr history($key) $history_step
                 }
             }
         }
@@ -315,7 +321,7 @@ proc ::ovrgen::route::route_all {terminals passes} {
         puts "ovrgen: routing pass $pass, [dict size $contested] nets in conflict, [llength $failed] unrouted"
         set messages $failed
         if {$todo eq ""} break
-        set present [expr {int($present * 1.3)}]
+        set present [expr {int($present * $present_growth)}]
     }
     if {$todo ne "" && [dict size $contested]} {
         lappend messages "nets still in conflict after $passes passes: [lsort [dict keys $contested]]"
@@ -447,8 +453,14 @@ proc ::ovrgen::route::Search {net sources goal} {
     set bend_units [expr {round($bend_cost / $unit)}]
     set found ""
     while {$found eq ""} {
-        while {$lowest <= $highest && ![info exists bucket($lowest)]} {incr lowest}
-        if {$lowest > $highest} break
+        # Prices of contested keys leave long runs of empty buckets, so after a
+        # short scan the lowest bucket is taken from the ones that exist.
+        for {set scan 0} {$scan < 64 && $lowest <= $highest && ![info exists bucket($lowest)]} {incr scan} {incr lowest}
+        if {![info exists bucket($lowest)]} {
+            set names [array names bucket]
+            if {$names eq ""} break
+            set lowest [tcl::mathfunc::min {*}$names]
+        }
         set keys $bucket($lowest)
         unset bucket($lowest)
         foreach key $keys {
@@ -575,4 +587,123 @@ proc ::ovrgen::route::paint {} {
     variable later
     foreach command $later {{*}$command}
     set later {}
+}
+
+# METAL1 AREA
+# Grow every Metal1 island of a net whose area is under min (M1.d), along
+# the longer side of its largest shape, where the spacing to other nets
+# allows. Islands are the recorded shapes of one net that touch.
+proc ::ovrgen::route::fill_area {min} {
+    variable shapes
+    variable rule
+    set m1 {}
+    foreach shape $shapes {
+        if {[lindex $shape 0] eq "m1"} {lappend m1 $shape}
+    }
+    set count [llength $m1]
+    for {set i 0} {$i < $count} {incr i} {set parent($i) $i}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $m1 $i] - net ax0 ay0 ax1 ay1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $m1 $j] - other bx0 by0 bx1 by1
+            if {$other ne $net || $bx0 > $ax1 + 1e-6 || $bx1 < $ax0 - 1e-6 || $by0 > $ay1 + 1e-6 || $by1 < $ay0 - 1e-6} continue
+            set a [Root parent $i]
+            set b [Root parent $j]
+            if {$a != $b} {set parent($a) $b}
+        }
+    }
+    set islands [dict create]
+    for {set i 0} {$i < $count} {incr i} {dict lappend islands [Root parent $i] [lindex $m1 $i]}
+    set added 0
+    dict for {root island} $islands {
+        if {[Area $island] >= $min} continue
+        set net [lindex $island 0 1]
+        # the largest shape of the island is grown
+        set best ""
+        foreach shape $island {
+            lassign $shape - - x0 y0 x1 y1
+            if {$best eq "" || ($x1 - $x0) * ($y1 - $y0) > [lindex $best 0]} {
+                set best [list [expr {($x1 - $x0) * ($y1 - $y0)}] $x0 $y0 $x1 $y1]
+            }
+        }
+        lassign $best - x0 y0 x1 y1
+        set area [Area $island]
+        set vertical [expr {$y1 - $y0 >= $x1 - $x0}]
+        set grown ""
+        foreach along [list $vertical [expr {!$vertical}]] {
+            set side [expr {$along ? $x1 - $x0 : $y1 - $y0}]
+            set step [expr {ceil(($min - $area) / $side / 0.01) * 0.01}]
+            # the new box overlaps the island, so it grows until the union is enough
+            for {set tries 0} {$tries < 20 && $grown eq ""} {incr tries} {
+                foreach {high low} [list [expr {$step / 2.0}] [expr {$step / 2.0}] $step 0 0 $step] {
+                    set low [::ovrgen::draw::snap $low]
+                    set high [::ovrgen::draw::snap $high]
+                    if {$along} {
+                        set box [list $x0 [expr {$y0 - $low}] $x1 [expr {$y1 + $high}]]
+                    } else {
+                        set box [list [expr {$x0 - $low}] $y0 [expr {$x1 + $high}] $y1]
+                    }
+                    if {![Clear $net $box]} continue
+                    if {[Area [linsert $island 0 [list m1 $net {*}$box]]] >= $min} {set grown $box; break}
+                }
+                set step [expr {$step + 0.01}]
+            }
+            if {$grown ne ""} break
+        }
+        if {$grown eq ""} continue
+        ::ovrgen::draw::rect m1 {*}$grown
+        record m1 $net {*}$grown
+        incr added
+    }
+    return $added
+}
+
+proc ::ovrgen::route::Root {name i} {
+    upvar $name parent
+    while {$parent($i) != $i} {set i $parent($i)}
+    return $i
+}
+
+# Area of a union of rectangles, on a 5 nm raster.
+proc ::ovrgen::route::Area {island} {
+    set xs {}
+    set ys {}
+    foreach shape $island {
+        lassign $shape - - x0 y0 x1 y1
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    set area 0.0
+    for {set i 0} {$i + 1 < [llength $xs]} {incr i} {
+        set cx [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+        for {set j 0} {$j + 1 < [llength $ys]} {incr j} {
+            set cy [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+            foreach shape $island {
+                lassign $shape - - x0 y0 x1 y1
+                if {$cx > $x0 && $cx < $x1 && $cy > $y0 && $cy < $y1} {
+                    set area [expr {$area + ([lindex $xs $i+1] - [lindex $xs $i]) * ([lindex $ys $j+1] - [lindex $ys $j])}]
+                    break
+                }
+            }
+        }
+    }
+    return $area
+}
+
+# Whether a Metal1 box of a net keeps its spacing to every other net.
+proc ::ovrgen::route::Clear {net box} {
+    variable shapes
+    variable rule
+    lassign $box x0 y0 x1 y1
+    foreach shape $shapes {
+        lassign $shape layer other sx0 sy0 sx1 sy1 wide
+        if {$layer ne "m1" || $other eq $net} continue
+        set space [expr {$wide ? $rule(m1,wide_space) : $rule(m1,space)}]
+        if {$sx0 < $x1 + $space - 1e-6 && $sx1 > $x0 - $space + 1e-6 && $sy0 < $y1 + $space - 1e-6 && $sy1 > $y0 - $space + 1e-6} {
+            return 0
+        }
+    }
+    return 1
 }

@@ -280,6 +280,7 @@ proc ::ovrgen::srdff {cell params} {
     set gate [lindex [Get $restore_a g.r] 0]
     Contact r $gate $ch 0
     Via r [Middle $gate] $ch
+    Pad r [Middle $gate] 1.25 $ch
     dict set ends r [Middle $gate]
     set gate [lindex [Get $restore_b g.r_n] 0]
     Contact r_n $gate $ch 0
@@ -339,6 +340,7 @@ proc ::ovrgen::srdff {cell params} {
     }
     set failed [::ovrgen::route::route_all $routable [expr {[info exists ::env(OVRGEN_PASSES)] ? $::env(OVRGEN_PASSES) : 25}]]
     ::ovrgen::route::paint
+    ::ovrgen::route::fill_area 0.09
 
     # PINS
     set index 0
