@@ -329,13 +329,25 @@ Layout of ovr_srdff_1
 layout/srdff.tcl places the 52 devices of the corrected circuit in diffusion strips, from left to right:
 
 - The retention latch, its save stacks and the SO driver. Their PMOS sit in the VDDR island and their NMOS in the row above it (y 1.90), and the island starts at the 2.10 edge clearance (x 2.10 to 6.80). The two latch inverters share one VSS contact in the middle, with the save stacks on either side and the SO driver at the right end. Every contact of the latch is 0.41 from its gate centres, so that each column holds a Metal1 lane or a via.
-- The restore networks with the A devices, in two strips in the same NMOS row. r and r_n take the outer ends and the two A gates meet in the middle, inside the span of the RESTORE gates. Then the scan networks. Their poly contacts sit in a row at y 1.55 below the devices.
-- From the VDDV band on, the rail devices: the SI inverters, then the RESTORE and D inverters with the master and slave in one strip, then the Q driver and the clock inverters. The band starts where the scan strip ends plus NW spacing, which is more than 1.80 from the island here. NMOS start at y 0.48 and PMOS end at y 3.30, which keeps every gate 0.33 from the ties. Each clocked pair has its NMOS and PMOS clock gates in one column, so the gates beside it are split. Their poly contacts are at y 1.44 (NMOS) and 2.08 (PMOS), and shared gates take theirs at 1.76.
+- The restore networks with the A devices, then the scan networks, in the same NMOS row. Their poly contacts sit in a row at y 1.55 below the devices.
+- From the VDDV band on, the rail devices: the SI inverters, the RESTORE inverter, the Q driver, the clock inverters, and the slave and master in one core. NMOS start at y 0.48 and PMOS end at y 3.30, which keeps every gate 0.33 from the ties.
+
+In the core every gate column carries the same net on its NMOS and PMOS, so that it takes a single poly contact (at y 2.08). The transmission gates and clocked inverters have opposite clocks on their NMOS and PMOS, so the two chains are broken in four places and their devices paired across different stages:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Order (contacts in brackets, | a diffusion break)
+   * - NMOS
+     - [s2] s1 [VSS] s2 [fsn] clkn [s1] clkp [m2] | [VSS] m2 [fmn] clkp [m1] clkn [d_n] | [m2] m1 [VSS] D [d_n]
+   * - PMOS
+     - [s2] s1 [VDD] s2 [fsp] | [m2] clkn [s1] clkp [fsp] | [VDD] m2 [fmp] | [d_n] clkp [m1] clkn [fmp] | [m2] m1 [VDD] D [d_n]
 
 The supplies of the upper NMOS row reach the VSS rail through a Metal1 bar under the VDD rail (y 3.26) and a drop at x 0.35. The island tap is an N+ cut between the two island strips, with Via1 to the VDDR track.
 
-The latch and restore wiring is drawn by hand. r, s2, r_n and s1 leave the latch on Metal2 at y 1.55, 1.96, 2.42 and 2.83, and the two B gates are joined on Metal2 at 2.83 left of s1. r and r_n end on their restore gates, and s2 and s1 on their restore contacts. The A gates are joined on Metal1 below the restore strips. The rest is wired by layout/route.tcl, a grid router on Metal1 and Metal2 that keeps the kit's width and spacing from all metal of other nets. Nets that come too close are routed again at a rising price until none do. Afterwards every Metal1 island of a net that is under the 0.09 um2 of M1.d is grown where spacing allows.
+Most of the wiring is drawn by hand. In the latch, r, s2, r_n and s1 leave on Metal2 at y 1.55, 1.96, 2.42 and 2.83, and the two B gates are joined on Metal2 at 2.83 left of s1. In the core, fsp, fmp, d_n, m1, m2 and the inner loops of s1 and s2 run on five Metal2 tracks at y 1.53, 1.94, 2.35, 2.76 and 3.17, and clkn and clkp run from the clock inverters to their gates. The lowest track keeps the 0.24 of M2.e from the VDDR track. The remaining nets are wired by layout/route.tcl, a grid router on Metal1 and Metal2 that keeps the kit's width and spacing from all metal of other nets. Nets that come too close are routed again at a rising price until none do. Afterwards every Metal1 island of a net that is under the 0.09 um2 of M1.d is grown where spacing allows.
 
-With the rail devices left out of the routing, the left part routed with no conflict in one pass (a development run of 22 December 2026). The whole cell does not route yet. In ``make layout`` of 22 December 2026 (2 min 19 s), 25 passes left 11 nets in conflict (D, RESTORE, clkn, clkp, m1, restore_n, s1, s2, si_p, w1 and w2) and found no route for d_n and m2, so the cell is not wired and ``make`` does not build it. The conflicts are in the channel of the master and slave strip, where poly contacts on columns 0.255 apart leave no room for Via1 (0.41 pitch) and box in the d_n contact of the PMOS and the m2 poly contact of the NMOS.
+The cell does not route yet. In ``make layout`` of 22 December 2026 (38 s), 25 passes left RESTORE and s2 in conflict on Metal2 near x 18, where RESTORE reaches the gate of the RESTORE inverter and s2 passes on its way from the latch to the core. The same build with OVRGEN_KEEP_BAD set, which goes on to Magic's DRC, reports 8 errors, all in metal from that conflict and the router's wiring. With the latch and restore wiring drawn by hand instead (the restore strip split in two, r and r_n ending on their gates), the left part routed alone with no conflict, but with the rail devices added the router left 9 nets in conflict, so that variant was not kept.
 
-The placement is 29.28 um wide (61 sites). The kit's sg13g2_sdfrbpq_1 is 35 sites and sg13g2_dfrbpq_1 is 27. About 16 um of our width is the latch, restore and scan group, which has to sit apart from the VDDV band.
+The placement is 32.64 um wide (68 sites). The kit's sg13g2_sdfrbpq_1 is 35 sites and sg13g2_dfrbpq_1 is 27. About 16 um of our width is the latch, restore and scan group, which has to sit apart from the VDDV band, and the core's diffusion breaks add about 2 um. The last PMOS keeps its pSD 0.47 from the right edge, because kit neighbours reach up to 0.16 past their edge with pSD (pSD.b, reported by ``signoff run --only abutment`` on an unwired trial layout of 22 December 2026).

@@ -11,6 +11,7 @@ namespace eval ::ovrgen::draw {
     variable pc_active 0.14     ;# Cnt.e
     variable cut_narrow 0.14    ;# dogbone contact to gate, so that the contact's Activ keeps Gat.d from the poly end
     variable wide_pitch 0.41    ;# contact to gate centre, so that each column holds a Metal1 lane or a via
+    variable act_space 0.21     ;# Act.b, across a diffusion break
 
     # VIA1
     variable via 0.20           ;# Via1 with its Metal2 enclosure, as Magic draws it
@@ -94,12 +95,14 @@ proc ::ovrgen::draw::via1 {x y {dir v} {m2dir ""}} {
 }
 
 # A diffusion strip: contacts and gates from left to right, starting with the
-# left diffusion edge at x. Elements are {c NET ?w?}, {g NET W ?L?} and {s GAP},
-# which widens the next gap between two gates. The strip is aligned at y on
+# left diffusion edge at x. Elements are {c NET ?w?}, {g NET W ?L?}, {s GAP},
+# which widens the next gap, and {b}, a diffusion break between two contacts.
+# The strip is aligned at y on
 # its bottom (align b) or top (align t) edge. Contacts stop inset short of
 # the other edge.
 # Returns a dict: c.NET and g.NET map to lists of {x y0 y1} for contacts and
-# {x0 x1 y0 y1} for gates, in order; right is the right diffusion edge.
+# {x0 x1 y0 y1} for gates, in order; breaks lists the {x0 x1} of each break;
+# right is the right diffusion edge.
 proc ::ovrgen::draw::strip {type x y align elements {inset 0}} {
     variable cut
     variable cut_gate
@@ -109,6 +112,7 @@ proc ::ovrgen::draw::strip {type x y align elements {inset 0}} {
     variable poly_space
     variable wide_pitch
     variable cut_narrow
+    variable act_space
 
     set diff [dict get {n ndiff p pdiff} $type]
     set con [dict get {n ndc p pdc} $type]
@@ -121,21 +125,25 @@ proc ::ovrgen::draw::strip {type x y align elements {inset 0}} {
     set wide 0
     set last_length 0.13
     set last_narrow 0
+    set extra 0
     set items {}
     foreach element $elements {
         switch -- [lindex $element 0] {
             c {
-                # a wide contact keeps 0.39 between its centre and the
+                # a wide contact keeps 0.41 between its centre and the
                 # centres of its gates, room for a poly contact beside it
                 set wide [expr {[lindex $element 2] eq "w"}]
                 if {$previous eq ""} {
                     set cx [expr {$cursor + $cut_encl + $half}]
+                } elseif {$previous eq "b"} {
+                    set cx [expr {$cursor + $act_space + $cut_encl + $half}]
                 } elseif {$previous eq "c"} {
                     error "two contacts in a row in the strip at x $x"
                 } else {
                     set gap [expr {$last_narrow ? $cut_narrow : $cut_gate}]
                     if {$wide} {set gap [expr {max($gap, $wide_pitch - $half - $last_length / 2.0)}]}
-                    set cx [expr {$cursor + $gap + $half}]
+                    set cx [expr {$cursor + $gap + $extra + $half}]
+                    set extra 0
                 }
                 lappend items [list c [lindex $element 1] [snap $cx] 0]
                 set cursor [expr {$cx + $half}]
@@ -148,9 +156,9 @@ proc ::ovrgen::draw::strip {type x y align elements {inset 0}} {
                 if {$previous eq "c"} {
                     set gap [expr {$narrow ? $cut_narrow : $cut_gate}]
                     if {$wide} {set gap [expr {max($gap, $wide_pitch - $half - $l / 2.0)}]}
-                    set gx [expr {$cursor + $gap}]
+                    set gx [expr {$cursor + $gap + $extra}]
                 } elseif {$previous eq "g"} {
-                    set gx [expr {$cursor + $gap}]
+                    set gx [expr {$cursor + $gap + $extra}]
                 } else {
                     error "the strip at x $x must start with a contact"
                 }
@@ -160,10 +168,17 @@ proc ::ovrgen::draw::strip {type x y align elements {inset 0}} {
                 set last_narrow $narrow
                 set wide 0
                 set gap $poly_space
+                set extra 0
                 set previous g
             }
             s {
-                set gap [expr {$poly_space + [lindex $element 1]}]
+                set extra [lindex $element 1]
+            }
+            b {
+                if {$previous ne "c"} {error "a break in the strip at x $x must follow a contact"}
+                lappend items [list b]
+                set cursor [expr {$cursor + $cut_encl}]
+                set previous b
             }
             default {
                 error "unknown strip element $element"
@@ -181,7 +196,7 @@ proc ::ovrgen::draw::strip {type x y align elements {inset 0}} {
         # poly. A gate narrower than a contact gets a dogbone.
         set heights {}
         foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
-            if {$j >= 0 && $j < $count} {lappend heights [lindex $items $j 4]}
+            if {$j >= 0 && $j < $count && [lindex $items $j 0] eq "g"} {lappend heights [lindex $items $j 4]}
         }
         lset items $i 3 [expr {max($cut + 2 * $cut_encl, [tcl::mathfunc::min {*}$heights])}]
     }
@@ -190,7 +205,11 @@ proc ::ovrgen::draw::strip {type x y align elements {inset 0}} {
     set result [dict create]
     for {set i 0} {$i < $count} {incr i} {
         set item [lindex $items $i]
-        if {[lindex $item 0] eq "c"} {
+        if {[lindex $item 0] eq "b"} {
+            set x0 [expr {[lindex $items [expr {$i - 1}] 2] + $half + $cut_encl}]
+            set x1 [expr {[lindex $items [expr {$i + 1}] 2] - $half - $cut_encl}]
+            dict lappend result breaks [list [snap $x0] [snap $x1]]
+        } elseif {[lindex $item 0] eq "c"} {
             lassign $item - net cx h
             lassign [Span $y $align $h] y0 y1
             rect $diff [expr {$cx - $half - $cut_encl}] $y0 [expr {$cx + $half + $cut_encl}] $y1

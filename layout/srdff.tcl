@@ -76,17 +76,13 @@ proc ::ovrgen::srdff {cell params} {
     ::ovrgen::route::record m1 VDDR [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
 
     # RESTORE PATHS AND A, IN THE UPPER NMOS ROW RIGHT OF THE LATCH
-    # Two strips, so that r and r_n sit at the outer ends and the two A
-    # gates meet in the middle, inside the span of the RESTORE gates.
     set xr [expr {[dict get $latch right] + $act_gap}]
-    set restore_a [strip n $xr $yu b [Wide [list \
-        {c VSS} [list g r $wn_saved] {c wr2} [list g RESTORE $wn_write2] {c w2} [list g A $wn_write2] {c s2}]]]
-    set xr [expr {[dict get $restore_a right] + $act_gap}]
-    set restore_b [strip n $xr $yu b [Wide [list \
-        {c s1} [list g A $wn_write1] {c w1} [list g RESTORE $wn_write1] {c wr1} [list g r_n $wn_saved] {c VSS}]]]
+    set restore [strip n $xr $yu b [Wide [list \
+        {c s2} [list g A $wn_write2] {c w2} [list g RESTORE $wn_write2] {c wr2} [list g r $wn_saved] \
+        {c VSS} [list g r_n $wn_saved] {c wr1} [list g RESTORE $wn_write1] {c w1} [list g A $wn_write1] {c s1}]]]
 
     # SCAN PATHS, IN THE UPPER NMOS ROW BETWEEN THE ISLAND AND THE BAND
-    set xs [expr {[dict get $restore_b right] + $act_gap}]
+    set xs [expr {[dict get $restore right] + $act_gap}]
     set scan [strip n $xs $yu b [Wide [list \
         {c w1} [list g restore_n $wn_write1] {c ws1} [list g si_n $wn_write1] {c VSS} \
         [list g si_p $wn_write2] {c ws2} [list g restore_n $wn_write2] {c w2}]]]
@@ -98,23 +94,13 @@ proc ::ovrgen::srdff {cell params} {
     set si_n [strip n $xc $yn b [Sized $si_elements n $params VSS] $inset]
     set si_p [strip p $xc $yp t [Sized $si_elements p $params VDD] $inset]
 
-    # RESTORE INVERTER, D INVERTER, MASTER AND SLAVE
-    # Each clocked pair is drawn with its NMOS and PMOS clock gates in one
-    # column, so the gates beside them are split between two nets.
+    # RESTORE INVERTER
     set xc [expr {[dict get $si_n right] + $act_gap}]
-    set ms_n [strip n $xc $yn b [list \
-        {c restore_n w} [list g RESTORE $wn_local] {c VSS} [list g D $wn_d] {c d_n} \
-        [list g clkn $wn_tg] {c m1 w} [list g clkp $wn_core] {c fmn} [list g m2 $wn_core] {c VSS} \
-        [list g m1 $wn_master] {c m2} [list g clkp $wn_tgs] {c s1 w} [list g clkn $wn_core] {c fsn} \
-        [list g s2 $wn_core] {c VSS} [list g s1 $wn_slave] {c s2 w}] $inset]
-    set ms_p [strip p $xc $yp t [list \
-        {c restore_n w} [list g RESTORE $wp_local] {c VDD} [list g m2 $wp_core] {c fmp} \
-        [list g clkn $wp_core] {c m1 w} [list g clkp $wp_tg] {c d_n} [list g D $wp_d] {c VDD} \
-        [list g s2 $wp_core] {c fsp} [list g clkp $wp_core] {c s1 w} [list g clkn $wp_tgs] {c m2} \
-        [list g m1 $wp_master] {c VDD} [list g s1 $wp_slave] {c s2 w}] $inset]
+    set rs_n [strip n $xc $yn b [list {c restore_n w} [list g RESTORE $wn_local] {c VSS}] $inset]
+    set rs_p [strip p $xc $yp t [list {c restore_n w} [list g RESTORE $wp_local] {c VDD}] $inset]
 
     # Q DRIVER
-    set xc [expr {[dict get $ms_n right] + $act_gap}]
+    set xc [expr {[dict get $rs_n right] + $act_gap}]
     set q_n [strip n $xc $yn b [list {c q_n w} [list g s1 $wn_qb] {c VSS} [list g q_n $wn_q] {c Q w}] $inset]
     set q_p [strip p $xc $yp t [list {c q_n w} [list g s1 $wp_qb] {c VDD} [list g q_n $wp_q] {c Q w}] $inset]
 
@@ -123,26 +109,65 @@ proc ::ovrgen::srdff {cell params} {
     set ck_n [strip n $xc $yn b [list {c clkp w} [list g clkn $wn_clk] {c VSS} [list g CLK $wn_clk] {c clkn w}] $inset]
     set ck_p [strip p $xc $yp t [list {c clkp w} [list g clkn $wp_clk] {c VDD} [list g CLK $wp_clk] {c clkn w}] $inset]
 
-    foreach {n p} [list $si_n $si_p $ms_n $ms_p $q_n $q_p $ck_n $ck_p] {
+    # SLAVE AND MASTER
+    # Every gate column carries one net on both sides, so that it takes a
+    # single poly contact. The PMOS and NMOS chains break in different
+    # places, and a side without a break spans it with a longer contact gap.
+    set span [expr {2 * 0.15 + $act_gap}]
+    set lane [expr {0.41 - 0.255}]     ;# a wide contact over a normal one
+    set apart 0.12      ;# clkp and m1 vias side by side on one track
+    set xc [expr {[dict get $ck_n right] + $act_gap}]
+    set core_n [strip n $xc $yn b [list \
+        {c s2 w} [list g s1 $wn_slave] {c VSS} [list g s2 $wn_core] {c fsn} [list s [expr {$span + $lane}]] \
+        [list g clkn $wn_core] {c s1 w} [list g clkp $wn_tgs] {c m2} {b} {c VSS} \
+        [list g m2 $wn_core] {c fmn} [list s [expr {$span + $lane}]] [list g clkp $wn_core] [list s $apart] {c m1 w} \
+        [list g clkn $wn_tg] {c d_n w} {b} {c m2 w} [list g m1 $wn_master] {c VSS} \
+        [list g D $wn_d] {c d_n w}] $inset]
+    set core_p [strip p $xc $yp t [list \
+        {c s2 w} [list g s1 $wp_slave] {c VDD} [list g s2 $wp_core] {c fsp} {b} {c m2 w} \
+        [list g clkn $wp_tgs] {c s1 w} [list g clkp $wp_core] {c fsp} {b} {c VDD} \
+        [list g m2 $wp_core] {c fmp} {b} {c d_n w} [list g clkp $wp_tg] [list s $apart] {c m1 w} \
+        [list g clkn $wp_core] {c fmp w} {b} {c m2 w} [list g m1 $wp_master] {c VDD} \
+        [list g D $wp_d] {c d_n w}] $inset]
+
+    set rail [list $si_n $si_p $rs_n $rs_p $q_n $q_p $ck_n $ck_p $core_n $core_p]
+    foreach {n p} $rail {
         if {abs([dict get $n right] - [dict get $p right]) > 0.001} {
             error "the rail NMOS and PMOS strips do not line up"
+        }
+        set gates_n [lsort -real -index 0 [concat {*}[lmap net [Gates $n] {Get $n g.$net}]]]
+        set gates_p [lsort -real -index 0 [concat {*}[lmap net [Gates $p] {Get $p g.$net}]]]
+        if {[llength $gates_n] != [llength $gates_p]} {error "the rail NMOS and PMOS strips differ in gates"}
+        foreach gn $gates_n gp $gates_p {
+            if {abs([lindex $gn 0] - [lindex $gp 0]) > 0.001} {
+                error "the rail gates at x [lindex $gn 0] and [lindex $gp 0] do not line up"
+            }
+        }
+        foreach gap [concat [Get $n breaks] [Get $p breaks]] {
+            foreach gate $gates_n {
+                if {[lindex $gate 1] > [lindex $gap 0] && [lindex $gate 0] < [lindex $gap 1]} {
+                    error "the gate at x [lindex $gate 0] falls in a diffusion break"
+                }
+            }
         }
     }
 
     # FRAME
-    set width [expr {ceil(([dict get $ck_n right] + 0.15) / $site - 1e-6) * $site}]
+    # The pSD around the last PMOS (0.18 past its Activ) keeps pSD.b from kit
+    # neighbours whose pSD reaches up to 0.16 past their edge.
+    set width [expr {ceil(([dict get $core_n right] + 0.18 + 0.31 + 0.16) / $site - 1e-6) * $site}]
     frame $width $band_from
     ::ovrgen::route::record m1 VSS 0 -0.22 $width 0.22 1
     ::ovrgen::route::record m1 VDD 0 3.56 $width 4.00 1
 
     # SUPPLIES
-    foreach strip [list $si_n $ms_n $q_n $ck_n] {
+    foreach {strip -} $rail {
         foreach c [Get $strip c.VSS] {
             lassign $c x y0 y1
             Wire m1 VSS $x 0 $x [expr {$y0 + 0.1}]
         }
     }
-    foreach strip [list $si_p $ms_p $q_p $ck_p] {
+    foreach {- strip} $rail {
         foreach c [Get $strip c.VDD] {
             lassign $c x y0 y1
             Wire m1 VDD $x [expr {$y1 - 0.1}] $x $height
@@ -152,7 +177,7 @@ proc ::ovrgen::srdff {cell params} {
     # the left edge, where nothing else is drawn.
     set left 0.35
     Wire m1 VSS $left 0 $left $bar [lindex [Get $scan c.VSS] end 0] $bar
-    foreach strip [list $restore_a $restore_b $latch $scan] {
+    foreach strip [list $restore $latch $scan] {
         foreach c [Get $strip c.VSS] {
             lassign $c x y0 y1
             Wire m1 VSS $x [expr {$y1 - 0.1}] $x $bar
@@ -168,51 +193,134 @@ proc ::ovrgen::srdff {cell params} {
     }
 
     # GATES SHARED BY NMOS AND PMOS
-    foreach {n p} [list $si_n $si_p $q_n $q_p $ck_n $ck_p] {
+    foreach {n p} $rail {
         foreach net [Gates $n] {
             foreach gn [Get $n g.$net] gp [Get $p g.$net] {Join $gn $gp}
         }
     }
-    foreach {net index} {RESTORE 0 clkn 0 clkp 0 clkp 1 clkn 1} {
-        Join [lindex [Get $ms_n g.$net] $index] [Pick $ms_p g.$net [lindex [Get $ms_n g.$net] $index]]
-    }
-    Join [lindex [Get $ms_n g.s1] 0] [lindex [Get $ms_p g.s1] 0]
     Join [lindex [Get $island_pa g.r_n] 0] [lindex [Get $latch g.r_n] 0]
     Join [lindex [Get $island_pa g.r] 0] [lindex [Get $latch g.r] 0]
     Join [lindex [Get $island_pb g.r_n] 0] [lindex [Get $latch g.r_n] 1]
 
     # POLY CONTACTS
     # restore paths and scan paths
-    foreach strip [list $restore_a $restore_b] {
-        foreach g [Get $strip g.RESTORE] {Contact RESTORE $g $ch}
+    foreach net {A RESTORE r r_n} {
+        foreach g [Get $restore g.$net] {Contact $net $g $ch}
     }
     foreach net {restore_n si_p si_n} {
         foreach g [Get $scan g.$net] {Contact $net $g $ch}
     }
 
-    # rail strips: split columns low (NMOS) and high (PMOS), shared ones between
-    set top_n [expr {$yn + max($wn_d, $wn_tg, $wn_core, $wn_master, $wn_tgs, $wn_slave, $wn_local)}]
-    set bottom_p [expr {$yp - max($wp_d, $wp_tg, $wp_core, $wp_master, $wp_tgs, $wp_slave, $wp_local)}]
-    set low [expr {$top_n + $pc_gap}]
-    set high [expr {$bottom_p - $pc_gap}]
-    if {$high - $low < 0.48} {error "the rail devices leave no room for two poly contacts in one column"}
+    # rail strips
     set top_n [expr {$yn + max($wn_si, $wn_local, $wn_qb, $wn_q, $wn_clk)}]
     set bottom_p [expr {$yp - max($wp_si, $wp_local, $wp_qb, $wp_q, $wp_clk)}]
-    set mid [expr {($low + $high) / 2.0}]
-    if {$mid - 0.15 - $pc_gap + 0.08 < $top_n || $mid + 0.15 + $pc_gap - 0.08 > $bottom_p} {
-        error "the rail devices leave no room for poly contacts between them"
+    set mid [expr {($top_n + $bottom_p) / 2.0}]
+    if {$bottom_p - $top_n < 2 * $pc_gap} {error "the rail devices leave no room for poly contacts between them"}
+    foreach {strip -} [lrange $rail 0 end-2] {
+        foreach net [Gates $strip] {
+            foreach g [Get $strip g.$net] {Contact $net $g $mid}
+        }
     }
-    foreach {strip net index y} [list \
-            $si_n si_n 0 $mid  $si_n SI 0 $mid \
-            $ms_n RESTORE 0 $mid  $ms_n D 0 $low  $ms_p m2 0 $high  $ms_n clkn 0 $mid  $ms_n clkp 0 $mid \
-            $ms_n m2 0 $low  $ms_p D 0 $high  $ms_n m1 0 $low  $ms_p s2 0 $high  $ms_n clkp 1 $mid \
-            $ms_n clkn 1 $mid  $ms_n s2 0 $low  $ms_p m1 0 $high  $ms_n s1 0 $mid \
-            $q_n s1 0 $mid  $q_n q_n 0 $mid  $ck_n clkn 0 $mid  $ck_n CLK 0 $mid] {
-        Contact $net [lindex [Get $strip g.$net] $index] $y
+    # The core's poly contacts sit high, so that NMOS nets can reach Metal2
+    # under them.
+    set top_n [expr {$yn + max($wn_d, $wn_tg, $wn_core, $wn_master, $wn_tgs, $wn_slave)}]
+    set bottom_p [expr {$yp - max($wp_d, $wp_tg, $wp_core, $wp_master, $wp_tgs, $wp_slave)}]
+    set row [expr {$bottom_p - $pc_gap}]
+    if {$row - $pc_gap < $top_n} {error "the core devices leave no room for poly contacts between them"}
+    foreach net [Gates $core_n] {
+        foreach g [Get $core_n g.$net] {Contact $net $g $row}
     }
 
+    # CORE WIRING
+    # Five Metal2 tracks run at via pitch over the core, the lowest one clear
+    # of the VDDR track. The nets local to the core and the clocks are drawn
+    # on them here, and the router only brings s1 and s2 in from the left.
+    set core_tracks [lmap i {0 1 2 3 4} {expr {1.53 + 0.41 * $i}}]
+    lassign $core_tracks low middle high clock top
+    foreach net {fsp fmp} {
+        lassign [Get $core_p c.$net] a b
+        Via $net [lindex $a 0] $top
+        Via $net [lindex $b 0] $top
+        Wire m2 $net [lindex $a 0] $top [lindex $b 0] $top
+    }
+
+    lassign [Get $core_p c.d_n] dp column
+    set dn [lindex [Get $core_n c.d_n] 0]
+    Wire m1 d_n [lindex $dp 0] [expr {[lindex $dp 1] + 0.1}] [lindex $dp 0] $low
+    Wire m1 d_n [lindex $dn 0] [expr {[lindex $dn 2] - 0.1}] [lindex $dn 0] $low
+    foreach c [list $dp $dn $column] {Via d_n [lindex $c 0] $low}
+    Wire m2 d_n [lindex $dp 0] $low [lindex $column 0] $low
+
+    # The router takes s1 and s2 to their core columns, so their poly
+    # contacts here are no terminals, and the Metal2 between them counts as
+    # part of the column.
+    set joined {}
+    set reach [dict create]
+    set gate [Middle [lindex [Get $core_n g.s2] 0]]
+    set x0 [lindex [Get $core_n c.s2] 0 0]
+    lappend joined [list s2 [::ovrgen::draw::snap $gate]]
+    Wire m1 s2 $gate $row $gate $low
+    Via s2 $x0 $low
+    Via s2 $gate $low
+    Wire m2 s2 $x0 $low $gate $low
+    dict set reach [list s2 [::ovrgen::draw::snap $x0] 0] [list [list m2 $x0 $low] [list m2 $gate $low]]
+
+    set gate [Middle [lindex [Get $core_n g.s1] 0]]
+    set x0 [lindex [Get $core_n c.s1] 0 0]
+    lappend joined [list s1 [::ovrgen::draw::snap $gate]]
+    Via s1 $gate $middle
+    Via s1 $x0 $middle
+    Wire m2 s1 $gate $middle $x0 $middle
+    dict set reach [list s1 [::ovrgen::draw::snap $x0] 0] [list [list m2 $x0 $middle] [list m2 $gate $middle]]
+
+    set mp [lindex [Get $core_p c.m2] 0]
+    set mn [lindex [Get $core_n c.m2] 0]
+    set gate [Middle [lindex [Get $core_n g.m2] 0]]
+    set column [lindex [Get $core_p c.m2] end 0]
+    Wire m1 m2 [lindex $mp 0] [expr {[lindex $mp 1] + 0.1}] [lindex $mp 0] $low
+    Wire m1 m2 [lindex $mn 0] [expr {[lindex $mn 2] - 0.1}] [lindex $mn 0] $low
+    Wire m1 m2 $gate $row $gate $low
+    foreach x [list [lindex $mp 0] [lindex $mn 0] $gate] {Via m2 $x $low}
+    Wire m2 m2 [lindex $mp 0] $low $gate $low
+    Via m2 $gate $middle
+    Via m2 $column $middle
+    Wire m2 m2 $gate $middle $column $middle
+
+    set x0 [lindex [Get $core_n c.m1] 0 0]
+    set x1 [Middle [lindex [Get $core_n g.m1] 0]]
+    Wire m1 m1 $x1 $row $x1 $high
+    Via m1 $x0 $high
+    Via m1 $x1 $high
+    Wire m2 m1 $x0 $high $x1 $high
+
+    foreach {net y} [list clkp $high clkn $clock] {
+        set xs {}
+        foreach gate [Get $core_n g.$net] {
+            set x [Middle $gate]
+            Wire m1 $net $x $row $x $y
+            Via $net $x $y
+            lappend xs $x
+        }
+        Wire m2 $net [lindex $xs 0] $y [lindex $xs end] $y
+    }
+
+    # The clock inverters drive the core taps straight along their tracks.
+    # The clkn gate beside them takes its via on the lowest track, below
+    # the VDD contact next to it.
+    set x [lindex [Get $ck_n c.clkp] 0 0]
+    Via clkp $x $high
+    Wire m2 clkp $x $high [Middle [lindex [Get $core_n g.clkp] 0]] $high
+    set x [lindex [Get $ck_n c.clkn] 0 0]
+    set gate [Middle [lindex [Get $ck_n g.clkn] 0]]
+    Wire m1 clkn $gate $mid $gate $low
+    Via clkn $gate $low
+    Via clkn $x $low
+    Via clkn $x $clock
+    Wire m2 clkn $gate $low $x $low
+    Wire m2 clkn $x $clock [Middle [lindex [Get $core_n g.clkn] 0]] $clock
+
     # COLUMNS BETWEEN NMOS AND PMOS
-    foreach {n p} [list $si_n $si_p $ms_n $ms_p $q_n $q_p $ck_n $ck_p] {
+    foreach {n p} $rail {
         foreach key [dict keys $n c.*] {
             set net [string range $key 2 end]
             if {$net in {VSS VDD} || ![dict exists $p $key]} continue
@@ -241,6 +349,7 @@ proc ::ovrgen::srdff {cell params} {
     lassign [Get $latch g.B] b2 b1
     set gs2 [lindex [Get $latch g.s2] 0]
     set gs1 [lindex [Get $latch g.s1] 0]
+    set xend [expr {[dict get $latch right] + 0.1}]
     set starts [dict create]
 
     Via r $xlr 1.55
@@ -275,59 +384,45 @@ proc ::ovrgen::srdff {cell params} {
     }
     Wire m2 B [Middle $b2] 2.83 [Middle $b1] 2.83
 
-    # r and r_n end on their restore gates, s2 and s1 on their restore
-    # contacts, which the router takes on to the rail devices
-    set gate [lindex [Get $restore_a g.r] 0]
-    Contact r $gate $ch 0
-    Via r [Middle $gate] $ch
-    Pad r [Middle $gate] 1.25 $ch
-    dict set ends r [Middle $gate]
-    set gate [lindex [Get $restore_b g.r_n] 0]
-    Contact r_n $gate $ch 0
-    Wire m1 r_n [Middle $gate] $ch [Middle $gate] 2.42
-    Via r_n [Middle $gate] 2.42
-    dict set ends r_n [Middle $gate]
-    set x [lindex [Get $restore_a c.s2] 0 0]
-    Via s2 $x 1.96
-    dict set ends s2 $x
-    set x [lindex [Get $restore_b c.s1] 0 0]
-    Wire m1 s1 $x 2.5 $x 2.83
-    Via s1 $x 2.83
-    dict set ends s1 $x
+    set leaving [dict create]
     dict for {net y} $tracks {
-        Wire m2 $net [dict get $starts $net] $y [dict get $ends $net] $y
+        Wire m2 $net [dict get $starts $net] $y $xend $y
+        set points {}
+        for {set x [expr {$xend - 0.6}]} {$x <= $xend + 1e-6} {set x [expr {$x + 0.1}]} {
+            lappend points [list m2 [::ovrgen::draw::snap $x] $y]
+        }
+        dict set leaving $net $points
     }
-
-    # Metal1 area of the contacts between two devices in series
-    foreach {strip net} [list $restore_a wr2 $restore_b wr1] {
-        lassign [lindex [Get $strip c.$net] 0] x y0 y1
-        Pad $net $x [expr {$y0 + 0.02}] [expr {$y0 + 0.55}]
-    }
-
-    # the two A gates meet below the restore strips
-    lassign [list [lindex [Get $restore_a g.A] 0] [lindex [Get $restore_b g.A] 0]] left right
-    foreach gate [list $left $right] {Contact A $gate $ch 0}
-    Wire m1 A [Middle $left] $ch [Middle $left] 1.1 [Middle $right] 1.1 [Middle $right] $ch
 
     # ROUTING
-    set nets {s1 s2 w1 w2 RESTORE restore_n si_n si_p m1 m2 d_n D clkn clkp q_n}
+    set nets {r r_n s1 s2 w1 w2 A RESTORE restore_n si_n si_p D q_n}
     set terminals [dict create]
     foreach net $nets {dict set terminals $net {}}
-    foreach strip [list $restore_a $restore_b $scan $si_n $si_p $ms_n $ms_p $q_n $q_p $ck_n $ck_p] {
+    dict for {net points} $leaving {dict lappend terminals $net $points}
+    # A rail NMOS and PMOS contact in one column make one terminal.
+    set stubs [dict create]
+    foreach strip [concat [list $restore $scan] $rail] {
         foreach key [dict keys $strip c.*] {
             set net [string range $key 2 end]
             if {![dict exists $terminals $net]} continue
             foreach c [dict get $strip $key] {
                 lassign $c x y0 y1
-                dict lappend terminals $net [Stub $x $y0 $y1]
+                set at [list $net [::ovrgen::draw::snap $x] [expr {$strip in [list $restore $scan]}]]
+                dict lappend stubs $at {*}[Stub $x $y0 $y1]
             }
         }
     }
+    dict for {at points} $stubs {
+        if {[dict exists $reach $at]} {lappend points {*}[dict get $reach $at]}
+        dict lappend terminals [lindex $at 0] $points
+    }
     foreach {net x y} [::ovrgen::draw::contacts] {
-        if {[dict exists $terminals $net]} {dict lappend terminals $net [list [list m1 $x $y]]}
+        if {![dict exists $terminals $net] || [list $net $x] in $joined} continue
+        dict lappend terminals $net [list [list m1 $x $y]]
     }
     set points {}
     dict for {net list} $terminals {foreach t $list {lappend points {*}$t}}
+    foreach y $core_tracks {lappend points [list m2 $xc $y]}
     set keepout [list \
         [list m1 -1 -1 0.12 5] [list m1 [expr {$width - 0.12}] -1 [expr {$width + 1}] 5] \
         [list m2 -1 -1 0.12 5] [list m2 [expr {$width - 0.12}] -1 [expr {$width + 1}] 5] \
@@ -358,7 +453,7 @@ proc ::ovrgen::srdff {cell params} {
     pin VSS m1 0 -0.22 $width 0.22 inout ground
 
     if {[info exists ::env(OVRGEN_DUMP)]} {
-        foreach name {restore_a restore_b latch island_pa island_pb scan si_n si_p ms_n ms_p q_n q_p ck_n ck_p} {
+        foreach name {restore latch island_pa island_pb scan si_n si_p rs_n rs_p q_n q_p ck_n ck_p core_n core_p} {
             puts "DUMP $name [set $name]"
         }
         puts "DUMP width $width band_from $band_from island $island_x0 $island_x1"
@@ -381,14 +476,6 @@ proc ::ovrgen::Gates {strip} {
     set nets {}
     foreach key [dict keys $strip g.*] {lappend nets [string range $key 2 end]}
     return $nets
-}
-
-# The gate of a strip's net that lies over the given gate.
-proc ::ovrgen::Pick {strip key gate} {
-    foreach g [Get $strip $key] {
-        if {abs([lindex $g 0] - [lindex $gate 0]) < 0.001} {return $g}
-    }
-    error "no $key gate at x [lindex $gate 0]"
 }
 
 # Strip elements with @local, @si and @rail replaced for one side.
@@ -431,12 +518,14 @@ proc ::ovrgen::Pad {net x y0 y1} {
     ::ovrgen::route::record m1 $net {*}$box
 }
 
-# Via1 with its pads, recorded for the router.
-proc ::ovrgen::Via {net x y} {
-    ::ovrgen::draw::via1 $x $y v h
+# Via1 with its pads, recorded for the router. The Metal2 pad runs along
+# dir (h or v).
+proc ::ovrgen::Via {net x y {dir h}} {
+    ::ovrgen::draw::via1 $x $y v $dir
     ::ovrgen::route::record v1 $net [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
     ::ovrgen::route::record m1 $net [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
-    ::ovrgen::route::record m2 $net [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
+    lassign [expr {$dir eq "h" ? {0.145 0.10} : {0.10 0.145}}] hx hy
+    ::ovrgen::route::record m2 $net [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
 
 # Poly contact on a gate at height y; a terminal for the router unless told
