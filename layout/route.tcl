@@ -33,8 +33,6 @@ namespace eval ::ovrgen::route {
     variable ys {}
     variable cover
     array set cover {}
-    variable nohoriz
-    array set nohoriz {}
 }
 
 proc ::ovrgen::route::reset {} {
@@ -210,18 +208,14 @@ proc ::ovrgen::route::Free {layer use i j net} {
 
 # Start routing over area {x0 y0 x1 y1}. points lists every terminal point
 # {layer x y} of every net still to be routed, so that the grid holds them.
-# keepout lists {layer x0 y0 x1 y1} that no routed wire may use; vertical
-# lists areas where a layer may only run vertically, such as a row of poly
-# contacts that must keep its via places.
-proc ::ovrgen::route::begin {area points keepout {vertical {}}} {
-    variable nohoriz
+# keepout lists {layer x0 y0 x1 y1} that no routed wire may use.
+proc ::ovrgen::route::begin {area points keepout} {
     variable xs
     variable ys
     variable cover
     variable soft
     variable history
     variable shapes
-    array unset nohoriz
     array unset cover
     array unset soft
     array unset history
@@ -235,15 +229,6 @@ proc ::ovrgen::route::begin {area points keepout {vertical {}}} {
     set xs [Axis $ax0 $ax1 $fixed_x]
     set ys [Axis $ay0 $ay1 $fixed_y]
     Cover $shapes
-    foreach box $vertical {
-        lassign $box layer x0 y0 x1 y1
-        set rx [Range $xs $x0 $x1]
-        set ry [Range $ys $y0 $y1]
-        if {$rx eq "" || $ry eq ""} continue
-        for {set i [lindex $rx 0]} {$i <= [lindex $rx 1]} {incr i} {
-            for {set j [lindex $ry 0]} {$j <= [lindex $ry 1]} {incr j} {set nohoriz($layer,$i,$j) 1}
-        }
-    }
     foreach box $keepout {
         lassign $box layer x0 y0 x1 y1
         set rx [Range $xs $x0 $x1]
@@ -408,7 +393,6 @@ proc ::ovrgen::route::RouteNet {net terminals} {
 # A* with a bucket queue over states layer,i,j,direction, priced by Price.
 proc ::ovrgen::route::Search {net sources goal} {
     variable cover
-    variable nohoriz
     variable via_cost
     variable bend_cost
     variable against
@@ -486,7 +470,6 @@ proc ::ovrgen::route::Search {net sources goal} {
                     set cost [expr {$via_units + [Price m1,pad,$i,$j $net] + [Price m2,pad,$i,$j $net] + [Price cut,$i,$j $net]}]
                 } else {
                     if {![Free $nlayer wire $ni $nj $net]} continue
-                    if {$ndir eq "h" && [info exists nohoriz($nlayer,$ni,$nj)] && [info exists nohoriz($nlayer,$i,$j)]} continue
                     set length [expr {abs([lindex $xs $ni] - [lindex $xs $i]) + abs([lindex $ys $nj] - [lindex $ys $j])}]
                     set factor [expr {[dict get $preferred $nlayer] eq $ndir ? 1.0 : [dict get $against $nlayer]}]
                     set cost [expr {round($length * $factor / $unit) + [Price $nlayer,wire,$ni,$nj $net]}]

@@ -427,7 +427,7 @@ proc ::ovrgen::srdff {cell params} {
         [list m1 -1 -1 0.12 5] [list m1 [expr {$width - 0.12}] -1 [expr {$width + 1}] 5] \
         [list m2 -1 -1 0.12 5] [list m2 [expr {$width - 0.12}] -1 [expr {$width + 1}] 5] \
         [list m2 -1 -1 [expr {$width + 1}] 0.38] [list m2 -1 3.58 [expr {$width + 1}] 5]]
-    ::ovrgen::route::begin [list 0.0 -0.1 $width 3.9] $points $keepout {}
+    ::ovrgen::route::begin [list 0.0 -0.1 $width 3.9] $points $keepout
     set routable [dict create]
     foreach net $nets {
         set list [dict get $terminals $net]
