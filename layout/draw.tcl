@@ -38,17 +38,20 @@ proc ::ovrgen::draw::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Manhattan path of the given width; each segment is extended by half the
-# width at both ends so that corners are filled.
-proc ::ovrgen::draw::wire {layer width args} {
-    set half [expr {$width / 2.0}]
+# Manhattan path of a net, as wide as the layer's minimum (Metal1 0.16,
+# Metal2 0.20). Each segment runs half the width past its ends, so that
+# corners are filled, and is recorded for the router.
+proc ::ovrgen::draw::wire {layer net args} {
+    set half [dict get {m1 0.08 m2 0.10} $layer]
     for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
         lassign [lrange $args $i [expr {$i + 3}]] x0 y0 x1 y1
         if {$x0 != $x1 && $y0 != $y1} {
             error "wire segment ($x0,$y0)-($x1,$y1) is not Manhattan"
         }
-        rect $layer [expr {min($x0,$x1) - $half}] [expr {min($y0,$y1) - $half}] \
-            [expr {max($x0,$x1) + $half}] [expr {max($y0,$y1) + $half}]
+        set box [list [expr {min($x0,$x1) - $half}] [expr {min($y0,$y1) - $half}] \
+            [expr {max($x0,$x1) + $half}] [expr {max($y0,$y1) + $half}]]
+        rect $layer {*}$box
+        ::ovrgen::route::record $layer $net {*}$box
     }
 }
 

@@ -267,6 +267,7 @@ proc ::ovrgen::route::route_all {terminals passes} {
     set messages {}
     for {set pass 1} {$pass <= $passes} {incr pass} {
         set failed {}
+        set unrouted {}
         foreach net $todo {
             if {[dict exists $routed $net]} {
                 Occupy $net [dict get $routed $net] -1
@@ -274,6 +275,7 @@ proc ::ovrgen::route::route_all {terminals passes} {
             }
             if {[catch {RouteNet $net [dict get $terminals $net]} result]} {
                 lappend failed $result
+                lappend unrouted $net
                 continue
             }
             lassign $result drawn keys
@@ -301,8 +303,7 @@ proc ::ovrgen::route::route_all {terminals passes} {
                 }
             }
         }
-        set todo [concat [dict keys $contested] [lmap m $failed {lindex $m 1}]]
-        set todo [lsort -unique [lmap net $todo {string trimright $net :}]]
+        set todo [lsort -unique [concat [dict keys $contested] $unrouted]]
         puts "ovrgen: routing pass $pass, [dict size $contested] nets in conflict, [llength $failed] unrouted"
         set messages $failed
         if {$todo eq ""} break

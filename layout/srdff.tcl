@@ -20,7 +20,6 @@ proc ::ovrgen::srdff {cell params} {
     set well_gap 0.31   ;# NW.c, NW.d
     set act_gap 0.21    ;# Act.b
     set pc_gap 0.22     ;# poly contact centre to Activ, Cnt.e
-    set stub_gap 0.29   ;# poly contact centre to the end of a contact stub beside it
     set stack 0.09      ;# widens an uncontacted pair of gates, room for a poly contact beside the other gate's end
 
     if {$nf_q != 1} {error "this layout draws the Q driver in one finger"}
@@ -164,23 +163,23 @@ proc ::ovrgen::srdff {cell params} {
     foreach {strip -} $rail {
         foreach c [Get $strip c.VSS] {
             lassign $c x y0 y1
-            Wire m1 VSS $x 0 $x [expr {$y0 + 0.1}]
+            wire m1 VSS $x 0 $x [expr {$y0 + 0.1}]
         }
     }
     foreach {- strip} $rail {
         foreach c [Get $strip c.VDD] {
             lassign $c x y0 y1
-            Wire m1 VDD $x [expr {$y1 - 0.1}] $x $height
+            wire m1 VDD $x [expr {$y1 - 0.1}] $x $height
         }
     }
     # The upper NMOS reach VSS through a bar under the VDD rail and a drop at
     # the left edge, where nothing else is drawn.
     set left 0.35
-    Wire m1 VSS $left 0 $left $bar [lindex [Get $scan c.VSS] end 0] $bar
+    wire m1 VSS $left 0 $left $bar [lindex [Get $scan c.VSS] end 0] $bar
     foreach strip [list $restore $latch $scan] {
         foreach c [Get $strip c.VSS] {
             lassign $c x y0 y1
-            Wire m1 VSS $x [expr {$y1 - 0.1}] $x $bar
+            wire m1 VSS $x [expr {$y1 - 0.1}] $x $bar
         }
     }
     set track [expr {([lindex $vddr_track 0] + [lindex $vddr_track 1]) / 2.0}]
@@ -241,15 +240,15 @@ proc ::ovrgen::srdff {cell params} {
         lassign [Get $core_p c.$net] a b
         Via $net [lindex $a 0] $top
         Via $net [lindex $b 0] $top
-        Wire m2 $net [lindex $a 0] $top [lindex $b 0] $top
+        wire m2 $net [lindex $a 0] $top [lindex $b 0] $top
     }
 
     lassign [Get $core_p c.d_n] dp column
     set dn [lindex [Get $core_n c.d_n] 0]
-    Wire m1 d_n [lindex $dp 0] [expr {[lindex $dp 1] + 0.1}] [lindex $dp 0] $low
-    Wire m1 d_n [lindex $dn 0] [expr {[lindex $dn 2] - 0.1}] [lindex $dn 0] $low
+    wire m1 d_n [lindex $dp 0] [expr {[lindex $dp 1] + 0.1}] [lindex $dp 0] $low
+    wire m1 d_n [lindex $dn 0] [expr {[lindex $dn 2] - 0.1}] [lindex $dn 0] $low
     foreach c [list $dp $dn $column] {Via d_n [lindex $c 0] $low}
-    Wire m2 d_n [lindex $dp 0] $low [lindex $column 0] $low
+    wire m2 d_n [lindex $dp 0] $low [lindex $column 0] $low
 
     # The router takes s1 and s2 to their core columns, so their poly
     # contacts here are no terminals, and the Metal2 between them counts as
@@ -259,10 +258,10 @@ proc ::ovrgen::srdff {cell params} {
     set gate [Middle [lindex [Get $core_n g.s2] 0]]
     set x0 [lindex [Get $core_n c.s2] 0 0]
     lappend joined [list s2 [::ovrgen::draw::snap $gate]]
-    Wire m1 s2 $gate $row $gate $low
+    wire m1 s2 $gate $row $gate $low
     Via s2 $x0 $low
     Via s2 $gate $low
-    Wire m2 s2 $x0 $low $gate $low
+    wire m2 s2 $x0 $low $gate $low
     dict set reach [list s2 [::ovrgen::draw::snap $x0] 0] [list [list m2 $x0 $low] [list m2 $gate $low]]
 
     set gate [Middle [lindex [Get $core_n g.s1] 0]]
@@ -270,38 +269,38 @@ proc ::ovrgen::srdff {cell params} {
     lappend joined [list s1 [::ovrgen::draw::snap $gate]]
     Via s1 $gate $middle
     Via s1 $x0 $middle
-    Wire m2 s1 $gate $middle $x0 $middle
+    wire m2 s1 $gate $middle $x0 $middle
     dict set reach [list s1 [::ovrgen::draw::snap $x0] 0] [list [list m2 $x0 $middle] [list m2 $gate $middle]]
 
     set mp [lindex [Get $core_p c.m2] 0]
     set mn [lindex [Get $core_n c.m2] 0]
     set gate [Middle [lindex [Get $core_n g.m2] 0]]
     set column [lindex [Get $core_p c.m2] end 0]
-    Wire m1 m2 [lindex $mp 0] [expr {[lindex $mp 1] + 0.1}] [lindex $mp 0] $low
-    Wire m1 m2 [lindex $mn 0] [expr {[lindex $mn 2] - 0.1}] [lindex $mn 0] $low
-    Wire m1 m2 $gate $row $gate $low
+    wire m1 m2 [lindex $mp 0] [expr {[lindex $mp 1] + 0.1}] [lindex $mp 0] $low
+    wire m1 m2 [lindex $mn 0] [expr {[lindex $mn 2] - 0.1}] [lindex $mn 0] $low
+    wire m1 m2 $gate $row $gate $low
     foreach x [list [lindex $mp 0] [lindex $mn 0] $gate] {Via m2 $x $low}
-    Wire m2 m2 [lindex $mp 0] $low $gate $low
+    wire m2 m2 [lindex $mp 0] $low $gate $low
     Via m2 $gate $middle
     Via m2 $column $middle
-    Wire m2 m2 $gate $middle $column $middle
+    wire m2 m2 $gate $middle $column $middle
 
     set x0 [lindex [Get $core_n c.m1] 0 0]
     set x1 [Middle [lindex [Get $core_n g.m1] 0]]
-    Wire m1 m1 $x1 $row $x1 $high
+    wire m1 m1 $x1 $row $x1 $high
     Via m1 $x0 $high
     Via m1 $x1 $high
-    Wire m2 m1 $x0 $high $x1 $high
+    wire m2 m1 $x0 $high $x1 $high
 
     foreach {net y} [list clkp $high clkn $clock] {
         set xs {}
         foreach gate [Get $core_n g.$net] {
             set x [Middle $gate]
-            Wire m1 $net $x $row $x $y
+            wire m1 $net $x $row $x $y
             Via $net $x $y
             lappend xs $x
         }
-        Wire m2 $net [lindex $xs 0] $y [lindex $xs end] $y
+        wire m2 $net [lindex $xs 0] $y [lindex $xs end] $y
     }
 
     # The clock inverters drive the core taps straight along their tracks.
@@ -309,15 +308,15 @@ proc ::ovrgen::srdff {cell params} {
     # the VDD contact next to it.
     set x [lindex [Get $ck_n c.clkp] 0 0]
     Via clkp $x $high
-    Wire m2 clkp $x $high [Middle [lindex [Get $core_n g.clkp] 0]] $high
+    wire m2 clkp $x $high [Middle [lindex [Get $core_n g.clkp] 0]] $high
     set x [lindex [Get $ck_n c.clkn] 0 0]
     set gate [Middle [lindex [Get $ck_n g.clkn] 0]]
-    Wire m1 clkn $gate $mid $gate $low
+    wire m1 clkn $gate $mid $gate $low
     Via clkn $gate $low
     Via clkn $x $low
     Via clkn $x $clock
-    Wire m2 clkn $gate $low $x $low
-    Wire m2 clkn $x $clock [Middle [lindex [Get $core_n g.clkn] 0]] $clock
+    wire m2 clkn $gate $low $x $low
+    wire m2 clkn $x $clock [Middle [lindex [Get $core_n g.clkn] 0]] $clock
 
     # COLUMNS BETWEEN NMOS AND PMOS
     foreach {n p} $rail {
@@ -327,7 +326,7 @@ proc ::ovrgen::srdff {cell params} {
             foreach cn [dict get $n $key] {
                 foreach cp [dict get $p $key] {
                     if {abs([lindex $cn 0] - [lindex $cp 0]) > 0.001} continue
-                    Wire m1 $net [lindex $cn 0] [expr {[lindex $cn 2] - 0.1}] [lindex $cp 0] [expr {[lindex $cp 1] + 0.1}]
+                    wire m1 $net [lindex $cn 0] [expr {[lindex $cn 2] - 0.1}] [lindex $cp 0] [expr {[lindex $cp 1] + 0.1}]
                 }
             }
         }
@@ -335,7 +334,7 @@ proc ::ovrgen::srdff {cell params} {
     foreach net {SO r r_n} {
         set cn [lindex [Get $latch c.$net] 0]
         set cp [lindex [concat [Get $island_pa c.$net] [Get $island_pb c.$net]] 0]
-        Wire m1 $net [lindex $cp 0] [expr {[lindex $cp 2] - 0.1}] [lindex $cn 0] [expr {[lindex $cn 1] + 0.1}]
+        wire m1 $net [lindex $cp 0] [expr {[lindex $cp 2] - 0.1}] [lindex $cn 0] [expr {[lindex $cn 1] + 0.1}]
     }
 
     # LATCH WIRING
@@ -359,7 +358,7 @@ proc ::ovrgen::srdff {cell params} {
     dict set starts r $xlr
 
     Contact s2 $gs2 $ch 0
-    Wire m1 s2 [Middle $gs2] $ch [Middle $gs2] 1.96
+    wire m1 s2 [Middle $gs2] $ch [Middle $gs2] 1.96
     Via s2 [Middle $gs2] 1.96
     dict set starts s2 [Middle $gs2]
 
@@ -368,25 +367,25 @@ proc ::ovrgen::srdff {cell params} {
         Via r_n [Middle $gate] 2.42
         Pad r_n [Middle $gate] 2.42 2.71
     }
-    Wire m1 r_n $xrn 2.1 $xrn 2.42
+    wire m1 r_n $xrn 2.1 $xrn 2.42
     Via r_n $xrn 2.42
     dict set starts r_n [Middle $l2]
 
     Contact s1 $gs1 $ch 0
-    Wire m1 s1 [Middle $gs1] $ch [Middle $gs1] 2.83
+    wire m1 s1 [Middle $gs1] $ch [Middle $gs1] 2.83
     Via s1 [Middle $gs1] 2.83
     dict set starts s1 [Middle $gs1]
 
     foreach gate [list $b2 $b1] {
         Contact B $gate $above 0
-        Wire m1 B [Middle $gate] $above [Middle $gate] 2.83
+        wire m1 B [Middle $gate] $above [Middle $gate] 2.83
         Via B [Middle $gate] 2.83
     }
-    Wire m2 B [Middle $b2] 2.83 [Middle $b1] 2.83
+    wire m2 B [Middle $b2] 2.83 [Middle $b1] 2.83
 
     set leaving [dict create]
     dict for {net y} $tracks {
-        Wire m2 $net [dict get $starts $net] $y $xend $y
+        wire m2 $net [dict get $starts $net] $y $xend $y
         set points {}
         for {set x [expr {$xend - 0.6}]} {$x <= $xend + 1e-6} {set x [expr {$x + 0.1}]} {
             lappend points [list m2 [::ovrgen::draw::snap $x] $y]
@@ -438,7 +437,6 @@ proc ::ovrgen::srdff {cell params} {
     ::ovrgen::route::fill_area 0.09
 
     # PINS
-    set index 0
     foreach {net class use} {CLK input signal D input signal SI input signal A input signal \
             B input signal RESTORE input signal Q output signal SO output signal} {
         set shape [Reaching $net $pin_reach]
@@ -482,17 +480,6 @@ proc ::ovrgen::Gates {strip} {
 proc ::ovrgen::Sized {elements side params rail} {
     set map [list @local [dict get $params w${side}_local] @si [dict get $params w${side}_si] @rail $rail]
     return [string map $map $elements]
-}
-
-proc ::ovrgen::Wire {layer net args} {
-    set half [expr {$layer eq "m1" ? 0.08 : 0.10}]
-    foreach {x0 y0} [lrange $args 0 end-2] {x1 y1} [lrange $args 2 end] {
-        if {$x1 eq ""} break
-        set box [list [expr {min($x0,$x1) - $half}] [expr {min($y0,$y1) - $half}] \
-            [expr {max($x0,$x1) + $half}] [expr {max($y0,$y1) + $half}]]
-        ::ovrgen::draw::rect $layer {*}$box
-        ::ovrgen::route::record $layer $net {*}$box
-    }
 }
 
 # Poly from an NMOS gate up to the PMOS gate above it (or an island PMOS gate

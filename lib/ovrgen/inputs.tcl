@@ -11,7 +11,7 @@ namespace eval ::ovrgen::inputs {
 proc ::ovrgen::check {root build cells} {
     set reports {}
     foreach cell [lsort -unique $cells] {
-        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        if {![cell_name $cell]} {
             lappend reports "\"$cell\" is not a cell name"
             continue
         }

@@ -16,7 +16,7 @@ proc ::ovrgen::layout {root kit build cells} {
     set build [file normalize $build]
     set cells [lsort -unique $cells]
     foreach cell $cells {
-        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        if {![cell_name $cell]} {
             fail "\"$cell\" is not a cell name"
         }
         set params [file join $build params $cell.tcl]

@@ -21,6 +21,11 @@ proc ::ovrgen::slurp {path {shown ""}} {
     return $text
 }
 
+# A cell name is also a file name and a SPICE subcircuit name.
+proc ::ovrgen::cell_name {name} {
+    return [regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]
+}
+
 proc ::ovrgen::relative {root path} {
     set root [file split [file normalize $root]]
     set parts [file split [file normalize $path]]

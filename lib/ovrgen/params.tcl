@@ -98,7 +98,7 @@ proc ::ovrgen::check_value {param value} {
 # CELL
 
 proc ::ovrgen::cell {root cell} {
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+    if {![cell_name $cell]} {
         fail "\"$cell\" is not a cell name"
     }
     set schematic [file join $root cells $cell.sch]

@@ -28,7 +28,7 @@ proc ::ovrgen::rows {root kit build cells unstrapped} {
 
     set reports {}
     foreach cell [lsort -unique $cells] {
-        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        if {![cell_name $cell]} {
             lappend reports "\"$cell\" is not a cell name"
             continue
         }
