@@ -348,6 +348,6 @@ The supplies of the upper NMOS row reach the VSS rail through a Metal1 bar under
 
 Most of the wiring is drawn by hand. In the latch, r, s2, r_n and s1 leave on Metal2 at y 1.55, 1.96, 2.42 and 2.83, and the two B gates are joined on Metal2 at 2.83 left of s1. In the core, fsp, fmp, d_n, m1, m2 and the inner loops of s1 and s2 run on five Metal2 tracks at y 1.53, 1.94, 2.35, 2.76 and 3.17, and clkn and clkp run from the clock inverters to their gates. The lowest track keeps the 0.24 of M2.e from the VDDR track. The remaining nets are wired by layout/route.tcl, a grid router on Metal1 and Metal2 that keeps the kit's width and spacing from all metal of other nets. Nets that come too close are routed again at a rising price until none do. Afterwards every Metal1 island of a net that is under the 0.09 um2 of M1.d is grown where spacing allows.
 
-The cell does not route yet. In ``make layout`` of 22 December 2026 (38 s), 25 passes left RESTORE and s2 in conflict on Metal2 near x 18, where RESTORE reaches the gate of the RESTORE inverter and s2 passes on its way from the latch to the core. The same build with OVRGEN_KEEP_BAD set, which goes on to Magic's DRC, reports 8 errors, all in metal: Metal2 spacing where RESTORE and s2 meet, and Metal1 spacing at x 11.7 beside the s1 contact of the restore strip, which has not been traced yet. With the latch and restore wiring drawn by hand instead (the restore strip split in two, r and r_n ending on their gates), the left part routed alone with no conflict, but with the new rail core added the router left 9 nets in conflict after 12 passes, so that variant was not kept.
+The cell does not route yet. In ``make layout`` of 22 December 2026 (38 s), 25 passes left RESTORE and s2 in conflict on Metal2 near x 18, where RESTORE reaches the gate of the RESTORE inverter and s2 passes on its way from the latch to the core. The same build with OVRGEN_KEEP_BAD set, which goes on to Magic's DRC, reports 8 errors, all in metal: Metal2 spacing where RESTORE and s2 meet, and Metal1 spacing at x 11.7 beside the s1 contact of the restore strip, which has not been traced yet. With the latch and restore wiring drawn by hand instead (the restore strip split in two, r and r_n ending on their gates), the left part routed alone with no conflict, but with the new rail core added the router left 9 nets in conflict after 12 passes, so that variant was not kept. Both figures come from development builds of 22 December 2026 on copies of the layout procedure, which are not kept.
 
 The placement is 32.64 um wide (68 sites, the SIZE of the LEF that the same build writes with OVRGEN_KEEP_BAD set). The kit's sg13g2_sdfrbpq_1 is 35 sites and sg13g2_dfrbpq_1 is 27. The VDDV band starts at x 16.02 in that build, so about half of our width is the latch, restore and scan group, which has to sit apart from the band. The last PMOS keeps its pSD 0.47 from the right edge, because kit neighbours reach up to 0.16 past their edge with pSD (pSD.b, reported by ``signoff run --only abutment`` on an unwired trial layout of 22 December 2026).
