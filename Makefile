@@ -2,28 +2,31 @@ CELLS ?= ovr_srdff_1
 BUILD ?= build
 OVRGEN = bin/ovrgen
 
-.PHONY: all netlist layout inputs test signoff check clean
+.PHONY: all netlist layout inputs rows test signoff check clean
 
-all: netlist
+all: netlist layout
 
 netlist:
 	$(OVRGEN) netlist --build $(BUILD) $(CELLS)
 
-# The router of the layout procedure does not wire every net of ovr_srdff_1
-# yet, so the layout is not part of the default build.
 layout: netlist
 	$(OVRGEN) layout --build $(BUILD) $(CELLS)
 
 inputs: netlist
 	$(OVRGEN) check --build $(BUILD) $(CELLS)
 
+# the kit's DRC deck on two rows of each cell, abutted across VSS with
+# their VDDR tracks strapped (finding R1)
+rows: layout
+	$(OVRGEN) rows --build $(BUILD) $(CELLS)
+
 test:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/ovrgen.toml
 
-check: netlist inputs test signoff
+check: netlist layout inputs rows test signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -329,7 +329,7 @@ Layout of ovr_srdff_1
 layout/srdff.tcl places the 52 devices of the corrected circuit in diffusion strips, from left to right:
 
 - The retention latch, its save stacks and the SO driver. Their PMOS sit in the VDDR island and their NMOS in the row above it (y 1.90), and the island starts at the 2.10 edge clearance (x 2.10 to 6.80). The two latch inverters share one VSS contact in the middle, with the save stacks on either side and the SO driver at the right end. Every contact of the latch is 0.41 from its gate centres, so that each column holds a Metal1 lane or a via.
-- The restore networks with the A devices, then the scan networks, in the same NMOS row. Their poly contacts sit in a row at y 1.55 below the devices.
+- The restore networks with the A devices, then the scan networks, in the same NMOS row. Their poly contacts sit in a row at y 1.55 below the devices, except those of the right A gate and the si_p gate, whose poly runs on down to y 0.60.
 - From the VDDV band on, the rail devices: the SI inverters, the RESTORE inverter, the Q driver, the clock inverters, and the slave and master in one core. NMOS start at y 0.48 and PMOS end at y 3.30, which keeps every gate 0.33 from the ties.
 
 In the core every gate column carries the same net on its NMOS and PMOS, so that it takes a single poly contact (at y 2.08). The transmission gates and clocked inverters have opposite clocks on their NMOS and PMOS, so the two chains are broken in four places and their devices paired across different stages:
@@ -346,8 +346,30 @@ In the core every gate column carries the same net on its NMOS and PMOS, so that
 
 The supplies of the upper NMOS row reach the VSS rail through a Metal1 bar under the VDD rail (y 3.26) and a drop at x 0.35. The island tap is an N+ cut between the two island strips, with Via1 to the VDDR track.
 
-Most of the wiring is drawn by hand. In the latch, r, s2, r_n and s1 leave on Metal2 at y 1.55, 1.96, 2.42 and 2.83, and the two B gates are joined on Metal2 at 2.83 left of s1. In the core, fsp, fmp, d_n, m1, m2 and the inner loops of s1 and s2 run on five Metal2 tracks at y 1.53, 1.94, 2.35, 2.76 and 3.17, and clkn and clkp run from the clock inverters to their gates. The lowest track keeps the 0.24 of M2.e from the VDDR track. The remaining nets are wired by layout/route.tcl, a grid router on Metal1 and Metal2 that keeps the kit's width and spacing from all metal of other nets. Nets that come too close are routed again at a rising price until none do. Afterwards every Metal1 island of a net that is under the 0.09 um2 of M1.d is grown where spacing allows.
+All wiring is drawn by the layout procedure, with no router. Five Metal2 tracks at y 1.53, 1.94, 2.35, 2.76 and 3.17 run through the cell at via pitch; the lowest keeps the 0.24 of M2.e from the VDDR track. Below the restore and scan strips, where no devices lie, two Metal1 lanes at y 0.60 and 1.00 carry nets under the gates. Each stretch of a track or lane holds one net:
 
-The cell does not route yet. In ``make layout`` of 22 December 2026 (38 s), 25 passes left RESTORE and s2 in conflict on Metal2 near x 18, where RESTORE reaches the gate of the RESTORE inverter and s2 passes on its way from the latch to the core. The same build with OVRGEN_KEEP_BAD set, which goes on to Magic's DRC, reports 8 errors, all in metal: Metal2 spacing where RESTORE and s2 meet, and Metal1 spacing at x 11.7 beside the s1 contact of the restore strip, which has not been traced yet. With the latch and restore wiring drawn by hand instead (the restore strip split in two, r and r_n ending on their gates), the left part routed alone with no conflict, but with the new rail core added the router left 9 nets in conflict after 12 passes, so that variant was not kept. Both figures come from development builds of 22 December 2026 on copies of the layout procedure, which are not kept.
+.. list-table::
+   :header-rows: 1
 
-The placement is 32.64 um wide (68 sites, the SIZE of the LEF that the same build writes with OVRGEN_KEEP_BAD set). The kit's sg13g2_sdfrbpq_1 is 35 sites and sg13g2_dfrbpq_1 is 27. The VDDV band starts at x 16.02 in that build, so about half of our width is the latch, restore and scan group, which has to sit apart from the band. The last PMOS keeps its pSD 0.47 from the right edge, because kit neighbours reach up to 0.16 past their edge with pSD (pSD.b, reported by ``signoff run --only abutment`` on an unwired trial layout of 22 December 2026).
+   * - Track or lane
+     - Nets, left to right
+   * - Metal2 3.17
+     - s2 from the restore strip to the core's s2 PMOS contact; fsp and fmp in the core
+   * - Metal2 2.76
+     - s2 from the latch to the restore strip; RESTORE from its two restore gates to the RESTORE inverter; clkn in the core
+   * - Metal2 2.35
+     - r_n from the latch to its restore gate; w1; si_n from its scan gate to the SI inverters; clkp and m1 in the core
+   * - Metal2 1.94
+     - B in the latch; s1 from the latch through the restore strip and the Q driver's gate into the core; m2 in the core
+   * - Metal2 1.53
+     - r from the latch to its restore gate; restore_n from its two scan gates to the RESTORE inverter; q_n; clkn, d_n, m2 and s2 in the core
+   * - Metal1 1.00
+     - w2, from the restore strip to the scan strip
+   * - Metal1 0.60
+     - A between its two gates; si_p from its scan gate to the first SI inverter
+
+The gate of A on the right and the gate of si_p reach the lowest lane in poly, so that the lane above passes over them. Every Metal1 island of a net that is under the 0.09 um2 of M1.d is then grown where spacing allows (layout/metal.tcl). The LEF is written without masterslice layers, so that its pins, like the kit's, hold metal only.
+
+``make layout`` of 22 December 2026 draws the cell in under a second with no Magic DRC error. ``signoff run signoff/ovrgen.toml --only drc,lvs,pex,lef,original,abutment,rebuilt`` of the same day passed all seven checks: the kit's DRC found no violation, LVS matched 52 devices and 11 ports, and the abutment rows had no violation on 23 junctions. It reported ovr_srdff_1.area_um2 = 123.38 and ovr_srdff_1.wiring_fF = 52.42 (the latter from the run with pex). ``ovrgen rows ovr_srdff_1`` of the same day found the strapped pair clean in the kit deck, and the unstrapped pair clean as well: our islands lie 0.78 apart across the shared rail, where the skeleton of tests/rows.test gives NW.b1.
+
+The cell is 32.64 um wide, 68 sites, with 52 devices (the SIZE of the LEF and the device count of LVS in the runs above). The kit's sg13g2_sdfrbpq_1 is 35 sites and sg13g2_dfrbpq_1 is 27. The VDDV band starts at x 16.02, so about half of our width is the latch, restore and scan group, which has to sit apart from the band. The last PMOS keeps its pSD 0.47 from the right edge, because kit neighbours reach up to 0.16 past their edge with pSD (pSD.b, reported by ``signoff run --only abutment`` on an unwired trial layout of 22 December 2026).

@@ -5,7 +5,7 @@ The architecture was reviewed by reading before any design work, and its finding
 
 Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes.
 
-The state is that at the end of issue 7. The library holds ovr_srdff_1 alone, as the corrected schematic with its benches (retention, clkq, write_margin) and the Verilog model without delays. The layout of the corrected circuit, the Liberty, the characteriser, the block, the faults and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
+The state is that at the end of issue 8. The library holds ovr_srdff_1 alone, as the corrected schematic with its benches (retention, clkq, write_margin), its wired layout with the LEF, and the Verilog model without delays. The Liberty, the characteriser, the block, the faults and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The state is that at the end of issue 7. The library holds ovr_srdff_1 alone, as
      - A flipped VDDR cell in the row below puts its island 0.78 um from ours across the shared VSS rail. Where no metal joins the two, the kit deck applies NW.b1 (1.80 um) and fails.
      - serious
      - VDDR is one net in a block, where NW.b (0.62 um) holds. The cells declare VDDR as a joined port, and the block places VDDR cells in rows that share a VSS rail. If the abutment still reports NW.b1, a 'tool:' row stands, with the kit deck run on two strapped rows.
-     - signoff abutment of every VDDR cell and the routed DRC of the block, pending as ``ovrgen:abutment:*`` and ``ovrgen:routed:run``. The strapped two-row run is pending as ``plan:block:r1_strapped_rows``.
+     - signoff abutment of ovr_srdff_1, which passes with no NW.b1, and ``make rows`` (``ovrgen rows``, the kit deck in flat mode on two rows of ovr_srdff_1 with strapped VDDR tracks), which is clean, both in ``make check``. The routed DRC of the block is pending as ``ovrgen:routed:run``.
    * - R2
      - After a capture of 0, the vector CLK = 0, SI = 1, A = 1 drives Q to 1, while an ff group on CLK and D keeps 0.
      - serious
@@ -35,7 +35,7 @@ The state is that at the end of issue 7. The library holds ovr_srdff_1 alone, as
      - The NWell of sg13g2_dlhq_1 reaches 0.30 um into our cell from y 1.595, which is 1.747 um from an island 2.04 um in from our edge.
      - serious
      - The island keeps 2.10 um from either cell edge. library.abuts names sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_o21ai_1, sg13g2_nor2b_1 and sg13g2_sdfrbpq_1.
-     - signoff abutment of ovr_srdff_1 with these five neighbours, pending as ``ovrgen:abutment:*`` until the layout exists.
+     - signoff abutment of ovr_srdff_1 with these five neighbours, which passes in ``make check``.
    * - R5
      - Rails of different row pairs meet only through stripes, so with stripes for VDDR and VSS alone every rail line without a header floats.
      - serious

@@ -11,7 +11,7 @@ if {[catch {
     source $build/params/$cell.tcl
     source $root/layout/template.tcl
     source $root/layout/draw.tcl
-    source $root/layout/route.tcl
+    source $root/layout/metal.tcl
     source $root/layout/$topology.tcl
 
     drc off
@@ -44,6 +44,7 @@ foreach dir {mag gds lef} {file mkdir $build/$dir}
 cd $build/mag
 save $cell
 gds write $build/gds/$cell.gds
-lef write $build/lef/$cell.lef
+# Masterslice layers (GatPoly) stay out of the pins, as in the kit's LEF.
+lef write $build/lef/$cell.lef -nomaster
 if {$errors > 0 || [info exists failed]} {exit 1}
 quit -noprompt

@@ -20,7 +20,6 @@ namespace eval ::ovrgen::draw {
     variable via_m2_end 0.045
 
     namespace export rect wire pcon via1 strip pin frame snap
-    variable contacts {}
 }
 
 proc ::ovrgen::draw::snap {value} {
@@ -40,7 +39,7 @@ proc ::ovrgen::draw::rect {layer x0 y0 x1 y1} {
 
 # Manhattan path of a net, as wide as the layer's minimum (Metal1 0.16,
 # Metal2 0.20). Each segment runs half the width past its ends, so that
-# corners are filled, and is recorded for the router.
+# corners are filled, and is recorded with its net.
 proc ::ovrgen::draw::wire {layer net args} {
     set half [dict get {m1 0.08 m2 0.10} $layer]
     for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
@@ -51,7 +50,7 @@ proc ::ovrgen::draw::wire {layer net args} {
         set box [list [expr {min($x0,$x1) - $half}] [expr {min($y0,$y1) - $half}] \
             [expr {max($x0,$x1) + $half}] [expr {max($y0,$y1) + $half}]]
         rect $layer {*}$box
-        ::ovrgen::route::record $layer $net {*}$box
+        ::ovrgen::metal::record $layer $net {*}$box
     }
 }
 
@@ -70,7 +69,7 @@ proc ::ovrgen::draw::pcon {net x y {dir h}} {
         set m1 [list [expr {$x - $c}] [expr {$y - $c - $m1_end}] [expr {$x + $c}] [expr {$y + $c + $m1_end}]]
     }
     rect m1 {*}$m1
-    ::ovrgen::route::record m1 $net {*}$m1
+    ::ovrgen::metal::record m1 $net {*}$m1
 }
 
 # Via1 centred at x y, with the Metal1 and Metal2 ends along dir.
@@ -226,7 +225,7 @@ proc ::ovrgen::draw::strip {type x y align elements {inset 0}} {
             set m1 [list [expr {$cx - $half}] [expr {$y0 + $cut_encl - $m1_end}] \
                 [expr {$cx + $half}] [expr {$y1 - $cut_encl + $m1_end}]]
             rect m1 {*}$m1
-            ::ovrgen::route::record m1 $net {*}$m1
+            ::ovrgen::metal::record m1 $net {*}$m1
             dict lappend result c.$net [list $cx [snap $y0] [snap $y1]]
         } else {
             lassign $item - net gx0 gx1 w
@@ -276,8 +275,8 @@ proc ::ovrgen::draw::frame {width band_from} {
     # RAILS
     rect m1 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
     rect m1 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1]
-    ::ovrgen::route::record m1 VSS 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1] 1
-    ::ovrgen::route::record m1 VDD 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1] 1
+    ::ovrgen::metal::record m1 VSS 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1] 1
+    ::ovrgen::metal::record m1 VDD 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1] 1
 
     # TIES, one cut per site as in the kit's cells
     rect psd 0 [lindex $sub_tie 0] $width [lindex $sub_tie 1]
@@ -308,15 +307,4 @@ proc ::ovrgen::draw::frame {width band_from} {
     property LEFclass CORE
     property LEFsite CoreSite
     property LEFsymmetry "X Y"
-}
-
-# Poly contacts placed so far, as terminals for the router.
-proc ::ovrgen::draw::add_contact {net x y} {
-    variable contacts
-    lappend contacts $net [snap $x] [snap $y]
-}
-
-proc ::ovrgen::draw::contacts {} {
-    variable contacts
-    return $contacts
 }

@@ -7,7 +7,7 @@ proc ::ovrgen::srdff {cell params} {
         island_nwell_clearance well_clearance vddr_track vddr_track \
         height height site site pin_reach pin_reach
     dict with params {}
-    ::ovrgen::route::reset
+    ::ovrgen::metal::reset
 
     # BANDS
     set yn 0.48         ;# bottom of the rail NMOS, gate to substrate tie
@@ -72,7 +72,7 @@ proc ::ovrgen::srdff {cell params} {
     rect nsd [expr {$xtap - 0.15}] 0.77 [expr {$xtap + 0.15}] 1.21
     rect nsc [expr {$xtap - 0.08}] 0.84 [expr {$xtap + 0.08}] 1.14
     rect m1 [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
-    ::ovrgen::route::record m1 VDDR [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
+    ::ovrgen::metal::record m1 VDDR [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
 
     # RESTORE PATHS AND A, IN THE UPPER NMOS ROW RIGHT OF THE LATCH
     set xr [expr {[dict get $latch right] + $act_gap}]
@@ -156,8 +156,8 @@ proc ::ovrgen::srdff {cell params} {
     # neighbours whose pSD reaches up to 0.16 past their edge.
     set width [expr {ceil(([dict get $core_n right] + 0.18 + 0.31 + 0.16) / $site - 1e-6) * $site}]
     frame $width $band_from
-    ::ovrgen::route::record m1 VSS 0 -0.22 $width 0.22 1
-    ::ovrgen::route::record m1 VDD 0 3.56 $width 4.00 1
+    ::ovrgen::metal::record m1 VSS 0 -0.22 $width 0.22 1
+    ::ovrgen::metal::record m1 VDD 0 3.56 $width 4.00 1
 
     # SUPPLIES
     foreach {strip -} $rail {
@@ -184,7 +184,7 @@ proc ::ovrgen::srdff {cell params} {
     }
     set track [expr {([lindex $vddr_track 0] + [lindex $vddr_track 1]) / 2.0}]
     rect m2 0 [lindex $vddr_track 0] $width [lindex $vddr_track 1]
-    ::ovrgen::route::record m2 VDDR 0 [lindex $vddr_track 0] $width [lindex $vddr_track 1] 1
+    ::ovrgen::metal::record m2 VDDR 0 [lindex $vddr_track 0] $width [lindex $vddr_track 1] 1
     foreach c [concat [Get $island_pa c.VDDR] [Get $island_pb c.VDDR] [list [list $xtap]]] {
         set x [lindex $c 0]
         Via VDDR $x $track
@@ -202,13 +202,22 @@ proc ::ovrgen::srdff {cell params} {
     Join [lindex [Get $island_pb g.r_n] 0] [lindex [Get $latch g.r_n] 1]
 
     # POLY CONTACTS
-    # restore paths and scan paths
-    foreach net {A RESTORE r r_n} {
+    # Restore and scan paths take theirs under the strip. The gates of A on
+    # the right and of si_p run on in poly down to the lowest Metal1 lane
+    # (see WIRING RIGHT OF THE LATCH), so that the lane above passes over
+    # them.
+    set lanes {0.60 1.00}
+    lassign $lanes lane0 lane1
+    lassign [Get $restore g.A] ga2 ga1
+    Contact A $ga2 $ch
+    Contact A $ga1 $lane0
+    foreach net {RESTORE r r_n} {
         foreach g [Get $restore g.$net] {Contact $net $g $ch}
     }
-    foreach net {restore_n si_p si_n} {
+    foreach net {restore_n si_n} {
         foreach g [Get $scan g.$net] {Contact $net $g $ch}
     }
+    Contact si_p [lindex [Get $scan g.si_p] 0] $lane0
 
     # rail strips
     set top_n [expr {$yn + max($wn_si, $wn_local, $wn_qb, $wn_q, $wn_clk)}]
@@ -233,7 +242,8 @@ proc ::ovrgen::srdff {cell params} {
     # CORE WIRING
     # Five Metal2 tracks run at via pitch over the core, the lowest one clear
     # of the VDDR track. The nets local to the core and the clocks are drawn
-    # on them here, and the router only brings s1 and s2 in from the left.
+    # on them here; s1 and s2 come in from the left (see WIRING RIGHT OF
+    # THE LATCH).
     set core_tracks [lmap i {0 1 2 3 4} {expr {1.53 + 0.41 * $i}}]
     lassign $core_tracks low middle high clock top
     foreach net {fsp fmp} {
@@ -250,27 +260,20 @@ proc ::ovrgen::srdff {cell params} {
     foreach c [list $dp $dn $column] {Via d_n [lindex $c 0] $low}
     wire m2 d_n [lindex $dp 0] $low [lindex $column 0] $low
 
-    # The router takes s1 and s2 to their core columns, so their poly
-    # contacts here are no terminals, and the Metal2 between them counts as
-    # part of the column.
-    set joined {}
-    set reach [dict create]
+    # s1 and s2 come in from the left (see WIRING RIGHT OF THE LATCH) to
+    # the s1 gate and the s2 PMOS contact.
     set gate [Middle [lindex [Get $core_n g.s2] 0]]
     set x0 [lindex [Get $core_n c.s2] 0 0]
-    lappend joined [list s2 [::ovrgen::draw::snap $gate]]
     wire m1 s2 $gate $row $gate $low
     Via s2 $x0 $low
     Via s2 $gate $low
     wire m2 s2 $x0 $low $gate $low
-    dict set reach [list s2 [::ovrgen::draw::snap $x0] 0] [list [list m2 $x0 $low] [list m2 $gate $low]]
 
     set gate [Middle [lindex [Get $core_n g.s1] 0]]
     set x0 [lindex [Get $core_n c.s1] 0 0]
-    lappend joined [list s1 [::ovrgen::draw::snap $gate]]
     Via s1 $gate $middle
     Via s1 $x0 $middle
     wire m2 s1 $gate $middle $x0 $middle
-    dict set reach [list s1 [::ovrgen::draw::snap $x0] 0] [list [list m2 $x0 $middle] [list m2 $gate $middle]]
 
     set mp [lindex [Get $core_p c.m2] 0]
     set mn [lindex [Get $core_n c.m2] 0]
@@ -282,6 +285,7 @@ proc ::ovrgen::srdff {cell params} {
     foreach x [list [lindex $mp 0] [lindex $mn 0] $gate] {Via m2 $x $low}
     wire m2 m2 [lindex $mp 0] $low $gate $low
     Via m2 $gate $middle
+    Pad m2 $gate $low $middle
     Via m2 $column $middle
     wire m2 m2 $gate $middle $column $middle
 
@@ -338,103 +342,146 @@ proc ::ovrgen::srdff {cell params} {
     }
 
     # LATCH WIRING
-    # r, s2, r_n and s1 leave the latch on Metal2 tracks to the right, and B
-    # joins its two gates on Metal2 left of s1. The router starts from the
-    # ends of these tracks.
-    set tracks {r 1.55 s2 1.96 r_n 2.42 s1 2.83}
+    # The core's five Metal2 tracks run through the whole cell, the lowest
+    # clear of the VDDR track. r, s1, r_n and s2 leave the latch on the
+    # first four to the right, s2 on the highest but one, from where it
+    # climbs to the top track over every net that drops to a gate in the
+    # band. B joins its two gates on Metal2 left of s1.
+    lassign $core_tracks t1 t2 t3 t4 t5
     set above [expr {$yu + $wn_save + $pc_gap}]
     lassign [Get $latch g.r_n] l2 so
     set l1 [lindex [Get $latch g.r] 0]
     lassign [Get $latch g.B] b2 b1
     set gs2 [lindex [Get $latch g.s2] 0]
     set gs1 [lindex [Get $latch g.s1] 0]
-    set xend [expr {[dict get $latch right] + 0.1}]
-    set starts [dict create]
 
-    Via r $xlr 1.55
-    Contact r $l1 1.55 0
-    Via r [Middle $l1] 1.55
-    Pad r [Middle $l1] 1.12 1.55
-    dict set starts r $xlr
+    Via r $xlr $t1
+    Contact r $l1 $t1
+    Via r [Middle $l1] $t1
+    Pad r [Middle $l1] 1.12 $t1
 
-    Contact s2 $gs2 $ch 0
-    wire m1 s2 [Middle $gs2] $ch [Middle $gs2] 1.96
-    Via s2 [Middle $gs2] 1.96
-    dict set starts s2 [Middle $gs2]
+    Contact s2 $gs2 $ch
+    wire m1 s2 [Middle $gs2] $ch [Middle $gs2] $t4
+    Via s2 [Middle $gs2] $t4
 
     foreach gate [list $l2 $so] {
-        Contact r_n $gate 2.42 0
-        Via r_n [Middle $gate] 2.42
-        Pad r_n [Middle $gate] 2.42 2.71
+        Contact r_n $gate $t3
+        Via r_n [Middle $gate] $t3
+        Pad r_n [Middle $gate] $t3 [expr {$t3 + 0.29}]
     }
-    wire m1 r_n $xrn 2.1 $xrn 2.42
-    Via r_n $xrn 2.42
-    dict set starts r_n [Middle $l2]
+    wire m1 r_n $xrn 2.1 $xrn $t3
+    Via r_n $xrn $t3
 
-    Contact s1 $gs1 $ch 0
-    wire m1 s1 [Middle $gs1] $ch [Middle $gs1] 2.83
-    Via s1 [Middle $gs1] 2.83
-    dict set starts s1 [Middle $gs1]
+    Contact s1 $gs1 $ch
+    wire m1 s1 [Middle $gs1] $ch [Middle $gs1] $t2
+    Via s1 [Middle $gs1] $t2
 
     foreach gate [list $b2 $b1] {
-        Contact B $gate $above 0
-        wire m1 B [Middle $gate] $above [Middle $gate] 2.83
-        Via B [Middle $gate] 2.83
+        Contact B $gate $above
+        wire m1 B [Middle $gate] $above [Middle $gate] $t2
+        Via B [Middle $gate] $t2
     }
-    wire m2 B [Middle $b2] 2.83 [Middle $b1] 2.83
+    wire m2 B [Middle $b2] $t2 [Middle $b1] $t2
 
-    set leaving [dict create]
-    dict for {net y} $tracks {
-        wire m2 $net [dict get $starts $net] $y $xend $y
-        set points {}
-        for {set x [expr {$xend - 0.6}]} {$x <= $xend + 1e-6} {set x [expr {$x + 0.1}]} {
-            lappend points [list m2 [::ovrgen::draw::snap $x] $y]
-        }
-        dict set leaving $net $points
-    }
+    # WIRING RIGHT OF THE LATCH
+    # Every net between the latch and the core is drawn here, on the five
+    # tracks and on two Metal1 lanes under the restore and scan strips,
+    # where no devices lie. s1 runs through on track 2 and s2 on track 5;
+    # the lower lane holds A and then si_p, the upper one w2; the other
+    # tracks hold the rest, each net over the stretch that it spans:
+    #   track 1  r from the latch, restore_n to the band, q_n
+    #   track 3  r_n from the latch, w1, si_n to the band
+    #   track 4  s2 from the latch, RESTORE to the band
 
-    # ROUTING
-    set nets {r r_n s1 s2 w1 w2 A RESTORE restore_n si_n si_p D q_n}
-    set terminals [dict create]
-    foreach net $nets {dict set terminals $net {}}
-    dict for {net points} $leaving {dict lappend terminals $net $points}
-    # A rail NMOS and PMOS contact in one column make one terminal.
-    set stubs [dict create]
-    foreach strip [concat [list $restore $scan] $rail] {
-        foreach key [dict keys $strip c.*] {
-            set net [string range $key 2 end]
-            if {![dict exists $terminals $net]} continue
-            foreach c [dict get $strip $key] {
-                lassign $c x y0 y1
-                set at [list $net [::ovrgen::draw::snap $x] [expr {$strip in [list $restore $scan]}]]
-                dict lappend stubs $at {*}[Stub $x $y0 $y1]
-            }
-        }
+    # r and r_n end on their gates in the restore strip.
+    set x [X restore g.r]
+    wire m2 r $xlr $t1 $x $t1
+    Via r $x $t1
+    set x [X restore g.r_n]
+    wire m2 r_n [Middle $l2] $t3 $x $t3
+    wire m1 r_n $x $ch $x $t3
+    Via r_n $x $t3
+
+    # s1 takes the restore strip's contact, then the Q driver's gate, and
+    # ends on the core's s1 gate, where the core wiring goes on.
+    set xq [X q_n g.s1]
+    foreach x [list [X restore c.s1] $xq] {Via s1 $x $t2}
+    wire m2 s1 [Middle $gs1] $t2 [X core_n g.s1] $t2
+    wire m1 s1 $xq $mid $xq $t2
+
+    # s2 takes the restore strip's contact and climbs to the top track,
+    # which ends on the core's s2 PMOS contact.
+    set x [X restore c.s2]
+    wire m2 s2 [Middle $gs2] $t4 $x $t4
+    wire m1 s2 $x 2.5 $x $t4
+    Via s2 $x $t4
+    set xs2 [X core_p c.s2]
+    wire m2 s2 $x $t4 $x $t5 $xs2 $t5
+    Via s2 $xs2 $t5
+
+    # A joins its two gates on the lowest lane; the left one carries the pin.
+    set x0 [Middle $ga2]
+    set x1 [Middle $ga1]
+    wire m1 A $x0 $ch $x0 $lane0 $x1 $lane0
+
+    # w2 runs on the lane above A, under every gate between its contacts.
+    set x0 [X restore c.w2]
+    set x1 [X scan c.w2]
+    wire m1 w2 $x0 [expr {$yu + 0.1}] $x0 $lane1 $x1 $lane1 $x1 [expr {$yu + 0.1}]
+
+    # RESTORE climbs from both gates to track 4 and drops to its gate in
+    # the band below the VDD contact beside it.
+    set x0 [X restore g.RESTORE 0]
+    set x1 [X restore g.RESTORE 1]
+    foreach x [list $x0 $x1] {
+        wire m1 RESTORE $x $ch $x $t4
+        Via RESTORE $x $t4
     }
-    dict for {at points} $stubs {
-        if {[dict exists $reach $at]} {lappend points {*}[dict get $reach $at]}
-        dict lappend terminals [lindex $at 0] $points
-    }
-    foreach {net x y} [::ovrgen::draw::contacts] {
-        if {![dict exists $terminals $net] || [list $net $x] in $joined} continue
-        dict lappend terminals $net [list [list m1 $x $y]]
-    }
-    set points {}
-    dict for {net list} $terminals {foreach t $list {lappend points {*}$t}}
-    foreach y $core_tracks {lappend points [list m2 $xc $y]}
-    set keepout [list \
-        [list m1 -1 -1 0.12 5] [list m1 [expr {$width - 0.12}] -1 [expr {$width + 1}] 5] \
-        [list m2 -1 -1 0.12 5] [list m2 [expr {$width - 0.12}] -1 [expr {$width + 1}] 5] \
-        [list m2 -1 -1 [expr {$width + 1}] 0.38] [list m2 -1 3.58 [expr {$width + 1}] 5]]
-    ::ovrgen::route::begin [list 0.0 -0.1 $width 3.9] $points $keepout
-    set routable [dict create]
-    foreach net $nets {
-        set list [dict get $terminals $net]
-        if {[llength $list] > 1} {dict set routable $net $list}
-    }
-    set failed [::ovrgen::route::route_all $routable [expr {[info exists ::env(OVRGEN_PASSES)] ? $::env(OVRGEN_PASSES) : 25}]]
-    ::ovrgen::route::paint
-    ::ovrgen::route::fill_area 0.09
+    set xr [X rs_n g.RESTORE]
+    set drop 2.55
+    wire m2 RESTORE $x0 $t4 $xr $t4 $xr $drop
+    wire m1 RESTORE $xr $mid $xr $drop
+    Via RESTORE $xr $drop v
+
+    # w1 joins the restore and scan strips on track 3.
+    set x0 [X restore c.w1]
+    set x1 [X scan c.w1]
+    foreach x [list $x0 $x1] {Via w1 $x $t3}
+    wire m2 w1 $x0 $t3 $x1 $t3
+
+    # restore_n joins its two gates on track 1 and ends on the RESTORE
+    # inverter's output.
+    set x0 [X scan g.restore_n 0]
+    set x1 [X scan g.restore_n 1]
+    set x2 [X rs_n c.restore_n]
+    foreach x [list $x0 $x1 $x2] {Via restore_n $x $t1}
+    wire m2 restore_n $x0 $t1 $x2 $t1
+
+    # si_n runs on track 3 from its scan gate to the second SI inverter's
+    # gate and the first one's output.
+    set x0 [X scan g.si_n]
+    set x1 [X si_n g.si_n]
+    set x2 [X si_n c.si_n]
+    wire m1 si_n $x0 $ch $x0 $t3
+    wire m1 si_n $x1 $mid $x1 $t3
+    foreach x [list $x0 $x1 $x2] {Via si_n $x $t3}
+    wire m2 si_n $x0 $t3 $x2 $t3
+
+    # si_p runs on the lowest lane from its scan gate to its inverter's
+    # output column.
+    set x0 [X scan g.si_p]
+    set x1 [X si_n c.si_p]
+    wire m1 si_p $x0 $lane0 $x1 $lane0
+
+    # q_n joins the Q driver's input column to its output gate on track 1.
+    set x0 [X q_n c.q_n]
+    set x1 [X q_n g.q_n]
+    wire m1 q_n $x1 $mid $x1 $t1
+    foreach x [list $x0 $x1] {Via q_n $x $t1}
+    wire m2 q_n $x0 $t1 $x1 $t1
+
+    ::ovrgen::metal::fill_area 0.09
+    set failed {}
 
     # PINS
     foreach {net class use} {CLK input signal D input signal SI input signal A input signal \
@@ -457,6 +504,15 @@ proc ::ovrgen::srdff {cell params} {
         puts "DUMP width $width band_from $band_from island $island_x0 $island_x1"
     }
     if {$failed ne ""} {error [join $failed "; "]}
+}
+
+# The x of a strip's contact or the middle of its gate, for element i of a
+# key (c.NET or g.NET) of the strip in the caller's variable strip.
+proc ::ovrgen::X {strip key {i 0}} {
+    upvar 1 $strip s
+    set c [lindex [Get $s $key] $i]
+    if {[llength $c] == 4} {return [Middle $c]}
+    return [lindex $c 0]
 }
 
 # Strip elements with every contact wide, so that contacts and gates keep
@@ -488,9 +544,8 @@ proc ::ovrgen::Join {lower upper} {
     ::ovrgen::draw::rect poly [lindex $lower 0] [lindex $lower 3] [lindex $upper 1] [lindex $upper 2]
 }
 
-proc ::ovrgen::Pcon {net x y {terminal 1}} {
+proc ::ovrgen::Pcon {net x y} {
     ::ovrgen::draw::pcon $net $x $y v
-    if {$terminal} {::ovrgen::draw::add_contact $net $x $y}
 }
 
 proc ::ovrgen::Middle {gate} {
@@ -502,47 +557,35 @@ proc ::ovrgen::Middle {gate} {
 proc ::ovrgen::Pad {net x y0 y1} {
     set box [list [expr {$x - 0.105}] $y0 [expr {$x + 0.105}] $y1]
     ::ovrgen::draw::rect m1 {*}$box
-    ::ovrgen::route::record m1 $net {*}$box
+    ::ovrgen::metal::record m1 $net {*}$box
 }
 
-# Via1 with its pads, recorded for the router. The Metal2 pad runs along
+# Via1 with its pads, recorded with its net. The Metal2 pad runs along
 # dir (h or v).
 proc ::ovrgen::Via {net x y {dir h}} {
     ::ovrgen::draw::via1 $x $y v $dir
-    ::ovrgen::route::record v1 $net [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
-    ::ovrgen::route::record m1 $net [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+    ::ovrgen::metal::record v1 $net [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
+    ::ovrgen::metal::record m1 $net [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
     lassign [expr {$dir eq "h" ? {0.145 0.10} : {0.10 0.145}}] hx hy
-    ::ovrgen::route::record m2 $net [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    ::ovrgen::metal::record m2 $net [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
 
-# Poly contact on a gate at height y; a terminal for the router unless told
-# otherwise.
-proc ::ovrgen::Contact {net gate y {terminal 1}} {
+# Poly contact on a gate at height y.
+proc ::ovrgen::Contact {net gate y} {
     lassign $gate x0 x1 y0 y1
     if {$y > $y1} {
         ::ovrgen::draw::rect poly $x0 $y1 $x1 $y
     } else {
         ::ovrgen::draw::rect poly $x0 $y $x1 $y0
     }
-    Pcon $net [expr {($x0 + $x1) / 2.0}] $y $terminal
-}
-
-# Points of a contact's Metal1 stub on the routing grid.
-proc ::ovrgen::Stub {x y0 y1} {
-    set points {}
-    set start [expr {ceil(($y0 + 0.12) / 0.1) * 0.1}]
-    for {set y $start} {$y <= $y1 - 0.12 + 1e-9} {set y [expr {$y + 0.1}]} {
-        lappend points [list m1 $x [::ovrgen::draw::snap $y]]
-    }
-    if {$points eq ""} {lappend points [list m1 $x [::ovrgen::draw::snap [expr {($y0 + $y1) / 2.0}]]]}
-    return $points
+    Pcon $net [expr {($x0 + $x1) / 2.0}] $y
 }
 
 # The tallest recorded Metal1 shape of a net that reaches y, as
 # {layer net x0 y0 x1 y1 wide}.
 proc ::ovrgen::Reaching {net y} {
     set best ""
-    foreach shape [::ovrgen::route::shapes_of $net] {
+    foreach shape [::ovrgen::metal::shapes_of $net] {
         lassign $shape layer - x0 y0 x1 y1
         if {$layer ne "m1" || $y1 < $y - 1e-6} continue
         if {$best eq "" || $y1 - $y0 > [lindex $best 5] - [lindex $best 3]} {set best $shape}

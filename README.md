@@ -2,14 +2,14 @@
 
 ovrgen generates scan and state-retention flip-flops for IHP SG13G2, together with the header switch, always-on buffer and isolation cell that a power-gated block needs around them. The cells sit in ordinary sg13g2_stdcell rows. The retention flip-flop keeps its bit in the LSSD scan latch, which runs from the always-on supply VDDR while the rest of the cell runs from the switched rail.
 
-Release 0.1 is in progress. Only ovr_srdff_1 exists so far, as a schematic and a Verilog model. Its layout, Liberty and the other cells are listed in signoff/pending.
+Release 0.1 is in progress. Only ovr_srdff_1 exists so far, as a schematic, a layout with its LEF abstract, and a Verilog model. Its Liberty and the other cells are listed in signoff/pending.
 
 ## Building
 
 On a fresh machine, from the repository root:
 
 ```
-make          # netlists every cell into build/
+make          # netlists and lays out every cell into build/ (GDS and LEF)
 make check    # tests, structural checks and signoff run
 ```
 
@@ -33,7 +33,7 @@ While designing, `signoff sim signoff/ovrgen.toml BENCH --schematic` runs one be
 | cells/ | one xschem schematic per cell, holding its sizes |
 | layout/ | Magic Tcl layout procedures and the physical template |
 | benches/ | ngspice benches that signoff runs |
-| views/ | committed Verilog, and later LEF and Liberty |
+| views/ | committed Verilog and LEF, and later Liberty |
 | doc/ | design notes and the design review table |
 | signoff/ | configuration, the specification's limits, pending list |
 | tests/ | tcltest files, their inputs in tests/cases |
