@@ -218,6 +218,36 @@ Each sleep lasts 20 us and the standby current is averaged over its last microse
 
 At typ_1p20V_25C a saved 1 costs 55 pW per bit, against 721 pW of leakage for sg13g2_sdfrbpq_1 left powered (its cell_leakage_power in the kit's typ_1p20V_25C Liberty). The first schematic drew 102 pA at typ with a saved 1 and no SI load (Design review of the architecture, Review of the first schematic).
 
+Results after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the layout in place, ``signoff run signoff/ovrgen.toml`` simulates every bench on the netlist that it extracts from the layout (52 devices and 52.42 fF of wiring, no wire resistance), as ``signoff extract signoff/ovrgen.toml ovr_srdff_1`` writes it. The figures below come from that run of 22 December 2026, at the two locked corners.
+
+The retention rows hold at both corners: restored_one at least 0.996 of VDD, restored_zero at most 7e-6, vddv_collapsed at most 0.028 %, so_held_one at least 0.9999 and so_held_zero at most 7.4e-5, and our own loaded and wake_write rows as well. The standby current of VDDR per bit is 46 pA with a saved 1 and 52 pA with a saved 0 at typ_1p20V_25C, and 196 and 168 pA at slow_1p08V_125C, the same as on the schematic within 4 %.
+
+Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, both cells extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ovr_srdff_1 rise
+     - ovr_srdff_1 fall
+     - sg13g2_sdfrbpq_1 rise
+     - sg13g2_sdfrbpq_1 fall
+   * - typ_1p20V_25C
+     - 277 ps
+     - 273 ps
+     - 212 ps
+     - 226 ps
+   * - slow_1p08V_125C
+     - 428 ps
+     - 431 ps
+     - 326 ps
+     - 346 ps
+
+The clkq goals, met on the schematic, are missed by 47 to 102 ps, and the shortest A pulses of the write_margin bench grow to 0.41 to 0.49 ns at typ_1p20V_25C and 0.59 to 0.81 ns at slow_1p08V_125C, over our 0.5 ns bound there. Both stand in signoff/pending with their figures. The wiring that the extraction adds is largest on the slave nodes: s1 carries 10.2 fF and s2 7.8 fF, against 14.5 fF on VSS and 5.7 fF on clkn, because both run on Metal2 from the latch at the left edge through the restore strip and the band into the core (sums of the extracted coupling capacitors of each net in the pex netlist of that run).
+
 Rules for the parts not built yet
 ---------------------------------
 
