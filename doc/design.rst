@@ -148,7 +148,7 @@ Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, ``signoff sim signoff/o
      - 326 ps
      - 327 ps
 
-Note that ``signoff run`` simulates kit cells from their extracted layouts, while ovr_srdff_1 has only its schematic until the layout exists. The clkq goals are therefore met against a kit cell with parasitics, and the comparison is fair only after extraction. In ``signoff run signoff/ovrgen.toml`` of 22 December 2026 the kit cell took 212 ps rising and 226 ps falling at typ_1p20V_25C and 326 and 346 ps at slow_1p08V_125C, against 199 and 187 ps, and 297 and 281 ps, for ovr_srdff_1. The least slack was 13 ps rising and 39 ps falling, both at typ_1p20V_25C.
+``signoff run`` simulates kit cells from their extracted layouts. Before our layout existed, it simulated ovr_srdff_1 from its schematic, so the clkq goals were met against a kit cell with parasitics, and the comparison is fair only after extraction (see Results after extraction). In that run of 22 December 2026 the kit cell took 212 ps rising and 226 ps falling at typ_1p20V_25C and 326 and 346 ps at slow_1p08V_125C, against 199 and 187 ps, and 297 and 281 ps, for ovr_srdff_1. The least slack was 13 ps rising and 39 ps falling, both at typ_1p20V_25C.
 
 Shortest A pulse, 50 % to 50 % with 0.1 ns edges, that writes the slave over the opposite value, ``signoff sim signoff/skewed.toml write_margin --schematic``. Our own rows bound it at 0.5 ns at the locked corners, and the skewed corners are only printed:
 

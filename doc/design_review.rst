@@ -80,7 +80,7 @@ The state is that at the end of issue 8. The library holds ovr_srdff_1 alone, as
      - A latch stays bistable down to about 45 mV at 25 C, so with a 5 % VDDV floor (60 mV) a retention latch wrongly moved to VDD keeps its bit.
      - minor
      - vddv_min_frac is at most 0.01 (the vddv_collapsed row).
-     - The vddv_collapsed row of the retention bench, met on the schematic at both corners (VDDV at 0.03 % of VDD at worst, slow_1p08V_125C, in ``signoff sim signoff/skewed.toml retention --schematic``) and pending on the extracted layout as ``ovrgen:spec:vddv_collapsed``. The latch-on-VDD fault failing it is pending as ``plan:fault:latch_on_vdd``.
+     - The vddv_collapsed row of the retention bench, met on the schematic at both corners (VDDV at 0.03 % of VDD at worst, slow_1p08V_125C, in ``signoff sim signoff/skewed.toml retention --schematic``) and on the extracted layout in ``signoff run signoff/ovrgen.toml`` (VDDV at 0.028 % of VDD at worst, slow_1p08V_125C). The latch-on-VDD fault failing it is pending as ``plan:fault:latch_on_vdd``.
    * - R14
      - The woken flip-flop always powers up the same way, so the retention bench tests one restore polarity only and a restore of 0 can pass without any write.
      - serious
@@ -115,7 +115,7 @@ The state is that at the end of issue 8. The library holds ovr_srdff_1 alone, as
      - A write into s2 fights the forward inverter and one into s1 the clocked feedback, so the restore of a 0 failed with W 0.5 write devices, while the W 1.0 devices slowed Q falling to 233 ps against 199 ps for sg13g2_sdfrbpq_1.
      - serious
      - Q is buffered from s1, so the slave forward inverter can stay weak (PMOS 0.30 um). The s1 and s2 write networks are sized apart (0.70 and 0.80 um).
-     - The write_margin bench (rows write_scan0, write_scan1, write_restore0, write_restore1, at most 0.5 ns of A) and the clkq goals, met on the schematic at both corners. The mos_sf figures come from signoff/skewed.toml and are in the design notes. All are pending on the extracted layout.
+     - The write_margin bench (rows write_scan0, write_scan1, write_restore0, write_restore1, at most 0.5 ns of A) and the clkq goals, met on the schematic at both corners. The mos_sf figures come from signoff/skewed.toml and are in the design notes. On the extracted layout the write margins exceed 0.5 ns at slow_1p08V_125C and the clkq goals are missed at both corners; both are pending with their figures as ``ovrgen:spec:write_*``, ``ovrgen:goals:spec.clkq_rise_slack`` and ``ovrgen:goals:spec.clkq_fall_slack``.
    * - R21
      - Tristating the slave forward inverter during A leaves s2 undriven, and the feedback restores the old bit when A falls.
      - serious
