@@ -400,6 +400,6 @@ All wiring is drawn by the layout procedure, with no router. Five Metal2 tracks 
 
 The gate of A on the right and the gate of si_p reach the lowest lane in poly, so that the lane above passes over them. Every Metal1 island of a net that is under the 0.09 um2 of M1.d is then grown where spacing allows (layout/metal.tcl). The LEF is written without masterslice layers, so that its pins, like the kit's, hold metal only.
 
-``make layout`` of 22 December 2026 draws the cell in under a second with no Magic DRC error. ``signoff run signoff/ovrgen.toml --only drc,lvs,pex,lef,original,abutment,rebuilt`` of the same day passed all seven checks: the kit's DRC found no violation, LVS matched 52 devices and 11 ports, and the abutment rows had no violation on 23 junctions. It reported ovr_srdff_1.area_um2 = 123.38 and ovr_srdff_1.wiring_fF = 52.42 (the latter from the run with pex). ``ovrgen rows ovr_srdff_1`` of the same day found the strapped pair clean in the kit deck, and the unstrapped pair clean as well: our islands lie 0.78 apart across the shared rail, where the skeleton of tests/rows.test gives NW.b1.
+``make layout`` of 22 December 2026 draws the cell in under a second with no Magic DRC error. ``signoff run signoff/ovrgen.toml --only drc,lvs,pex,lef,original,abutment,rebuilt`` of the same day passed all seven checks: the kit's DRC found no violation, LVS matched 52 devices and 11 ports, and the abutment rows had no violation on 23 junctions. It reported ovr_srdff_1.area_um2 = 123.38, and the whole ``signoff run signoff/ovrgen.toml`` of the same day gives ovr_srdff_1.wiring_fF = 52.42 in its report.json. ``ovrgen rows ovr_srdff_1`` of the same day found the strapped pair clean in the kit deck, and the unstrapped pair clean as well: our islands lie 0.78 apart across the shared rail, where the skeleton of tests/rows.test gives NW.b1.
 
 The cell is 32.64 um wide, 68 sites, with 52 devices (the SIZE of the LEF and the device count of LVS in the runs above). The kit's sg13g2_sdfrbpq_1 is 35 sites and sg13g2_dfrbpq_1 is 27. The VDDV band starts at x 16.02, so about half of our width is the latch, restore and scan group, which has to sit apart from the band. The last PMOS keeps its pSD 0.47 from the right edge, because kit neighbours reach up to 0.16 past their edge with pSD (pSD.b, reported by ``signoff run --only abutment`` on an unwired trial layout of 22 December 2026).

@@ -72,8 +72,9 @@ proc ::ovrgen::draw::pcon {net x y {dir h}} {
     ::ovrgen::metal::record m1 $net {*}$m1
 }
 
-# Via1 centred at x y, with the Metal1 and Metal2 ends along dir.
-proc ::ovrgen::draw::via1 {x y {dir v} {m2dir ""}} {
+# Via1 of a net centred at x y, with the Metal1 end along dir and the
+# Metal2 end along m2dir (default dir). Its pads are recorded with the net.
+proc ::ovrgen::draw::via1 {net x y {dir v} {m2dir ""}} {
     variable via
     variable via_m1
     variable via_m1_end
@@ -84,24 +85,27 @@ proc ::ovrgen::draw::via1 {x y {dir v} {m2dir ""}} {
     set side [expr {$v + $via_m1}]
     set end [expr {$v + $via_m1_end}]
     if {$dir eq "v"} {
-        rect m1 [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
+        set m1 [list [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]]
     } else {
-        rect m1 [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
+        set m1 [list [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]]
     }
     set end [expr {$v + $via_m2_end}]
     if {$m2dir eq "v"} {
-        rect m2 [expr {$x - $v}] [expr {$y - $end}] [expr {$x + $v}] [expr {$y + $end}]
+        set m2 [list [expr {$x - $v}] [expr {$y - $end}] [expr {$x + $v}] [expr {$y + $end}]]
     } else {
-        rect m2 [expr {$x - $end}] [expr {$y - $v}] [expr {$x + $end}] [expr {$y + $v}]
+        set m2 [list [expr {$x - $end}] [expr {$y - $v}] [expr {$x + $end}] [expr {$y + $v}]]
+    }
+    foreach layer {m1 m2} {
+        rect $layer {*}[set $layer]
+        ::ovrgen::metal::record $layer $net {*}[set $layer]
     }
 }
 
 # A diffusion strip: contacts and gates from left to right, starting with the
 # left diffusion edge at x. Elements are {c NET ?w?}, {g NET W ?L?}, {s GAP},
 # which widens the next gap, and {b}, a diffusion break between two contacts.
-# The strip is aligned at y on
-# its bottom (align b) or top (align t) edge. Contacts stop inset short of
-# the other edge.
+# The strip is aligned at y on its bottom (align b) or top (align t) edge.
+# Contacts stop inset short of the other edge.
 # Returns a dict: c.NET and g.NET map to lists of {x y0 y1} for contacts and
 # {x0 x1 y0 y1} for gates, in order; breaks lists the {x0 x1} of each break;
 # right is the right diffusion edge.

@@ -2,12 +2,9 @@
 # that keeps every island of a net at the kit's minimum area (M1.d).
 
 namespace eval ::ovrgen::metal {
-    # LAYERS: wire width and spacing, next to wide metal too
+    # METAL1 SPACING (M1.b), and next to wide metal (M1.e)
     variable rule
-    array set rule {
-        m1,width 0.16  m1,space 0.18  m1,wide_space 0.22
-        m2,width 0.20  m2,space 0.21  m2,wide_space 0.24
-    }
+    array set rule {m1,space 0.18  m1,wide_space 0.22}
     variable shapes {}          ;# {layer net x0 y0 x1 y1 wide}
 }
 

@@ -156,8 +156,6 @@ proc ::ovrgen::srdff {cell params} {
     # neighbours whose pSD reaches up to 0.16 past their edge.
     set width [expr {ceil(([dict get $core_n right] + 0.18 + 0.31 + 0.16) / $site - 1e-6) * $site}]
     frame $width $band_from
-    ::ovrgen::metal::record m1 VSS 0 -0.22 $width 0.22 1
-    ::ovrgen::metal::record m1 VDD 0 3.56 $width 4.00 1
 
     # SUPPLIES
     foreach {strip -} $rail {
@@ -206,8 +204,7 @@ proc ::ovrgen::srdff {cell params} {
     # the right and of si_p run on in poly down to the lowest Metal1 lane
     # (see WIRING RIGHT OF THE LATCH), so that the lane above passes over
     # them.
-    set lanes {0.60 1.00}
-    lassign $lanes lane0 lane1
+    lassign {0.60 1.00} lane0 lane1
     lassign [Get $restore g.A] ga2 ga1
     Contact A $ga2 $ch
     Contact A $ga1 $lane0
@@ -240,63 +237,62 @@ proc ::ovrgen::srdff {cell params} {
     }
 
     # CORE WIRING
-    # Five Metal2 tracks run at via pitch over the core, the lowest one clear
-    # of the VDDR track. The nets local to the core and the clocks are drawn
-    # on them here; s1 and s2 come in from the left (see WIRING RIGHT OF
-    # THE LATCH).
-    set core_tracks [lmap i {0 1 2 3 4} {expr {1.53 + 0.41 * $i}}]
-    lassign $core_tracks low middle high clock top
+    # Five Metal2 tracks, t1 to t5, run through the whole cell at via pitch,
+    # the lowest clear of the VDDR track. The nets local to the core and the
+    # clocks are drawn on them here; s1 and s2 come in from the left (see
+    # WIRING RIGHT OF THE LATCH).
+    lassign [lmap i {0 1 2 3 4} {expr {1.53 + 0.41 * $i}}] t1 t2 t3 t4 t5
     foreach net {fsp fmp} {
         lassign [Get $core_p c.$net] a b
-        Via $net [lindex $a 0] $top
-        Via $net [lindex $b 0] $top
-        wire m2 $net [lindex $a 0] $top [lindex $b 0] $top
+        Via $net [lindex $a 0] $t5
+        Via $net [lindex $b 0] $t5
+        wire m2 $net [lindex $a 0] $t5 [lindex $b 0] $t5
     }
 
     lassign [Get $core_p c.d_n] dp column
     set dn [lindex [Get $core_n c.d_n] 0]
-    wire m1 d_n [lindex $dp 0] [expr {[lindex $dp 1] + 0.1}] [lindex $dp 0] $low
-    wire m1 d_n [lindex $dn 0] [expr {[lindex $dn 2] - 0.1}] [lindex $dn 0] $low
-    foreach c [list $dp $dn $column] {Via d_n [lindex $c 0] $low}
-    wire m2 d_n [lindex $dp 0] $low [lindex $column 0] $low
+    wire m1 d_n [lindex $dp 0] [expr {[lindex $dp 1] + 0.1}] [lindex $dp 0] $t1
+    wire m1 d_n [lindex $dn 0] [expr {[lindex $dn 2] - 0.1}] [lindex $dn 0] $t1
+    foreach c [list $dp $dn $column] {Via d_n [lindex $c 0] $t1}
+    wire m2 d_n [lindex $dp 0] $t1 [lindex $column 0] $t1
 
     # s1 and s2 come in from the left (see WIRING RIGHT OF THE LATCH) to
     # the s1 gate and the s2 PMOS contact.
-    set gate [Middle [lindex [Get $core_n g.s2] 0]]
-    set x0 [lindex [Get $core_n c.s2] 0 0]
-    wire m1 s2 $gate $row $gate $low
-    Via s2 $x0 $low
-    Via s2 $gate $low
-    wire m2 s2 $x0 $low $gate $low
+    set gate [X core_n g.s2]
+    set x0 [X core_n c.s2]
+    wire m1 s2 $gate $row $gate $t1
+    Via s2 $x0 $t1
+    Via s2 $gate $t1
+    wire m2 s2 $x0 $t1 $gate $t1
 
-    set gate [Middle [lindex [Get $core_n g.s1] 0]]
-    set x0 [lindex [Get $core_n c.s1] 0 0]
-    Via s1 $gate $middle
-    Via s1 $x0 $middle
-    wire m2 s1 $gate $middle $x0 $middle
+    set gate [X core_n g.s1]
+    set x0 [X core_n c.s1]
+    Via s1 $gate $t2
+    Via s1 $x0 $t2
+    wire m2 s1 $gate $t2 $x0 $t2
 
     set mp [lindex [Get $core_p c.m2] 0]
     set mn [lindex [Get $core_n c.m2] 0]
-    set gate [Middle [lindex [Get $core_n g.m2] 0]]
-    set column [lindex [Get $core_p c.m2] end 0]
-    wire m1 m2 [lindex $mp 0] [expr {[lindex $mp 1] + 0.1}] [lindex $mp 0] $low
-    wire m1 m2 [lindex $mn 0] [expr {[lindex $mn 2] - 0.1}] [lindex $mn 0] $low
-    wire m1 m2 $gate $row $gate $low
-    foreach x [list [lindex $mp 0] [lindex $mn 0] $gate] {Via m2 $x $low}
-    wire m2 m2 [lindex $mp 0] $low $gate $low
-    Via m2 $gate $middle
-    Pad m2 $gate $low $middle
-    Via m2 $column $middle
-    wire m2 m2 $gate $middle $column $middle
+    set gate [X core_n g.m2]
+    set column [X core_p c.m2 end]
+    wire m1 m2 [lindex $mp 0] [expr {[lindex $mp 1] + 0.1}] [lindex $mp 0] $t1
+    wire m1 m2 [lindex $mn 0] [expr {[lindex $mn 2] - 0.1}] [lindex $mn 0] $t1
+    wire m1 m2 $gate $row $gate $t1
+    foreach x [list [lindex $mp 0] [lindex $mn 0] $gate] {Via m2 $x $t1}
+    wire m2 m2 [lindex $mp 0] $t1 $gate $t1
+    Via m2 $gate $t2
+    Pad m2 $gate $t1 $t2
+    Via m2 $column $t2
+    wire m2 m2 $gate $t2 $column $t2
 
-    set x0 [lindex [Get $core_n c.m1] 0 0]
-    set x1 [Middle [lindex [Get $core_n g.m1] 0]]
-    wire m1 m1 $x1 $row $x1 $high
-    Via m1 $x0 $high
-    Via m1 $x1 $high
-    wire m2 m1 $x0 $high $x1 $high
+    set x0 [X core_n c.m1]
+    set x1 [X core_n g.m1]
+    wire m1 m1 $x1 $row $x1 $t3
+    Via m1 $x0 $t3
+    Via m1 $x1 $t3
+    wire m2 m1 $x0 $t3 $x1 $t3
 
-    foreach {net y} [list clkp $high clkn $clock] {
+    foreach {net y} [list clkp $t3 clkn $t4] {
         set xs {}
         foreach gate [Get $core_n g.$net] {
             set x [Middle $gate]
@@ -310,17 +306,17 @@ proc ::ovrgen::srdff {cell params} {
     # The clock inverters drive the core taps straight along their tracks.
     # The clkn gate beside them takes its via on the lowest track, below
     # the VDD contact next to it.
-    set x [lindex [Get $ck_n c.clkp] 0 0]
-    Via clkp $x $high
-    wire m2 clkp $x $high [Middle [lindex [Get $core_n g.clkp] 0]] $high
-    set x [lindex [Get $ck_n c.clkn] 0 0]
-    set gate [Middle [lindex [Get $ck_n g.clkn] 0]]
-    wire m1 clkn $gate $mid $gate $low
-    Via clkn $gate $low
-    Via clkn $x $low
-    Via clkn $x $clock
-    wire m2 clkn $gate $low $x $low
-    wire m2 clkn $x $clock [Middle [lindex [Get $core_n g.clkn] 0]] $clock
+    set x [X ck_n c.clkp]
+    Via clkp $x $t3
+    wire m2 clkp $x $t3 [X core_n g.clkp] $t3
+    set x [X ck_n c.clkn]
+    set gate [X ck_n g.clkn]
+    wire m1 clkn $gate $mid $gate $t1
+    Via clkn $gate $t1
+    Via clkn $x $t1
+    Via clkn $x $t4
+    wire m2 clkn $gate $t1 $x $t1
+    wire m2 clkn $x $t4 [X core_n g.clkn] $t4
 
     # COLUMNS BETWEEN NMOS AND PMOS
     foreach {n p} $rail {
@@ -342,12 +338,9 @@ proc ::ovrgen::srdff {cell params} {
     }
 
     # LATCH WIRING
-    # The core's five Metal2 tracks run through the whole cell, the lowest
-    # clear of the VDDR track. r, s1, r_n and s2 leave the latch on the
-    # first four to the right, s2 on the highest but one, from where it
-    # climbs to the top track over every net that drops to a gate in the
-    # band. B joins its two gates on Metal2 left of s1.
-    lassign $core_tracks t1 t2 t3 t4 t5
+    # r, s1, r_n and s2 leave the latch to the right on tracks t1 to t4, s2
+    # on t4, from where it climbs to t5 over every net that drops to a gate
+    # in the band. B joins its two gates on Metal2 left of s1.
     set above [expr {$yu + $wn_save + $pc_gap}]
     lassign [Get $latch g.r_n] l2 so
     set l1 [lindex [Get $latch g.r] 0]
@@ -413,7 +406,7 @@ proc ::ovrgen::srdff {cell params} {
     # which ends on the core's s2 PMOS contact.
     set x [X restore c.s2]
     wire m2 s2 [Middle $gs2] $t4 $x $t4
-    wire m1 s2 $x 2.5 $x $t4
+    wire m1 s2 $x [expr {$yu + 0.1}] $x $t4
     Via s2 $x $t4
     set xs2 [X core_p c.s2]
     wire m2 s2 $x $t4 $x $t5 $xs2 $t5
@@ -493,9 +486,9 @@ proc ::ovrgen::srdff {cell params} {
         }
         pin $net m1 {*}[lrange $shape 2 5] $class $use
     }
-    pin VDD m1 0 3.56 $width 4.00 inout power
+    pin VDD m1 0 {*}[lindex $::ovrgen::template::vdd_rail 0] $width [lindex $::ovrgen::template::vdd_rail 1] inout power
     pin VDDR m2 0 [lindex $vddr_track 0] $width [lindex $vddr_track 1] inout power
-    pin VSS m1 0 -0.22 $width 0.22 inout ground
+    pin VSS m1 0 [lindex $::ovrgen::template::vss_rail 0] $width [lindex $::ovrgen::template::vss_rail 1] inout ground
 
     if {[info exists ::env(OVRGEN_DUMP)]} {
         foreach name {restore latch island_pa island_pb scan si_n si_p rs_n rs_p q_n q_p ck_n ck_p core_n core_p} {
@@ -544,9 +537,6 @@ proc ::ovrgen::Join {lower upper} {
     ::ovrgen::draw::rect poly [lindex $lower 0] [lindex $lower 3] [lindex $upper 1] [lindex $upper 2]
 }
 
-proc ::ovrgen::Pcon {net x y} {
-    ::ovrgen::draw::pcon $net $x $y v
-}
 
 proc ::ovrgen::Middle {gate} {
     return [expr {([lindex $gate 0] + [lindex $gate 1]) / 2.0}]
@@ -560,14 +550,9 @@ proc ::ovrgen::Pad {net x y0 y1} {
     ::ovrgen::metal::record m1 $net {*}$box
 }
 
-# Via1 with its pads, recorded with its net. The Metal2 pad runs along
-# dir (h or v).
+# Via1 with its Metal1 pad upright and its Metal2 pad along dir (h or v).
 proc ::ovrgen::Via {net x y {dir h}} {
-    ::ovrgen::draw::via1 $x $y v $dir
-    ::ovrgen::metal::record v1 $net [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
-    ::ovrgen::metal::record m1 $net [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
-    lassign [expr {$dir eq "h" ? {0.145 0.10} : {0.10 0.145}}] hx hy
-    ::ovrgen::metal::record m2 $net [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    ::ovrgen::draw::via1 $net $x $y v $dir
 }
 
 # Poly contact on a gate at height y.
@@ -578,7 +563,7 @@ proc ::ovrgen::Contact {net gate y} {
     } else {
         ::ovrgen::draw::rect poly $x0 $y $x1 $y0
     }
-    Pcon $net [expr {($x0 + $x1) / 2.0}] $y
+    ::ovrgen::draw::pcon $net [expr {($x0 + $x1) / 2.0}] $y v
 }
 
 # The tallest recorded Metal1 shape of a net that reaches y, as

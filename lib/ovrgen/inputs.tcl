@@ -11,16 +11,13 @@ namespace eval ::ovrgen::inputs {
 proc ::ovrgen::check {root build cells} {
     set reports {}
     foreach cell [lsort -unique $cells] {
-        if {![cell_name $cell]} {
-            lappend reports "\"$cell\" is not a cell name"
-            continue
-        }
         set path [file join $build netlist $cell.spice]
-        set shown [relative $root $path]
-        if {![file isfile $path]} {
-            lappend reports "no netlist for $cell ($shown); run ovrgen netlist $cell first"
+        set problem [cell_input $root $cell $path netlist netlist]
+        if {$problem ne ""} {
+            lappend reports $problem
             continue
         }
+        set shown [relative $root $path]
 
         try {
             set netlist [inputs::read $path $shown]

@@ -16,13 +16,8 @@ proc ::ovrgen::layout {root kit build cells} {
     set build [file normalize $build]
     set cells [lsort -unique $cells]
     foreach cell $cells {
-        if {![cell_name $cell]} {
-            fail "\"$cell\" is not a cell name"
-        }
-        set params [file join $build params $cell.tcl]
-        if {![file isfile $params]} {
-            fail "no parameters for $cell ([relative $root $params]); run ovrgen netlist $cell first"
-        }
+        set problem [cell_input $root $cell [file join $build params $cell.tcl] parameters netlist]
+        if {$problem ne ""} {fail $problem}
     }
 
     set batch [results::batch {}]

@@ -26,6 +26,16 @@ proc ::ovrgen::cell_name {name} {
     return [regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]
 }
 
+# Why a command cannot take a cell: a bad name, or no file at path, which
+# ovrgen STEP writes; empty when it can. what names the file.
+proc ::ovrgen::cell_input {root cell path what step} {
+    if {![cell_name $cell]} {return "\"$cell\" is not a cell name"}
+    if {![file isfile $path]} {
+        return "no $what for $cell ([relative $root $path]); run ovrgen $step $cell first"
+    }
+    return ""
+}
+
 proc ::ovrgen::relative {root path} {
     set root [file split [file normalize $root]]
     set parts [file split [file normalize $path]]

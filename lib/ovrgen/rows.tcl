@@ -28,13 +28,10 @@ proc ::ovrgen::rows {root kit build cells unstrapped} {
 
     set reports {}
     foreach cell [lsort -unique $cells] {
-        if {![cell_name $cell]} {
-            lappend reports "\"$cell\" is not a cell name"
-            continue
-        }
         set gds [file join $build gds $cell.gds]
-        if {![file isfile $gds]} {
-            lappend reports "no layout for $cell ([relative $root $gds]); run ovrgen layout $cell first"
+        set problem [cell_input $root $cell $gds layout layout]
+        if {$problem ne ""} {
+            lappend reports $problem
             continue
         }
         try {
