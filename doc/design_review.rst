@@ -25,7 +25,7 @@ The state is that at the end of issue 8. The library holds ovr_srdff_1 alone, as
      - After a capture of 0, the vector CLK = 0, SI = 1, A = 1 drives Q to 1, while an ff group on CLK and D keeps 0.
      - serious
      - The Liberty function is a statetable over CLK, D, A, SI, RESTORE and B with two internal nodes.
-     - signoff logic with a vector sequence that captures, shifts, saves and restores both values, pending as ``ovrgen:logic:ovr_srdff_1/*`` and ``plan:views:liberty``. The Verilog model's capture, shift, save and restore of both values are checked by tests/model.test.
+     - signoff logic of the extracted ovr_srdff_1 against the Verilog model over 225 random steps within the cell's legal inputs (A never high with CLK or with B), which agree at both corners. Those steps restore a saved 0 over a 1 but never a saved 1 over a 0, so the sequence that restores both values is pending as ``plan:views:logic_vectors``, and the statetable as ``plan:views:liberty``. The Verilog model's capture, shift, save and restore of both values are checked by tests/model.test.
    * - R3
      - A full-row Metal2 VDDR rail leaves sg13g2_and2_1 pin A without a Via1 access point (also and3_1, a21o_1, nor2b_2 and tielo).
      - serious
@@ -85,7 +85,7 @@ The state is that at the end of issue 8. The library holds ovr_srdff_1 alone, as
      - The woken flip-flop always powers up the same way, so the retention bench tests one restore polarity only and a restore of 0 can pass without any write.
      - serious
      - After wake and before the restore, a scan A pulse writes the opposite value into the slave and Q is checked. The logic vectors restore both values.
-     - The retention bench writes the opposite value by scan after wake-up and checks Q (rows wake_write_zero and wake_write_one) before each restore, met on the schematic at both corners. The logic vectors are pending with ``ovrgen:logic:ovr_srdff_1/*``.
+     - The retention bench writes the opposite value by scan after wake-up and checks Q (rows wake_write_zero and wake_write_one) before each restore, met on the schematic at both corners. The logic vectors that restore both values are pending as ``plan:views:logic_vectors``.
    * - R15
      - Only B, RESTORE and SLEEP are named always-on. A rail-powered kit buffer on the ISO input or the output of ovr_iso_1 loses its supply in sleep and still passes every block check.
      - serious
