@@ -2,7 +2,7 @@ CELLS ?= ovr_srdff_1
 BUILD ?= build
 OVRGEN = bin/ovrgen
 
-.PHONY: all netlist layout inputs rows test signoff check clean
+.PHONY: all netlist layout inputs rows picture test signoff check clean
 
 all: netlist layout
 
@@ -19,6 +19,15 @@ inputs: netlist
 # their VDDR tracks strapped (finding R1)
 rows: layout
 	$(OVRGEN) rows --build $(BUILD) $(CELLS)
+
+# one PNG per cell, drawn by KLayout with the kit's layer colours
+picture: layout
+	@test -n "$(PYTHON_EXE)" || { echo "make picture: PYTHON_EXE is not set" >&2; exit 1; }
+	mkdir -p $(BUILD)/picture
+	for cell in $(CELLS); do \
+		$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/$$cell.gds $(BUILD)/picture/$$cell.png \
+			--layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; \
+	done
 
 test:
 	tclsh tests/all.tcl

@@ -11,6 +11,7 @@ On a fresh machine, from the repository root:
 ```
 make          # netlists and lays out every cell into build/ (GDS and LEF)
 make check    # tests, structural checks and signoff run
+make picture  # a PNG of each cell's layout in build/picture/, drawn by KLayout (not in make check)
 ```
 
 `make CELLS=name` builds one cell. A new variant is a copy of a cell schematic in cells/ with other values.
