@@ -12,6 +12,7 @@ namespace eval ::ovrgen::draw {
     variable cut_narrow 0.14    ;# dogbone contact to gate, so that the contact's Activ keeps Gat.d from the poly end
     variable wide_pitch 0.41    ;# contact to gate centre, so that each column holds a Metal1 lane or a via
     variable act_space 0.21     ;# Act.b, across a diffusion break
+    variable stack_end 0.23     ;# Act.c, diffusion of the wider gate in a stack of two widths
 
     # VIA1
     variable via 0.20           ;# Via1 with its Metal2 enclosure, as Magic draws it
@@ -119,6 +120,7 @@ proc ::ovrgen::draw::strip {type x y align elements {inset 0}} {
     variable wide_pitch
     variable cut_narrow
     variable act_space
+    variable stack_end
 
     set diff [dict get {n ndiff p pdiff} $type]
     set con [dict get {n ndc p pdc} $type]
@@ -238,8 +240,19 @@ proc ::ovrgen::draw::strip {type x y align elements {inset 0}} {
             # so that a jog to a narrower neighbour keeps Act.c from this gate.
             set left [expr {[lindex $items [expr {$i - 1}] 2] - $cut_encl}]
             set right [expr {[lindex $items [expr {$i + 1}] 2] + $cut_encl}]
-            if {[lindex $items [expr {$i - 1}] 0] eq "g"} {set left [lindex $items [expr {$i - 1}] 3]}
-            if {[lindex $items [expr {$i + 1}] 0] eq "g"} {set right [lindex $items [expr {$i + 1}] 2]}
+            # Between two gates of a stack the diffusion takes the narrower
+            # gate's width, and the wider one keeps Act.c of its own. The gap must
+            # leave Gat.d from there to the narrower gate's poly.
+            set before [lindex $items [expr {$i - 1}]]
+            set after [lindex $items [expr {$i + 1}]]
+            if {[lindex $before 0] eq "g"} {
+                set left [lindex $before 3]
+                if {[lindex $before 4] < $w - 1e-6} {set left [expr {max($left, $gx0 - $stack_end)}]}
+            }
+            if {[lindex $after 0] eq "g"} {
+                set right [lindex $after 2]
+                if {[lindex $after 4] < $w - 1e-6} {set right [expr {min($right, $gx1 + $stack_end)}]}
+            }
             rect $diff $left $y0 $right $y1
             rect poly $gx0 [expr {$y0 - $gate_ext}] $gx1 [expr {$y1 + $gate_ext}]
             dict lappend result g.$net [list $gx0 $gx1 [snap $y0] [snap $y1]]
@@ -269,9 +282,10 @@ proc ::ovrgen::draw::pin {name layer x0 y0 x1 y1 class {use signal}} {
 }
 
 # Rails, ties, the NWell band and strip, and the cell boundary of a row cell
-# of the given width. band_from is the x where the VDDV NWell band starts; to
-# its left only the strip over the rail is drawn.
-proc ::ovrgen::draw::frame {width band_from} {
+# of the given width. bands lists the {x0 x1} spans that hold the VDDV NWell
+# band; the strip over the rail covers the rest. A span may run past either
+# edge, where it ends at the kit's overhang.
+proc ::ovrgen::draw::frame {width bands} {
     namespace upvar ::ovrgen::template vss_rail vss_rail vdd_rail vdd_rail \
         sub_tie sub_tie well_tie well_tie nwell_band nwell_band \
         nwell_overhang overhang nwell_strip nwell_strip site site height height
@@ -296,13 +310,14 @@ proc ::ovrgen::draw::frame {width band_from} {
     # NWELL
     set left [expr {-$overhang}]
     set right [expr {$width + $overhang}]
-    if {$band_from > 0} {
-        rect nwell $left {*}[lindex $nwell_strip 0] $band_from [lindex $nwell_strip 1]
-    } else {
-        set band_from $left
-    }
-    if {$band_from < $width} {
-        rect nwell $band_from [lindex $nwell_band 0] $right [lindex $nwell_band 1]
+    rect nwell $left {*}[lindex $nwell_strip 0] $right [lindex $nwell_strip 1]
+    foreach span $bands {
+        lassign $span x0 x1
+        set x0 [expr {max($x0, $left)}]
+        set x1 [expr {min($x1, $right)}]
+        if {$x1 > $x0} {
+            rect nwell $x0 [lindex $nwell_band 0] $x1 [lindex $nwell_band 1]
+        }
     }
 
     # BOUNDARY

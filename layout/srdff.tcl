@@ -1,11 +1,12 @@
 # Layout of the srdff topology: a transmission-gate master-slave flip-flop on
 # the rail, with a scan and retention latch on VDDR in an NWell island.
 
+source [file join $::root layout srdff_rail.tcl]
+
 proc ::ovrgen::srdff {cell params} {
     namespace import -force ::ovrgen::draw::*
-    namespace upvar ::ovrgen::template island_edge_clearance edge_clearance \
-        island_nwell_clearance well_clearance vddr_track vddr_track \
-        height height site site pin_reach pin_reach
+    namespace upvar ::ovrgen::template island_nwell_clearance well_clearance \
+        vddr_track vddr_track height height site site pin_reach pin_reach
     dict with params {}
     ::ovrgen::metal::reset
 
@@ -16,15 +17,21 @@ proc ::ovrgen::srdff {cell params} {
     set yu 1.90         ;# bottom of the NMOS above the island
     set yi 0.70         ;# bottom of the island PMOS
     set ch 1.55         ;# poly contacts under the upper NMOS
+    set above 2.92      ;# poly contacts over the upper NMOS
     set bar 3.26        ;# VSS bar of the upper NMOS, under the VDD rail
+    set lane0 0.60      ;# Metal1 lane under the scan strip
     set well_gap 0.31   ;# NW.c, NW.d
     set act_gap 0.21    ;# Act.b
     set pc_gap 0.22     ;# poly contact centre to Activ, Cnt.e
+    set tap_gap 0.72    ;# room for the island tap between two strips
     set stack 0.09      ;# widens an uncontacted pair of gates, room for a poly contact beside the other gate's end
+    set step 0.12       ;# widens a pair of two widths, Act.c and Gat.d
+    set edge_pmos 0.65  ;# pSD of an edge PMOS keeps pSD.b from kit neighbours, whose pSD reaches 0.16 past their edge
+    lassign [lmap i {0 1 2 3 4} {expr {1.53 + 0.41 * $i}}] t1 t2 t3 t4 t5
 
     if {$nf_q != 1} {error "this layout draws the Q driver in one finger"}
     foreach name {wn_write1 wn_write2 wn_saved wn_save wn_ret wn_so} {
-        if {$yu + [set $name] > $bar - 0.08 - 0.18 - 0.02} {
+        if {$yu + [set $name] > $above - $pc_gap + 1e-6} {
             error "$name is [set $name] um, too wide for the NMOS row above the island"
         }
     }
@@ -37,99 +44,61 @@ proc ::ovrgen::srdff {cell params} {
         }
     }
 
-    # RETENTION LATCH, SAVE STACKS AND SO
-    # The latch comes first, with its island at the edge clearance, so that r
-    # and r_n stay out of the nets that run to the rail devices. Its two
-    # inverters sit side by side around one VSS contact, and every contact is
-    # wide, so that each column holds a Metal1 lane or a via for the wiring
-    # drawn below.
-    set save_gap 0.19   ;# B to s1, room for two vias side by side
-    set xlr [expr {$edge_clearance + $well_gap + 0.15}]
-    set xl [expr {$xlr - 0.15 - 2 * 0.41 - (0.13 + 0.18 + $stack)}]
-    set latch [strip n $xl $yu b [list \
-        {c VSS w} [list g s2 $wn_save] [list s $stack] [list g B $wn_save] {c r w} \
-        [list g r_n $wn_ret $l_ret] {c VSS w} [list g r $wn_ret $l_ret] {c r_n w} \
-        [list g B $wn_save] [list s $save_gap] [list g s1 $wn_save] {c VSS w} \
-        [list g r_n $wn_so $l_so] {c SO w}]]
-    set xlr [lindex [Get $latch c.r] 0 0]
-    set xrn [lindex [Get $latch c.r_n] 0 0]
-    set island_pa [strip p [expr {$xlr - 0.15}] $yi b [list \
-        {c r w} [list g r_n $wp_ret $l_ret] {c VDDR w} [list g r $wp_ret $l_ret] {c r_n w}]]
-    set xv [lindex [Get $latch c.VSS] 2 0]
-    set island_pb [strip p [expr {$xv - 0.15}] $yi b [list {c VDDR w} [list g r_n $wp_so $l_so] {c SO w}]]
-    foreach {strip net index} [list $island_pa r_n 0 $island_pa r 0 $island_pb r_n 1] {
-        if {abs([lindex [Get $strip g.$net] 0 0] - [lindex [Get $latch g.$net] $index 0]) > 0.001} {
-            error "the island PMOS of the latch do not line up with its NMOS"
-        }
-    }
-    set island_x0 [expr {$xlr - 0.15 - $well_gap}]
-    set island_x1 [expr {[dict get $latch right] + $well_gap}]
-    if {$island_x0 < $edge_clearance - 0.001} {error "the island starts [format %.3f $island_x0] from the left edge"}
-    rect nwell $island_x0 [lindex $::ovrgen::template::island 0] $island_x1 [lindex $::ovrgen::template::island 1]
+    # SCAN INPUTS, ON THE RAIL AT THE LEFT EDGE
+    set xc $edge_pmos
+    set rs_n [strip n $xc $yn b [list {c VSS} [list g RESTORE $wn_local] {c restore_n w}] $inset]
+    set rs_p [strip p $xc $yp t [list {c VDD} [list g RESTORE $wp_local] {c restore_n w}] $inset]
+    set xc [expr {[dict get $rs_n right] + $act_gap}]
+    set si_elements [list {c si_n w} [list g SI @si] {c @rail} [list g si_n @local] {c si_p w}]
+    set si_n [strip n $xc $yn b [Sized $si_elements n $params VSS] $inset]
+    set si_p [strip p $xc $yp t [Sized $si_elements p $params VDD] $inset]
+    set nw [expr {[dict get $si_p right] + $well_gap}]
 
-    # island tap, between the two island strips
-    set xtap [expr {([dict get $island_pa right] + $xv - 0.15) / 2.0}]
+    # SCAN PATHS
+    # w2 sits at the left end and w1 at the right, next to the latch, so
+    # that each reaches the restore strip on a track of its own.
+    set scan [strip n [expr {$nw + $well_gap}] $yu b [list \
+        {c w2 w} [list g restore_n $wn_write2] [list s $stack] [list g si_p $wn_write2] {c VSS w} \
+        [list g si_n $wn_write1] [list s $stack] [list g restore_n $wn_write1] {c w1 w}]]
+
+    # RETENTION LATCH AND SO
+    # The latch inverters and the SO driver have their PMOS in the island
+    # below them. The island keeps NW.b1 from the band of the scan inputs.
+    set xl [expr {max($nw + $well_clearance + $well_gap, [dict get $scan right] + $act_gap)}]
+    set latch [strip n $xl $yu b [list \
+        {c r w} [list g r_n $wn_ret $l_ret] {c VSS w} [list g r $wn_ret $l_ret] {c r_n w}]]
+    set island_pa [strip p $xl $yi b [list \
+        {c r w} [list g r_n $wp_ret $l_ret] {c VDDR w} [list g r $wp_ret $l_ret] {c r_n w}]]
+    set xs [expr {[dict get $latch right] + $tap_gap}]
+    set son [strip n $xs $yu b [list {c VSS w} [list g r_n $wn_so $l_so] {c SO w}]]
+    set island_pb [strip p $xs $yi b [list {c VDDR w} [list g r_n $wp_so $l_so] {c SO w}]]
+    set island_x0 [expr {$xl - $well_gap}]
+    set island_x1 [expr {[dict get $son right] + $well_gap}]
+    rect nwell $island_x0 [lindex $::ovrgen::template::island 0] $island_x1 [lindex $::ovrgen::template::island 1]
+    set xtap [expr {([dict get $latch right] + $xs) / 2.0}]
     rect nsd [expr {$xtap - 0.15}] 0.77 [expr {$xtap + 0.15}] 1.21
     rect nsc [expr {$xtap - 0.08}] 0.84 [expr {$xtap + 0.08}] 1.14
     rect m1 [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
     ::ovrgen::metal::record m1 VDDR [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
 
-    # RESTORE PATHS AND A, IN THE UPPER NMOS ROW RIGHT OF THE LATCH
-    set xr [expr {[dict get $latch right] + $act_gap}]
-    set restore [strip n $xr $yu b [Wide [list \
-        {c s2} [list g A $wn_write2] {c w2} [list g RESTORE $wn_write2] {c wr2} [list g r $wn_saved] \
-        {c VSS} [list g r_n $wn_saved] {c wr1} [list g RESTORE $wn_write1] {c w1} [list g A $wn_write1] {c s1}]]]
+    # RESTORE PATHS
+    set restore [strip n [expr {[dict get $son right] + $act_gap}] $yu b [list \
+        {c w1 w} [list g RESTORE $wn_write1] [list s $step] [list g r_n $wn_saved] {c VSS w} \
+        [list g r $wn_saved] [list s $step] [list g RESTORE $wn_write2] {c w2 w}]]
 
-    # SCAN PATHS, IN THE UPPER NMOS ROW BETWEEN THE ISLAND AND THE BAND
-    set xs [expr {[dict get $restore right] + $act_gap}]
-    set scan [strip n $xs $yu b [Wide [list \
-        {c w1} [list g restore_n $wn_write1] {c ws1} [list g si_n $wn_write1] {c VSS} \
-        [list g si_p $wn_write2] {c ws2} [list g restore_n $wn_write2] {c w2}]]]
-    set band_from [expr {max($island_x1 + $well_clearance, [dict get $scan right] + $well_gap)}]
+    # A DEVICES AND SAVE STACKS, BESIDE THE SLAVE
+    # The slave nodes s1 and s2 meet their write device, their save gate and
+    # the rail within this strip.
+    set save [strip n [expr {[dict get $restore right] + $act_gap}] $yu b [list \
+        {c w1 w} [list g A $wn_write1] {c s1 w} {b} {c r_n w} [list g B $wn_save] [list s $stack] \
+        [list g s1 $wn_save] {c VSS w} [list g s2 $wn_save] [list s $stack] [list g B $wn_save] {c r w} {b} \
+        {c s2 w} [list g A $wn_write2] {c w2 w}]]
+    set rail_from [expr {max($island_x1 + $well_clearance, [dict get $save right] + $well_gap)}]
 
-    # SI INVERTERS
-    set xc [expr {$band_from + $well_gap}]
-    set si_elements [list {c si_p w} [list g si_n @local] {c @rail} [list g SI @si] {c si_n w}]
-    set si_n [strip n $xc $yn b [Sized $si_elements n $params VSS] $inset]
-    set si_p [strip p $xc $yp t [Sized $si_elements p $params VDD] $inset]
+    # RAIL SECTION
+    set section [::ovrgen::srdff_rail [expr {$rail_from + $well_gap}] $params]
 
-    # RESTORE INVERTER
-    set xc [expr {[dict get $si_n right] + $act_gap}]
-    set rs_n [strip n $xc $yn b [list {c restore_n w} [list g RESTORE $wn_local] {c VSS}] $inset]
-    set rs_p [strip p $xc $yp t [list {c restore_n w} [list g RESTORE $wp_local] {c VDD}] $inset]
-
-    # Q DRIVER
-    set xc [expr {[dict get $rs_n right] + $act_gap}]
-    set q_n [strip n $xc $yn b [list {c q_n w} [list g s1 $wn_qb] {c VSS} [list g q_n $wn_q] {c Q w}] $inset]
-    set q_p [strip p $xc $yp t [list {c q_n w} [list g s1 $wp_qb] {c VDD} [list g q_n $wp_q] {c Q w}] $inset]
-
-    # CLOCK INVERTERS
-    set xc [expr {[dict get $q_n right] + $act_gap}]
-    set ck_n [strip n $xc $yn b [list {c clkp w} [list g clkn $wn_clk] {c VSS} [list g CLK $wn_clk] {c clkn w}] $inset]
-    set ck_p [strip p $xc $yp t [list {c clkp w} [list g clkn $wp_clk] {c VDD} [list g CLK $wp_clk] {c clkn w}] $inset]
-
-    # SLAVE AND MASTER
-    # Every gate column carries one net on both sides, so that it takes a
-    # single poly contact. The PMOS and NMOS chains break in different
-    # places, and a side without a break spans it with a longer contact gap.
-    set span [expr {2 * 0.15 + $act_gap}]
-    set lane [expr {0.41 - 0.255}]     ;# a wide contact over a normal one
-    set apart 0.12      ;# clkp and m1 vias side by side on one track
-    set xc [expr {[dict get $ck_n right] + $act_gap}]
-    set core_n [strip n $xc $yn b [list \
-        {c s2 w} [list g s1 $wn_slave] {c VSS} [list g s2 $wn_core] {c fsn} [list s [expr {$span + $lane}]] \
-        [list g clkn $wn_core] {c s1 w} [list g clkp $wn_tgs] {c m2} {b} {c VSS} \
-        [list g m2 $wn_core] {c fmn} [list s [expr {$span + $lane}]] [list g clkp $wn_core] [list s $apart] {c m1 w} \
-        [list g clkn $wn_tg] {c d_n w} {b} {c m2 w} [list g m1 $wn_master] {c VSS} \
-        [list g D $wn_d] {c d_n w}] $inset]
-    set core_p [strip p $xc $yp t [list \
-        {c s2 w} [list g s1 $wp_slave] {c VDD} [list g s2 $wp_core] {c fsp} {b} {c m2 w} \
-        [list g clkn $wp_tgs] {c s1 w} [list g clkp $wp_core] {c fsp} {b} {c VDD} \
-        [list g m2 $wp_core] {c fmp} {b} {c d_n w} [list g clkp $wp_tg] [list s $apart] {c m1 w} \
-        [list g clkn $wp_core] {c fmp w} {b} {c m2 w} [list g m1 $wp_master] {c VDD} \
-        [list g D $wp_d] {c d_n w}] $inset]
-
-    set rail [list $si_n $si_p $rs_n $rs_p $q_n $q_p $ck_n $ck_p $core_n $core_p]
+    set rail [list $rs_n $rs_p $si_n $si_p]
     foreach {n p} $rail {
         if {abs([dict get $n right] - [dict get $p right]) > 0.001} {
             error "the rail NMOS and PMOS strips do not line up"
@@ -151,11 +120,12 @@ proc ::ovrgen::srdff {cell params} {
         }
     }
 
+
     # FRAME
     # The pSD around the last PMOS (0.18 past its Activ) keeps pSD.b from kit
     # neighbours whose pSD reaches up to 0.16 past their edge.
-    set width [expr {ceil(([dict get $core_n right] + 0.18 + 0.31 + 0.16) / $site - 1e-6) * $site}]
-    frame $width $band_from
+    set width [expr {ceil(([dict get $section right] + $edge_pmos) / $site - 1e-6) * $site}]
+    frame $width [list [list -1 $nw] [list $rail_from [expr {$width + 1}]]]
 
     # SUPPLIES
     foreach {strip -} $rail {
@@ -170,14 +140,18 @@ proc ::ovrgen::srdff {cell params} {
             wire m1 VDD $x [expr {$y1 - 0.1}] $x $height
         }
     }
-    # The upper NMOS reach VSS through a bar under the VDD rail and a drop at
-    # the left edge, where nothing else is drawn.
-    set left 0.35
-    wire m1 VSS $left 0 $left $bar [lindex [Get $scan c.VSS] end 0] $bar
-    foreach strip [list $restore $latch $scan] {
+    # The latch and SO driver sit over VDDR contacts, so their VSS climbs to
+    # a bar under the VDD rail, which drops through the scan strip's VSS.
+    set xv [X scan c.VSS]
+    wire m1 VSS $xv 0 $xv $bar [X son c.VSS] $bar
+    foreach c [concat [Get $latch c.VSS] [Get $son c.VSS]] {
+        lassign $c x y0 y1
+        wire m1 VSS $x [expr {$y1 - 0.1}] $x $bar
+    }
+    foreach strip [list $restore $save] {
         foreach c [Get $strip c.VSS] {
             lassign $c x y0 y1
-            wire m1 VSS $x [expr {$y1 - 0.1}] $x $bar
+            wire m1 VSS $x 0 $x [expr {$y0 + 0.1}]
         }
     }
     set track [expr {([lindex $vddr_track 0] + [lindex $vddr_track 1]) / 2.0}]
@@ -197,165 +171,109 @@ proc ::ovrgen::srdff {cell params} {
     }
     Join [lindex [Get $island_pa g.r_n] 0] [lindex [Get $latch g.r_n] 0]
     Join [lindex [Get $island_pa g.r] 0] [lindex [Get $latch g.r] 0]
-    Join [lindex [Get $island_pb g.r_n] 0] [lindex [Get $latch g.r_n] 1]
+    Join [lindex [Get $island_pb g.r_n] 0] [lindex [Get $son g.r_n] 0]
 
     # POLY CONTACTS
-    # Restore and scan paths take theirs under the strip. The gates of A on
-    # the right and of si_p run on in poly down to the lowest Metal1 lane
-    # (see WIRING RIGHT OF THE LATCH), so that the lane above passes over
-    # them.
-    lassign {0.60 1.00} lane0 lane1
-    lassign [Get $restore g.A] ga2 ga1
-    Contact A $ga2 $ch
-    Contact A $ga1 $lane0
-    foreach net {RESTORE r r_n} {
-        foreach g [Get $restore g.$net] {Contact $net $g $ch}
-    }
-    foreach net {restore_n si_n} {
-        foreach g [Get $scan g.$net] {Contact $net $g $ch}
-    }
-    Contact si_p [lindex [Get $scan g.si_p] 0] $lane0
-
     # rail strips
-    set top_n [expr {$yn + max($wn_si, $wn_local, $wn_qb, $wn_q, $wn_clk)}]
-    set bottom_p [expr {$yp - max($wp_si, $wp_local, $wp_qb, $wp_q, $wp_clk)}]
+    set top_n [expr {$yn + max($wn_si, $wn_local)}]
+    set bottom_p [expr {$yp - max($wp_si, $wp_local)}]
     set mid [expr {($top_n + $bottom_p) / 2.0}]
     if {$bottom_p - $top_n < 2 * $pc_gap} {error "the rail devices leave no room for poly contacts between them"}
-    foreach {strip -} [lrange $rail 0 end-2] {
+    foreach {strip -} $rail {
         foreach net [Gates $strip] {
             foreach g [Get $strip g.$net] {Contact $net $g $mid}
         }
     }
-    # The core's poly contacts sit high, so that NMOS nets can reach Metal2
-    # under them.
-    set top_n [expr {$yn + max($wn_d, $wn_tg, $wn_core, $wn_master, $wn_tgs, $wn_slave)}]
-    set bottom_p [expr {$yp - max($wp_d, $wp_tg, $wp_core, $wp_master, $wp_tgs, $wp_slave)}]
-    set row [expr {$bottom_p - $pc_gap}]
-    if {$row - $pc_gap < $top_n} {error "the core devices leave no room for poly contacts between them"}
-    foreach net [Gates $core_n] {
-        foreach g [Get $core_n g.$net] {Contact $net $g $row}
-    }
-
-    # CORE WIRING
-    # Five Metal2 tracks, t1 to t5, run through the whole cell at via pitch,
-    # the lowest clear of the VDDR track. The nets local to the core and the
-    # clocks are drawn on them here; s1 and s2 come in from the left (see
-    # WIRING RIGHT OF THE LATCH).
-    lassign [lmap i {0 1 2 3 4} {expr {1.53 + 0.41 * $i}}] t1 t2 t3 t4 t5
-    foreach net {fsp fmp} {
-        lassign [Get $core_p c.$net] a b
-        Via $net [lindex $a 0] $t5
-        Via $net [lindex $b 0] $t5
-        wire m2 $net [lindex $a 0] $t5 [lindex $b 0] $t5
-    }
-
-    lassign [Get $core_p c.d_n] dp column
-    set dn [lindex [Get $core_n c.d_n] 0]
-    wire m1 d_n [lindex $dp 0] [expr {[lindex $dp 1] + 0.1}] [lindex $dp 0] $t1
-    wire m1 d_n [lindex $dn 0] [expr {[lindex $dn 2] - 0.1}] [lindex $dn 0] $t1
-    foreach c [list $dp $dn $column] {Via d_n [lindex $c 0] $t1}
-    wire m2 d_n [lindex $dp 0] $t1 [lindex $column 0] $t1
-
-    # s1 and s2 come in from the left (see WIRING RIGHT OF THE LATCH) to
-    # the s1 gate and the s2 PMOS contact.
-    set gate [X core_n g.s2]
-    set x0 [X core_n c.s2]
-    wire m1 s2 $gate $row $gate $t1
-    Via s2 $x0 $t1
-    Via s2 $gate $t1
-    wire m2 s2 $x0 $t1 $gate $t1
-
-    set gate [X core_n g.s1]
-    set x0 [X core_n c.s1]
-    Via s1 $gate $t2
-    Via s1 $x0 $t2
-    wire m2 s1 $gate $t2 $x0 $t2
-
-    set mp [lindex [Get $core_p c.m2] 0]
-    set mn [lindex [Get $core_n c.m2] 0]
-    set gate [X core_n g.m2]
-    set column [X core_p c.m2 end]
-    wire m1 m2 [lindex $mp 0] [expr {[lindex $mp 1] + 0.1}] [lindex $mp 0] $t1
-    wire m1 m2 [lindex $mn 0] [expr {[lindex $mn 2] - 0.1}] [lindex $mn 0] $t1
-    wire m1 m2 $gate $row $gate $t1
-    foreach x [list [lindex $mp 0] [lindex $mn 0] $gate] {Via m2 $x $t1}
-    wire m2 m2 [lindex $mp 0] $t1 $gate $t1
-    Via m2 $gate $t2
-    Pad m2 $gate $t1 $t2
-    Via m2 $column $t2
-    wire m2 m2 $gate $t2 $column $t2
-
-    set x0 [X core_n c.m1]
-    set x1 [X core_n g.m1]
-    wire m1 m1 $x1 $row $x1 $t3
-    Via m1 $x0 $t3
-    Via m1 $x1 $t3
-    wire m2 m1 $x0 $t3 $x1 $t3
-
-    foreach {net y} [list clkp $t3 clkn $t4] {
-        set xs {}
-        foreach gate [Get $core_n g.$net] {
-            set x [Middle $gate]
-            wire m1 $net $x $row $x $y
-            Via $net $x $y
-            lappend xs $x
-        }
-        wire m2 $net [lindex $xs 0] $y [lindex $xs end] $y
-    }
-
-    # The clock inverters drive the core taps straight along their tracks.
-    # The clkn gate beside them takes its via on the lowest track, below
-    # the VDD contact next to it.
-    set x [X ck_n c.clkp]
-    Via clkp $x $t3
-    wire m2 clkp $x $t3 [X core_n g.clkp] $t3
-    set x [X ck_n c.clkn]
-    set gate [X ck_n g.clkn]
-    wire m1 clkn $gate $mid $gate $t1
-    Via clkn $gate $t1
-    Via clkn $x $t1
-    Via clkn $x $t4
-    wire m2 clkn $gate $t1 $x $t1
-    wire m2 clkn $x $t4 [X core_n g.clkn] $t4
-
     # COLUMNS BETWEEN NMOS AND PMOS
-    foreach {n p} $rail {
+    foreach {n p} [concat $rail [list $latch $island_pa $son $island_pb]] {
         foreach key [dict keys $n c.*] {
             set net [string range $key 2 end]
             if {$net in {VSS VDD} || ![dict exists $p $key]} continue
             foreach cn [dict get $n $key] {
                 foreach cp [dict get $p $key] {
                     if {abs([lindex $cn 0] - [lindex $cp 0]) > 0.001} continue
-                    wire m1 $net [lindex $cn 0] [expr {[lindex $cn 2] - 0.1}] [lindex $cp 0] [expr {[lindex $cp 1] + 0.1}]
+                    if {[lindex $cn 1] > [lindex $cp 1]} {
+                        wire m1 $net [lindex $cp 0] [expr {[lindex $cp 2] - 0.1}] [lindex $cn 0] [expr {[lindex $cn 1] + 0.1}]
+                    } else {
+                        wire m1 $net [lindex $cn 0] [expr {[lindex $cn 2] - 0.1}] [lindex $cp 0] [expr {[lindex $cp 1] + 0.1}]
+                    }
                 }
             }
         }
     }
-    foreach net {SO r r_n} {
-        set cn [lindex [Get $latch c.$net] 0]
-        set cp [lindex [concat [Get $island_pa c.$net] [Get $island_pb c.$net]] 0]
-        wire m1 $net [lindex $cp 0] [expr {[lindex $cp 2] - 0.1}] [lindex $cn 0] [expr {[lindex $cn 1] + 0.1}]
+
+    # SCAN INPUT WIRING
+    # si_n joins the first inverter's output column and the second one's
+    # gate on t3 and runs on to its scan gate, whose contact sits over the
+    # strip. si_p runs on the lowest lane to its scan gate's poly.
+    set x0 [X si_n c.si_n]
+    set x1 [X si_n g.si_n]
+    set x2 [X scan g.si_n]
+    wire m1 si_n $x1 $mid $x1 $t3
+    Contact si_n [lindex [Get $scan g.si_n] 0] $above h
+    wire m1 si_n $x2 $t3 $x2 $above
+    foreach x [list $x0 $x1 $x2] {Via si_n $x $t3}
+    wire m2 si_n $x0 $t3 $x2 $t3
+
+    set x0 [X si_n c.si_p]
+    set x1 [X scan g.si_p]
+    Contact si_p [lindex [Get $scan g.si_p] 0] $lane0
+    wire m1 si_p $x0 $lane0 $x1 $lane0
+
+    # restore_n joins its two scan gates on t1.
+    set x0 [X rs_n c.restore_n]
+    foreach g [Get $scan g.restore_n] {Contact restore_n $g $ch}
+    set xs [list $x0 {*}[lmap g [Get $scan g.restore_n] {Middle $g}]]
+    foreach x $xs {Via restore_n $x $t1}
+    wire m2 restore_n $x0 $t1 [lindex $xs end] $t1
+
+    # RESTORE drops from t4 to its inverter's gate below the VDD contact
+    # beside it.
+    set xr [X rs_n g.RESTORE]
+    set drop 2.55
+    wire m1 RESTORE $xr $mid $xr $drop
+    Via RESTORE $xr $drop v
+    set gates [lmap g [Get $restore g.RESTORE] {Middle $g}]
+    foreach g [Get $restore g.RESTORE] {
+        Contact RESTORE $g $above
+        wire m1 RESTORE [Middle $g] $t4 [Middle $g] $above
+        Via RESTORE [Middle $g] $t4
     }
+    wire m2 RESTORE $xr $drop $xr $t4 [lindex $gates end] $t4
+
+    # w2 runs on t5 from the left end of the scan strip, clear of the bar,
+    # to its restore and A contacts; w1 on t2 from the right end.
+    set xs [list [X scan c.w2] [X restore c.w2] [X save c.w2]]
+    foreach x $xs {
+        wire m1 w2 $x 2.5 $x $t5
+        Via w2 $x $t5
+    }
+    wire m2 w2 [lindex $xs 0] $t5 [lindex $xs end] $t5
+    set xs [list [X scan c.w1] [X restore c.w1] [X save c.w1]]
+    foreach x $xs {Via w1 $x $t2}
+    wire m2 w1 [lindex $xs 0] $t2 [lindex $xs end] $t2
 
     # LATCH WIRING
-    # r, s1, r_n and s2 leave the latch to the right on tracks t1 to t4, s2
-    # on t4, from where it climbs to t5 over every net that drops to a gate
-    # in the band. B joins its two gates on Metal2 left of s1.
-    set above [expr {$yu + $wn_save + $pc_gap}]
-    lassign [Get $latch g.r_n] l2 so
+    # r runs on t1 from its column to the l1 gate, its restore gate and its
+    # save contact; r_n on t3 from the l2 and SO gates and its column to its
+    # restore gate and save contact.
+    set xlr [X latch c.r]
+    set xrn [X latch c.r_n]
     set l1 [lindex [Get $latch g.r] 0]
-    lassign [Get $latch g.B] b2 b1
-    set gs2 [lindex [Get $latch g.s2] 0]
-    set gs1 [lindex [Get $latch g.s1] 0]
+    set l2 [lindex [Get $latch g.r_n] 0]
+    set so [lindex [Get $son g.r_n] 0]
 
     Via r $xlr $t1
     Contact r $l1 $t1
     Via r [Middle $l1] $t1
     Pad r [Middle $l1] 1.12 $t1
-
-    Contact s2 $gs2 $ch
-    wire m1 s2 [Middle $gs2] $ch [Middle $gs2] $t4
-    Via s2 [Middle $gs2] $t4
+    set g [lindex [Get $restore g.r] 0]
+    Contact r $g $ch
+    Via r [Middle $g] $t1
+    set xsave [X save c.r]
+    wire m1 r $xsave $t1 $xsave 2.0
+    Via r $xsave $t1
+    wire m2 r $xlr $t1 $xsave $t1
 
     foreach gate [list $l2 $so] {
         Contact r_n $gate $t3
@@ -364,114 +282,49 @@ proc ::ovrgen::srdff {cell params} {
     }
     wire m1 r_n $xrn 2.1 $xrn $t3
     Via r_n $xrn $t3
+    set g [lindex [Get $restore g.r_n] 0]
+    Contact r_n $g $ch
+    wire m1 r_n [Middle $g] $ch [Middle $g] $t3
+    Via r_n [Middle $g] $t3
+    set xsave [X save c.r_n]
+    Via r_n $xsave $t3
+    wire m2 r_n [Middle $l2] $t3 $xsave $t3
 
-    Contact s1 $gs1 $ch
-    wire m1 s1 [Middle $gs1] $ch [Middle $gs1] $t2
-    Via s1 [Middle $gs1] $t2
+    # SLAVE NODES
+    # s1 joins its A contact and save gate on t2 and runs on to the rail
+    # section. s2 joins its save gate and A contact on t3 and steps up to
+    # the rail section's track.
+    set g [lindex [Get $save g.s1] 0]
+    Contact s1 $g $ch
+    wire m1 s1 [Middle $g] $ch [Middle $g] $t2
+    foreach x [list [X save c.s1] [Middle $g]] {Via s1 $x $t2}
+    lassign [dict get $section s1] x1 y
+    wire m2 s1 [X save c.s1] $t2 $x1 $y
 
-    foreach gate [list $b2 $b1] {
-        Contact B $gate $above
-        wire m1 B [Middle $gate] $above [Middle $gate] $t2
-        Via B [Middle $gate] $t2
+    set g [lindex [Get $save g.s2] 0]
+    Contact s2 $g $ch
+    wire m1 s2 [Middle $g] $ch [Middle $g] $t3
+    set x0 [Middle $g]
+    set x1 [X save c.s2]
+    foreach x [list $x0 $x1] {Via s2 $x $t3}
+    set xj [expr {[dict get $save right] + $well_gap}]
+    lassign [dict get $section s2] x2 y
+    wire m2 s2 $x0 $t3 $xj $t3 $xj $y $x2 $y
+
+    # A joins its two gates on t4; the left one carries the pin.
+    set xs {}
+    foreach g [Get $save g.A] {
+        Contact A $g $ch
+        wire m1 A [Middle $g] $ch [Middle $g] $t4
+        Via A [Middle $g] $t4
+        lappend xs [Middle $g]
     }
-    wire m2 B [Middle $b2] $t2 [Middle $b1] $t2
+    wire m2 A [lindex $xs 0] $t4 [lindex $xs end] $t4
 
-    # WIRING RIGHT OF THE LATCH
-    # Every net between the latch and the core is drawn here, on the five
-    # tracks and on two Metal1 lanes under the restore and scan strips,
-    # where no devices lie. s1 runs through on track 2 and s2 on track 5;
-    # the lower lane holds A and then si_p, the upper one w2; the other
-    # tracks hold the rest, each net over the stretch that it spans:
-    #   track 1  r from the latch, restore_n to the band, q_n
-    #   track 3  r_n from the latch, w1, si_n to the band
-    #   track 4  s2 from the latch, RESTORE to the band
-
-    # r and r_n end on their gates in the restore strip.
-    set x [X restore g.r]
-    wire m2 r $xlr $t1 $x $t1
-    Via r $x $t1
-    set x [X restore g.r_n]
-    wire m2 r_n [Middle $l2] $t3 $x $t3
-    wire m1 r_n $x $ch $x $t3
-    Via r_n $x $t3
-
-    # s1 takes the restore strip's contact, then the Q driver's gate, and
-    # ends on the core's s1 gate, where the core wiring goes on.
-    set xq [X q_n g.s1]
-    foreach x [list [X restore c.s1] $xq] {Via s1 $x $t2}
-    wire m2 s1 [Middle $gs1] $t2 [X core_n g.s1] $t2
-    wire m1 s1 $xq $mid $xq $t2
-
-    # s2 takes the restore strip's contact and climbs to the top track,
-    # which ends on the core's s2 PMOS contact.
-    set x [X restore c.s2]
-    wire m2 s2 [Middle $gs2] $t4 $x $t4
-    wire m1 s2 $x [expr {$yu + 0.1}] $x $t4
-    Via s2 $x $t4
-    set xs2 [X core_p c.s2]
-    wire m2 s2 $x $t4 $x $t5 $xs2 $t5
-    Via s2 $xs2 $t5
-
-    # A joins its two gates on the lowest lane; the left one carries the pin.
-    set x0 [Middle $ga2]
-    set x1 [Middle $ga1]
-    wire m1 A $x0 $ch $x0 $lane0 $x1 $lane0
-
-    # w2 runs on the lane above A, under every gate between its contacts.
-    set x0 [X restore c.w2]
-    set x1 [X scan c.w2]
-    wire m1 w2 $x0 [expr {$yu + 0.1}] $x0 $lane1 $x1 $lane1 $x1 [expr {$yu + 0.1}]
-
-    # RESTORE climbs from both gates to track 4 and drops to its gate in
-    # the band below the VDD contact beside it.
-    set x0 [X restore g.RESTORE 0]
-    set x1 [X restore g.RESTORE 1]
-    foreach x [list $x0 $x1] {
-        wire m1 RESTORE $x $ch $x $t4
-        Via RESTORE $x $t4
-    }
-    set xr [X rs_n g.RESTORE]
-    set drop 2.55
-    wire m2 RESTORE $x0 $t4 $xr $t4 $xr $drop
-    wire m1 RESTORE $xr $mid $xr $drop
-    Via RESTORE $xr $drop v
-
-    # w1 joins the restore and scan strips on track 3.
-    set x0 [X restore c.w1]
-    set x1 [X scan c.w1]
-    foreach x [list $x0 $x1] {Via w1 $x $t3}
-    wire m2 w1 $x0 $t3 $x1 $t3
-
-    # restore_n joins its two gates on track 1 and ends on the RESTORE
-    # inverter's output.
-    set x0 [X scan g.restore_n 0]
-    set x1 [X scan g.restore_n 1]
-    set x2 [X rs_n c.restore_n]
-    foreach x [list $x0 $x1 $x2] {Via restore_n $x $t1}
-    wire m2 restore_n $x0 $t1 $x2 $t1
-
-    # si_n runs on track 3 from its scan gate to the second SI inverter's
-    # gate and the first one's output.
-    set x0 [X scan g.si_n]
-    set x1 [X si_n g.si_n]
-    set x2 [X si_n c.si_n]
-    wire m1 si_n $x0 $ch $x0 $t3
-    wire m1 si_n $x1 $mid $x1 $t3
-    foreach x [list $x0 $x1 $x2] {Via si_n $x $t3}
-    wire m2 si_n $x0 $t3 $x2 $t3
-
-    # si_p runs on the lowest lane from its scan gate to its inverter's
-    # output column.
-    set x0 [X scan g.si_p]
-    set x1 [X si_n c.si_p]
-    wire m1 si_p $x0 $lane0 $x1 $lane0
-
-    # q_n joins the Q driver's input column to its output gate on track 1.
-    set x0 [X q_n c.q_n]
-    set x1 [X q_n g.q_n]
-    wire m1 q_n $x1 $mid $x1 $t1
-    foreach x [list $x0 $x1] {Via q_n $x $t1}
-    wire m2 q_n $x0 $t1 $x1 $t1
+    # B joins its two gates over the save stacks.
+    set xs [lmap g [Get $save g.B] {Middle $g}]
+    foreach g [Get $save g.B] {Contact B $g $above h}
+    wire m1 B [lindex $xs 0] $above [lindex $xs end] $above
 
     ::ovrgen::metal::fill_area 0.09
     set failed {}
@@ -491,10 +344,10 @@ proc ::ovrgen::srdff {cell params} {
     pin VSS m1 0 [lindex $::ovrgen::template::vss_rail 0] $width [lindex $::ovrgen::template::vss_rail 1] inout ground
 
     if {[info exists ::env(OVRGEN_DUMP)]} {
-        foreach name {restore latch island_pa island_pb scan si_n si_p rs_n rs_p q_n q_p ck_n ck_p core_n core_p} {
+        foreach name {rs_n rs_p si_n si_p scan latch island_pa son island_pb restore save section} {
             puts "DUMP $name [set $name]"
         }
-        puts "DUMP width $width band_from $band_from island $island_x0 $island_x1"
+        puts "DUMP width $width nw $nw rail_from $rail_from island $island_x0 $island_x1"
     }
     if {$failed ne ""} {error [join $failed "; "]}
 }
@@ -556,14 +409,14 @@ proc ::ovrgen::Via {net x y {dir h}} {
 }
 
 # Poly contact on a gate at height y.
-proc ::ovrgen::Contact {net gate y} {
+proc ::ovrgen::Contact {net gate y {dir v}} {
     lassign $gate x0 x1 y0 y1
     if {$y > $y1} {
         ::ovrgen::draw::rect poly $x0 $y1 $x1 $y
     } else {
         ::ovrgen::draw::rect poly $x0 $y $x1 $y0
     }
-    ::ovrgen::draw::pcon $net [expr {($x0 + $x1) / 2.0}] $y v
+    ::ovrgen::draw::pcon $net [expr {($x0 + $x1) / 2.0}] $y $dir
 }
 
 # The tallest recorded Metal1 shape of a net that reaches y, as

@@ -1,0 +1,181 @@
+# Rail section of the srdff topology: the Q driver, the slave and master in
+# one continuous chain, the D inverter and the clock inverters.
+
+proc ::ovrgen::srdff_rail {x params} {
+    namespace import -force ::ovrgen::draw::*
+    namespace upvar ::ovrgen::template height height
+    dict with params {}
+
+    # BANDS
+    set yn 0.48         ;# bottom of the rail NMOS
+    set yp 3.30         ;# top of the rail PMOS
+    set inset 0.09
+    set low 1.44        ;# poly contacts over the NMOS
+    set high 2.35       ;# poly contacts under the narrow PMOS
+    set jog 1.77        ;# bottom of the poly that crosses a clock pair
+    set apart 0.11      ;# contact column to a via on the next gate, 0.365 centre to centre
+    set aside 0.10      ;# poly contact moved off its gate
+    set stack 0.09      ;# room for a poly contact beside the next gate
+    lassign {1.53 1.94 2.35 2.76} t1 t2 t3 t4
+
+    if {$nf_q != 1} {error "this layout draws the Q driver in one finger"}
+    foreach name {wn_d wn_tg wn_core wn_slave} {
+        if {$yn + [set $name] + 0.22 > $low + 1e-6} {error "$name is [set $name] um, too wide for the core's poly contacts"}
+    }
+    foreach name {wp_d wp_tg wp_core wp_slave} {
+        if {$yp - [set $name] - 0.53 < $high - 1e-6} {error "$name is [set $name] um, too wide for the core's poly contacts"}
+    }
+    foreach name {wn_q wn_qb wn_tgs wn_master wn_clk} {
+        if {$yn + [set $name] + 0.22 > $low + 1e-6} {error "$name is [set $name] um, too wide for the poly contacts above it"}
+    }
+    foreach name {wp_q wp_qb wp_tgs wp_master wp_clk} {
+        if {$yp - [set $name] - 0.22 < $t2 - 1e-6} {error "$name is [set $name] um, too wide for the poly contacts below it"}
+    }
+
+    # STRIPS
+    # The slave and master run as one chain. The clocked pairs around s1
+    # and m1 take opposite clocks on the NMOS and PMOS, so each pair is
+    # crossed over in poly. A contact column beside a gate with a via keeps
+    # M1.b from the via's pad (@apart). Other poly contacts move off their
+    # gate towards the supply contact next to it, where Metal1 stays out of
+    # the middle.
+    set chain {
+        {c Q} {g q_n @q} {c @rail} {g s1 @qb} {c q_n} {b}
+        {c s2} {g s1 @slave} {c @rail} {g s2 @core} {s @stack} {g @a @core} {s @apart} {c s1} {s @apart}
+        {g @b @tgs} {s @apart} {c m2} {s @apart} {g m1 @master} {c @rail} {g m2 @core} {s @stack} {g @b @core}
+        {s @apart} {c m1} {s @apart} {g @a @tg} {s @apart} {c d_n} {g D @d} {c @rail} {g CLK @clk} {c clkn} {b}
+        {c @rail} {g clkn @clk} {c clkp}
+    }
+    set strips {}
+    foreach {side y align rail a b} [list n $yn b VSS clkn clkp p $yp t VDD clkp clkn] {
+        set map [list @apart $apart @stack $stack @rail $rail @a $a @b $b]
+        foreach size {qb q slave core tgs tg master d clk} {
+            lappend map @$size [dict get $params w${side}_$size]
+        }
+        lappend strips [strip $side $x $y $align [string map $map $chain] $inset]
+    }
+    lassign $strips nmos pmos
+
+    # SUPPLIES
+    foreach c [Get $nmos c.VSS] {
+        lassign $c cx y0 y1
+        wire m1 VSS $cx 0 $cx [expr {$y0 + 0.1}]
+    }
+    foreach c [Get $pmos c.VDD] {
+        lassign $c cx y0 y1
+        wire m1 VDD $cx [expr {$y1 - 0.1}] $cx $height
+    }
+
+    # COLUMNS
+    foreach net {Q q_n s2 s1 m2 m1 d_n clkn clkp} {
+        foreach cn [Get $nmos c.$net] cp [Get $pmos c.$net] {
+            wire m1 $net [lindex $cn 0] [expr {[lindex $cn 2] - 0.1}] [lindex $cp 0] [expr {[lindex $cp 1] + 0.1}]
+        }
+    }
+
+    # SHARED GATES
+    foreach net {q_n s1 s2 m1 m2 D CLK} {
+        foreach gn [Get $nmos g.$net] gp [Get $pmos g.$net] {Join $gn $gp}
+    }
+    Join [lindex [Get $nmos g.clkn] end] [lindex [Get $pmos g.clkn] end]
+
+    # CLOCK CROSSINGS
+    # In each pair one clock runs from the NMOS gate of one column to the
+    # PMOS gate of the other in poly, under the contact column between
+    # them. The other clock takes a poly contact on each of its gates and
+    # joins them on its Metal2 track.
+    set crossings [list \
+        [lindex [Get $nmos g.clkn] 0] [lindex [Get $pmos g.clkn] 0] \
+        [lindex [Get $nmos g.clkp] 0] [lindex [Get $pmos g.clkp] 0] clkn clkp \
+        [lindex [Get $nmos g.clkn] 1] [lindex [Get $pmos g.clkn] 1] \
+        [lindex [Get $nmos g.clkp] 1] [lindex [Get $pmos g.clkp] 1] clkn clkp]
+    foreach {lower upper other_lower other_upper poly metal} $crossings {
+        Cross $lower $upper $jog
+        Contact $poly $lower $low
+        Via $poly [Middle $lower] $t1
+        Contact $metal $other_lower $low
+        Contact $metal $other_upper $high
+        wire m1 $metal [Middle $other_lower] $low [Middle $other_lower] $t3
+        foreach gate [list $other_lower $other_upper] {Via $metal [Middle $gate] $t3}
+        # The short islands run along their gates for M1.d, because the fill
+        # keeps them 0.18 from the via of the column between.
+        Pad $poly [Middle $lower] 1.10 $t1
+        Pad $metal [Middle $other_upper] $t3 2.65
+    }
+
+    # Q DRIVER
+    # s1 joins the two gates that it drives in poly, under the q_n and s2
+    # columns, and leaves on Metal2 from the first one.
+    set x1 [Beside [lindex [Get $nmos g.q_n] 0] $low q_n $aside]
+    wire m1 q_n $x1 $low [X nmos c.q_n] $low
+    lassign [Get $nmos g.s1] driver slave
+    set xs1 [Beside $driver $t2 s1 -0.115]
+    rect poly [lindex $driver 0] [expr {$t2 - 0.065}] [lindex $slave 1] [expr {$t2 + 0.065}]
+    Via s1 $xs1 $t2
+    set x1 [X nmos c.s1]
+    Via s1 $x1 $t2
+    wire m2 s1 $xs1 $t2 $x1 $t2
+
+    # SLAVE
+    set xs2 [X nmos c.s2]
+    set x1 [Beside [lindex [Get $nmos g.s2] 0] $high s2 -0.08]
+    wire m1 s2 $xs2 $high $x1 $high
+    Via s2 $xs2 $t4
+
+    # MASTER
+    set x1 [Beside [lindex [Get $nmos g.m2] 0] 1.50 m2 -0.08]
+    wire m1 m2 [X nmos c.m2] 1.50 $x1 1.50
+    set gate [lindex [Get $nmos g.m1] 0]
+    Contact m1 $gate $t2
+    set x0 [Middle $gate]
+    set x1 [X nmos c.m1]
+    foreach x [list $x0 $x1] {Via m1 $x $t2}
+    wire m2 m1 $x0 $t2 $x1 $t2
+
+    # D AND CLOCK INVERTERS
+    # The D and CLK contacts lean towards the VSS contact between them, so
+    # they sit at different heights. D stays low enough to keep Cnt.e from
+    # the clock PMOS, and CLK is drawn up to the pin height.
+    Beside [lindex [Get $nmos g.D] 0] $t2 D $aside
+    set x1 [Beside [lindex [Get $nmos g.CLK] 0] $low CLK -0.115]
+    rect m1 [expr {$x1 - 0.08}] $low [expr {$x1 + 0.08}] 1.63
+    ::ovrgen::metal::record m1 CLK [expr {$x1 - 0.08}] $low [expr {$x1 + 0.08}] 1.63
+    set xck [Beside [lindex [Get $nmos g.clkn] end] $t1 clkn -0.115]
+    Via clkn $xck $t1
+    Via clkn [X nmos c.clkn] $t1
+    Via clkp [X nmos c.clkp] $t3
+
+    # CLOCK TRACKS
+    set x0 [X nmos g.clkn]
+    wire m2 clkn $x0 $t1 $xck $t1
+    wire m2 clkp $x0 $t3 [X nmos c.clkp] $t3
+
+    # PINS
+    set pins {}
+    foreach net {CLK D Q} {
+        set shape [Reaching $net $::ovrgen::template::pin_reach]
+        if {$shape eq ""} {error "pin $net has no Metal1 that reaches y $::ovrgen::template::pin_reach"}
+        dict set pins $net [lrange $shape 2 5]
+    }
+
+    return [dict create right [dict get $nmos right] s1 [list $xs1 $t2] s2 [list $xs2 $t4] \
+        nmos $nmos pmos $pmos pins $pins]
+}
+
+# Poly from the NMOS gate of one column to the PMOS gate of the next, with
+# the crossing at height y.
+proc ::ovrgen::Cross {lower upper y} {
+    set top [expr {$y + 0.13}]
+    ::ovrgen::draw::rect poly [lindex $lower 0] [lindex $lower 3] [lindex $lower 1] $top
+    ::ovrgen::draw::rect poly [expr {min([lindex $lower 0], [lindex $upper 0])}] $y \
+        [expr {max([lindex $lower 1], [lindex $upper 1])}] $top
+    ::ovrgen::draw::rect poly [lindex $upper 0] $y [lindex $upper 1] [lindex $upper 2]
+}
+
+# Poly contact of a gate moved off its column by offset, so that it keeps
+# its spacing to the poly and Metal1 on its other side. Returns its x.
+proc ::ovrgen::Beside {gate y net offset} {
+    set x [expr {[Middle $gate] + $offset}]
+    ::ovrgen::draw::pcon $net $x $y v
+    return $x
+}
