@@ -12,11 +12,11 @@ wp_d=0.42
 wn_tg=0.42
 wp_tg=0.42
 wn_master=0.74
-wp_master=1.00
-wn_core=0.42
-wp_core=0.42
+wp_master=1.12
+wn_core=0.36
+wp_core=0.36
 wn_tgs=0.74
-wp_tgs=1.00
+wp_tgs=1.12
 wn_slave=0.42
 wp_slave=0.30
 wn_qb=0.74
@@ -31,7 +31,7 @@ wp_local=0.42
 wn_write1=0.70
 wn_write2=0.80
 wn_saved=0.50
-wn_save=0.42
+wn_save=0.30
 wn_ret=0.15
 wp_ret=0.15
 l_ret=0.20
