@@ -50,17 +50,17 @@ All lengths are 0.13 um except where given. Widths are in um.
    * - master forward inverter (m2)
      - wn_master, wp_master
      - 0.74
-     - 1.00
+     - 1.12
      -
    * - clocked feedback, master and slave
      - wn_core, wp_core
-     - 0.42
-     - 0.42
+     - 0.36
+     - 0.36
      -
    * - slave transmission gate
      - wn_tgs, wp_tgs
      - 0.74
-     - 1.00
+     - 1.12
      -
    * - slave forward inverter (s2)
      - wn_slave, wp_slave
@@ -99,7 +99,7 @@ All lengths are 0.13 um except where given. Widths are in um.
      -
    * - save stacks
      - wn_save
-     - 0.42
+     - 0.30
      -
      -
    * - retention latch
@@ -120,9 +120,11 @@ The sizes were set in exploratory ngspice runs on a hand-written copy of the net
 
 - With D behind an inverter, Q equals the forward-inverter node s2 inverted. Driving Q from s2 would have put the Q driver's gate on s2 and forced a strong forward inverter, which the s2 write must overpower. In the exploratory runs that arrangement was 241 ps for Q falling at typ with the slave inverter at 0.42, against about 218 ps for sg13g2_sdfrbpq_1, and widening the inverter to fix it made the s2 write harder. Buffering Q from s1 costs two devices and keeps the slave loop small.
 - The master forward inverter and the slave transmission gate take the kit's sizes (sg13g2_dfrbpq_1), which brought clock to Q under the kit's on both edges.
-- The write networks were sized per side (R20). With the slave forward PMOS at 0.30 the s2 side needs 0.80 and the s1 side, which fights two PMOS in series, 0.70. A weaker clocked feedback (PMOS at 0.30) made the s1 write easy but lost the s2 write at mos_sf, -40 C, because after s2 falls the feedback must pull s1 up to regenerate (the same effect as R21). The feedback therefore stays at 0.42.
+- The write networks were sized per side (R20). With the slave forward PMOS at 0.30 the s2 side needs 0.80 and the s1 side, which fights two PMOS in series, 0.70. A weaker clocked feedback (PMOS at 0.30) made the s1 write easy but lost the s2 write at mos_sf, -40 C, because after s2 falls the feedback must pull s1 up to regenerate (the same effect as R21). The feedback therefore stayed at 0.42 on the schematic. Its later step to 0.36 on the extracted layout (below) was not run at the skewed corners.
 - The saved-bit devices (wn_saved) are 0.50, against 1.0 before, because the one whose gate is the saved 1 sits with VDDR on its gate through sleep (R19). Going to 0.30, and the save stacks to 0.30, saved only about 7 pA at typ in the exploratory runs, so we kept the wider devices and their restore margin.
 - The latch and the SO driver are at the minimum width with L = 0.20 (R19). The SO driver's drive limit is a matter for the characteriser (R24).
+- After the floorplan of the 61-site layout, four sizes were retuned on its extracted netlist, one ``signoff run --only pex,spec`` at a time. The master inverter and slave transmission gate PMOS went from 1.00 to 1.12, which is as wide as the rail section's poly contacts allow, and took 8 ps off Q rising at typ. The clocked feedback went from 0.42 to 0.36, which eased the restore of a 0 and took off 1 ps more. The save stacks went from 0.42 to 0.30, which lowered the standby current by about 1 pA. Narrowing the Q driver's first stage (0.60/0.90) made both edges slower and was dropped, as was 0.56 for the saved-bit devices, which left restore1 at 0.55 ns and put the standby at the 46 and 52 pA bound.
+- The figures under Results at schematic level were taken with the sizes before that retune.
 
 Results at schematic level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -221,9 +223,9 @@ At typ_1p20V_25C a saved 1 costs 55 pW per bit, against 721 pW of leakage for sg
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the layout in place, ``signoff run signoff/ovrgen.toml`` simulates every bench on the netlist that it extracts from the layout (52 devices and 52.42 fF of wiring, no wire resistance), as ``signoff extract signoff/ovrgen.toml ovr_srdff_1`` writes it. The figures below come from that run of 22 December 2026, at the two locked corners.
+``signoff run signoff/ovrgen.toml`` simulates every bench on the netlist that it extracts from the layout, as ``signoff extract signoff/ovrgen.toml ovr_srdff_1`` writes it (52 devices, no wire resistance). The figures below come from that run of 22 December 2026 on the 61-site floorplan and the retuned sizes, at the two locked corners. The 68-site layout that came before gave 277 and 273 ps for Q rising and falling at typ_1p20V_25C, with 52.4 fF of wiring.
 
-The retention rows hold at both corners: restored_one at least 0.996 of VDD, restored_zero at most 7e-6, vddv_collapsed at most 0.028 %, so_held_one at least 0.9999 and so_held_zero at most 7.4e-5, and our own loaded and wake_write rows as well. The standby current of VDDR per bit is 46 pA with a saved 1 and 52 pA with a saved 0 at typ_1p20V_25C, and 196 and 168 pA at slow_1p08V_125C, the same as on the schematic within 4 %.
+The retention rows and our own loaded and wake_write rows hold at both corners. The standby current of VDDR per bit is 43.6 pA with a saved 1 and 49.9 pA with a saved 0 at typ_1p20V_25C.
 
 Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, both cells extracted:
 
@@ -236,17 +238,17 @@ Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, both cells extracted:
      - sg13g2_sdfrbpq_1 rise
      - sg13g2_sdfrbpq_1 fall
    * - typ_1p20V_25C
-     - 277 ps
-     - 273 ps
+     - 218 ps
+     - 217 ps
      - 212 ps
      - 226 ps
    * - slow_1p08V_125C
-     - 428 ps
-     - 431 ps
+     - 331 ps
+     - 334 ps
      - 326 ps
      - 346 ps
 
-The clkq goals, met on the schematic, are missed by 47 to 102 ps, and the shortest A pulses of the write_margin bench grow to 0.41 to 0.49 ns at typ_1p20V_25C and 0.59 to 0.81 ns at slow_1p08V_125C, over our 0.5 ns bound there. Both stand in signoff/pending with their figures. The wiring that the extraction adds is largest on the slave nodes: s1 carries 10.2 fF and s2 7.8 fF, against 14.5 fF on VSS and 5.7 fF on clkn, because both run on Metal2 from the latch at the left edge through the restore strip and the band into the core (sums of the extracted coupling capacitors of each net in the pex netlist of that run).
+The clkq_fall goal is met at both corners and clkq_rise is missed by 6 ps at typ_1p20V_25C and 5 ps at slow_1p08V_125C. Shortest A pulse of the write_margin bench at slow_1p08V_125C: 0.43 ns for scan 0 and 0.46 ns for scan 1, which meet the 0.5 ns rows, and 0.51 ns for restore 0 and 0.57 ns for restore 1, which miss them. At typ_1p20V_25C the restores need 0.32 and 0.34 ns. The misses stand in signoff/pending with their figures. The skewed corners of signoff/skewed.toml were not run on this layout.
 
 Rules for the parts not built yet
 ---------------------------------
@@ -356,50 +358,55 @@ The Template probe of the same review records that in flat mode the unstrapped p
 Layout of ovr_srdff_1
 ---------------------
 
-layout/srdff.tcl places the 52 devices of the corrected circuit in diffusion strips, from left to right:
+The cell is drawn by layout/srdff.tcl, with the rail section in layout/srdff_rail.tcl. Its floorplan keeps the slave nodes short: the A devices and the save stacks, which write and read s1 and s2, sit next to the rail section, whose slave is at its left end. The latch nodes r and r_n and the write nodes w1 and w2 run further, because they load only the latch, the saved-bit devices and the write stacks, never the clock-to-Q path. From left to right (x in um, in the run of 22 December 2026 named below):
 
-- The retention latch, its save stacks and the SO driver. Their PMOS sit in the VDDR island and their NMOS in the row above it (y 1.90), and the island starts at the 2.10 edge clearance (x 2.10 to 6.80). The two latch inverters share one VSS contact in the middle, with the save stacks on either side and the SO driver at the right end. Every contact of the latch is 0.41 from its gate centres, so that each column holds a Metal1 lane or a via.
-- The restore networks with the A devices, then the scan networks, in the same NMOS row. Their poly contacts sit in a row at y 1.55 below the devices, except those of the right A gate and the si_p gate, whose poly runs on down to y 0.60.
-- From the VDDV band on, the rail devices: the SI inverters, the RESTORE inverter, the Q driver, the clock inverters, and the slave and master in one core. NMOS start at y 0.48 and PMOS end at y 3.30, which keeps every gate 0.33 from the ties.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
 
-In the core every gate column carries the same net on its NMOS and PMOS, so that it takes a single poly contact (at y 2.08). The transmission gates and clocked inverters have opposite clocks on their NMOS and PMOS, so the two chains are broken in four places and their devices paired across different stages:
+   * - x
+     - Group
+   * - 0.65 to 3.49
+     - RESTORE inverter and the two SI inverters, on the rail, with the VDDV band up to 3.80.
+   * - 4.11 to 6.85
+     - Scan paths in the NMOS row above the island's clearance: [w2] restore_n·si_p [VSS] si_n·restore_n [w1], with the series node between each pair uncontacted.
+   * - 6.75 to 11.15
+     - The VDDR island, 1.80 from the VDDV band on its left, with the latch and SO PMOS and the island tap. The latch and SO NMOS sit above it at y 1.90.
+   * - 11.05 to 13.85
+     - Restore paths: [w1] RESTORE·r_n [VSS] r·RESTORE [w2].
+   * - 14.06 to 19.46
+     - [w1] A [s1], the save stacks [r_n] B·s1 [VSS] s2·B [r], and [s2] A [w2], in one row with two diffusion breaks.
+   * - 20.08 to 28.58
+     - Rail section, one diffusion chain from left to right: Q driver, slave, master, D inverter and clock inverters. The clock pairs of opposite polarity on NMOS and PMOS (around s1 and m1) are crossed in poly.
+
+The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a VSS bar under the VDD rail that drops through the scan strip's VSS contact. Other upper-row VSS contacts drop straight to the rail. Five Metal2 tracks carry the nets between the groups, each net over the stretch that it spans. si_p runs on a Metal1 lane at y 0.60 under the scan strip.
+
+``make layout`` of 22 December 2026 draws the cell with no Magic DRC error, and ``signoff run signoff/ovrgen.toml`` of the same day passed drc, abutment, lvs (52 devices, 11 ports), pex, lef, original and rebuilt. ``ovrgen rows ovr_srdff_1`` found the strapped pair clean in the kit deck. ``make picture`` writes a PNG of the built GDS into build/picture.
 
 .. list-table::
    :header-rows: 1
 
-   * - Side
-     - Order (contacts in brackets, | a diffusion break)
-   * - NMOS
-     - [s2] s1 [VSS] s2 [fsn] clkn [s1] clkp [m2] | [VSS] m2 [fmn] clkp [m1] clkn [d_n] | [m2] m1 [VSS] D [d_n]
-   * - PMOS
-     - [s2] s1 [VDD] s2 [fsp] | [m2] clkn [s1] clkp [fsp] | [VDD] m2 [fmp] | [d_n] clkp [m1] clkn [fmp] | [m2] m1 [VDD] D [d_n]
+   * - Cell
+     - Width
+     - Devices
+     - Extracted wiring
+     - Five largest nets
+   * - ovr_srdff_1
+     - 61 sites (29.28 um, 110.68 um2)
+     - 52
+     - 42.4 fF
+     - VSS 12.0, VDDR 7.4, VDD 6.2, RESTORE 5.9, r 5.8 fF
+   * - sg13g2_sdfrbpq_1
+     - 35 sites (63.50 um2)
+     - 42
+     - 20.1 fF
+     - VSS 5.8, VDD 5.3, net4 4.6, RESET_B 3.1, dbbb 2.8 fF
+   * - sg13g2_dfrbpq_1
+     - 27 sites
+     - 32
+     -
+     -
 
-The supplies of the upper NMOS row reach the VSS rail through a Metal1 bar under the VDD rail (y 3.26) and a drop at x 0.35. The island tap is an N+ cut between the two island strips, with Via1 to the VDDR track.
+Widths and wiring are CELL.area_um2 and CELL.wiring_fF of that run (the kit cell's wiring is the sum of its extracted coupling capacitors). Net sums are the extracted coupling capacitors of each net in build/signoff/ovrgen/netlists, where a capacitor counts on both of its nets. The slave nodes carry s1 4.9 fF and s2 3.1 fF, against 10.2 and 7.8 fF in the 68-site layout, and the clocks clkn 4.2 and clkp 3.5 fF. sg13g2_dfrbpq_1's devices are those of its SPICE netlist in the kit.
 
-All wiring is drawn by the layout procedure, with no router. Five Metal2 tracks at y 1.53, 1.94, 2.35, 2.76 and 3.17 run through the cell at via pitch; the lowest keeps the 0.24 of M2.e from the VDDR track. Below the restore and scan strips, where no devices lie, two Metal1 lanes at y 0.60 and 1.00 carry nets under the gates. Each stretch of a track or lane holds one net:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Track or lane
-     - Nets, left to right
-   * - Metal2 3.17
-     - s2 from the restore strip to the core's s2 PMOS contact; fsp and fmp in the core
-   * - Metal2 2.76
-     - s2 from the latch to the restore strip; RESTORE from its two restore gates to the RESTORE inverter; clkn in the core
-   * - Metal2 2.35
-     - r_n from the latch to its restore gate; w1; si_n from its scan gate to the SI inverters; clkp and m1 in the core
-   * - Metal2 1.94
-     - B in the latch; s1 from the latch through the restore strip and the Q driver's gate into the core; m2 in the core
-   * - Metal2 1.53
-     - r from the latch to its restore gate; restore_n from its two scan gates to the RESTORE inverter; q_n; clkn, d_n, m2 and s2 in the core
-   * - Metal1 1.00
-     - w2, from the restore strip to the scan strip
-   * - Metal1 0.60
-     - A between its two gates; si_p from its scan gate to the first SI inverter
-
-The gate of A on the right and the gate of si_p reach the lowest lane in poly, so that the lane above passes over them. Every Metal1 island of a net that is under the 0.09 um2 of M1.d is then grown where spacing allows (layout/metal.tcl). The LEF is written without masterslice layers, so that its pins, like the kit's, hold metal only.
-
-``make layout`` of 22 December 2026 draws the cell in under a second with no Magic DRC error. ``signoff run signoff/ovrgen.toml --only drc,lvs,pex,lef,original,abutment,rebuilt`` of the same day passed all seven checks: the kit's DRC found no violation, LVS matched 52 devices and 11 ports, and the abutment rows had no violation on 23 junctions. It reported ovr_srdff_1.area_um2 = 123.38, and the whole ``signoff run signoff/ovrgen.toml`` of the same day gives ovr_srdff_1.wiring_fF = 52.42 in its report.json. ``ovrgen rows ovr_srdff_1`` of the same day found the strapped pair clean in the kit deck, and the unstrapped pair clean as well: our islands lie 0.78 apart across the shared rail, where the skeleton of tests/rows.test gives NW.b1.
-
-The cell is 32.64 um wide, 68 sites, with 52 devices (the SIZE of the LEF and the device count of LVS in the runs above). The kit's sg13g2_sdfrbpq_1 is 35 sites and sg13g2_dfrbpq_1 is 27. The VDDV band starts at x 16.02, so about half of our width is the latch, restore and scan group, which has to sit apart from the band. The last PMOS keeps its pSD 0.47 from the right edge, because kit neighbours reach up to 0.16 past their edge with pSD (pSD.b, reported by ``signoff run --only abutment`` on an unwired trial layout of 22 December 2026).
+The cell misses the 48-site and 30 fF goals. Most of the width is the single NMOS row above the island and its clearances, which holds the 17 NMOS of the scan, latch, restore and save groups in about 14 um of strip. The lower halves of the clearance columns beside the island stay empty, because poly contacts and Metal1 between two rows of NMOS there would collide with the row above in a single channel. Moving about 6 um of strip down there, and shortening RESTORE, r, r_n, w1 and w2 with it, is what the goals need.

@@ -3,9 +3,9 @@ Design review
 
 The architecture was reviewed by reading before any design work, and its findings are set out in the Design review of the architecture, one section each. We keep those findings here with their state, that is the fix the design now carries and the test or run that covers it. Where that test does not exist yet, the row of signoff's pending list that stands until it does is named instead.
 
-Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes.
+Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15.
 
-The state is that at the end of issue 8. The library holds ovr_srdff_1 alone, as the corrected schematic with its benches (retention, clkq, write_margin), its wired layout with the LEF, and the Verilog model without delays. The Liberty, the characteriser, the block, the faults and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
+The state is that at the end of issue 15. The library holds ovr_srdff_1 alone, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 61-site layout with the LEF, and the Verilog model without delays. The Liberty, the characteriser, the block, the faults and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The state is that at the end of issue 8. The library holds ovr_srdff_1 alone, as
      - A write into s2 fights the forward inverter and one into s1 the clocked feedback, so the restore of a 0 failed with W 0.5 write devices, while the W 1.0 devices slowed Q falling to 233 ps against 199 ps for sg13g2_sdfrbpq_1.
      - serious
      - Q is buffered from s1, so the slave forward inverter can stay weak (PMOS 0.30 um). The s1 and s2 write networks are sized apart (0.70 and 0.80 um).
-     - The write_margin bench (rows write_scan0, write_scan1, write_restore0, write_restore1, at most 0.5 ns of A) and the clkq goals, met on the schematic at both corners. The mos_sf figures come from signoff/skewed.toml and are in the design notes. On the extracted layout the write margins exceed 0.5 ns at slow_1p08V_125C and the clkq goals are missed at both corners; both are pending with their figures as ``ovrgen:spec:write_*``, ``ovrgen:goals:spec.clkq_rise_slack`` and ``ovrgen:goals:spec.clkq_fall_slack``.
+     - The write_margin bench (rows write_scan0, write_scan1, write_restore0, write_restore1, at most 0.5 ns of A) and the clkq goals, met on the schematic at both corners. The mos_sf figures come from signoff/skewed.toml and are in the design notes. On the extracted 61-site layout the scan writes meet 0.5 ns, the restores need 0.51 and 0.57 ns at slow_1p08V_125C, Q falling meets the kit and Q rising misses it by 6 ps, pending as ``ovrgen:spec:write_restore*`` and ``ovrgen:goals:spec.clkq_rise_slack``.
    * - R21
      - Tristating the slave forward inverter during A leaves s2 undriven, and the feedback restores the old bit when A falls.
      - serious
@@ -141,3 +141,8 @@ The state is that at the end of issue 8. The library holds ovr_srdff_1 alone, as
      - minor
      - A structural check fails any netlist whose input port reaches a drain, source, bulk or a device that is not a MOS.
      - ``bin/ovrgen check`` on every cell in ``make check``, with its tests in tests/inputs.test (a transmission-gate input, an input on a source and on a bulk fail, a clean inverter passes, a missing or garbled netlist fails).
+   * - R26
+     - In the 68-site layout s1 and s2 carried 10.2 and 7.8 fF of wiring, because they ran about 16 um on Metal2 from the save stacks at the left edge to the core. After extraction clock to Q was 30 % behind sg13g2_sdfrbpq_1 (277 and 273 ps against 212 and 226 ps at typ_1p20V_25C), and the shortest restore pulse grew to 0.81 ns at slow_1p08V_125C.
+     - serious
+     - The A devices and save stacks sit beside the rail section, whose slave is at its left end, and the rail section is one diffusion chain with its clock pairs crossed in poly. s1 and s2 now carry 4.9 and 3.1 fF.
+     - The clkq goals, the write rows and the goals on ovr_srdff_1.area_um2 (at most 87.09) and ovr_srdff_1.wiring_fF (at most 30) in ``signoff run``. Q falling and the scan writes meet them. Q rising (6 ps), the restores, the area (61 sites against 48) and the wiring (42.4 fF) are pending with their figures.
