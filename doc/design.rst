@@ -120,7 +120,7 @@ The sizes were set in exploratory ngspice runs on a hand-written copy of the net
 
 - With D behind an inverter, Q equals the forward-inverter node s2 inverted. Driving Q from s2 would have put the Q driver's gate on s2 and forced a strong forward inverter, which the s2 write must overpower. In the exploratory runs that arrangement was 241 ps for Q falling at typ with the slave inverter at 0.42, against about 218 ps for sg13g2_sdfrbpq_1, and widening the inverter to fix it made the s2 write harder. Buffering Q from s1 costs two devices and keeps the slave loop small.
 - The master forward inverter and the slave transmission gate take the kit's sizes (sg13g2_dfrbpq_1), which brought clock to Q under the kit's on both edges.
-- The write networks were sized per side (R20). With the slave forward PMOS at 0.30 the s2 side needs 0.80 and the s1 side, which fights two PMOS in series, 0.70. A weaker clocked feedback (PMOS at 0.30) made the s1 write easy but lost the s2 write at mos_sf, -40 C, because after s2 falls the feedback must pull s1 up to regenerate (the same effect as R21). The feedback therefore stayed at 0.42 on the schematic. Its later step to 0.36 on the extracted layout (below) was not run at the skewed corners.
+- The write networks were sized per side (R20). With the slave forward PMOS at 0.30 the s2 side needs 0.80 and the s1 side, which fights two PMOS in series, 0.70. A weaker clocked feedback (PMOS at 0.30) made the s1 write easy but lost the s2 write at mos_sf, -40 C, because after s2 falls the feedback must pull s1 up to regenerate (the same effect as R21). The feedback therefore stayed at 0.42 on the schematic. After its later step to 0.36 (below), ``signoff sim signoff/skewed.toml write_margin`` of 22 December 2026, on the schematic, still wrote every case at mos_sf, 1.08 V, -40 C within 0.44 ns (restore 1). The skewed corners were not run on the extracted layout.
 - The saved-bit devices (wn_saved) are 0.50, against 1.0 before, because the one whose gate is the saved 1 sits with VDDR on its gate through sleep (R19). Going to 0.30, and the save stacks to 0.30, saved only about 7 pA at typ in the exploratory runs, so we kept the wider devices and their restore margin.
 - The latch and the SO driver are at the minimum width with L = 0.20 (R19). The SO driver's drive limit is a matter for the characteriser (R24).
 - After the floorplan of the 61-site layout, four sizes were retuned on its extracted netlist, one ``signoff run --only pex,spec`` at a time. The master inverter and slave transmission gate PMOS went from 1.00 to 1.12, which is as wide as the rail section's poly contacts allow, and took 8 ps off Q rising at typ. The clocked feedback went from 0.42 to 0.36, which eased the restore of a 0 and took off 1 ps more. The save stacks went from 0.42 to 0.30, which lowered the standby current by about 1 pA. Narrowing the Q driver's first stage (0.60/0.90) made both edges slower and was dropped, as was 0.56 for the saved-bit devices, which left restore1 at 0.55 ns and put the standby at the 46 and 52 pA bound.
@@ -248,7 +248,7 @@ Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, both cells extracted:
      - 326 ps
      - 346 ps
 
-The clkq_fall goal is met at both corners and clkq_rise is missed by 6 ps at typ_1p20V_25C and 5 ps at slow_1p08V_125C. Shortest A pulse of the write_margin bench at slow_1p08V_125C: 0.43 ns for scan 0 and 0.46 ns for scan 1, which meet the 0.5 ns rows, and 0.51 ns for restore 0 and 0.57 ns for restore 1, which miss them. At typ_1p20V_25C the restores need 0.32 and 0.34 ns. The misses stand in signoff/pending with their figures. The skewed corners of signoff/skewed.toml were not run on this layout.
+The clkq_fall goal is met at both corners and clkq_rise is missed by 6 ps at typ_1p20V_25C and 5 ps at slow_1p08V_125C. Shortest A pulse of the write_margin bench at slow_1p08V_125C: 0.43 ns for scan 0 and 0.46 ns for scan 1, which meet the 0.5 ns rows, and 0.51 ns for restore 0 and 0.57 ns for restore 1, which miss them. At typ_1p20V_25C the restores need 0.32 and 0.34 ns. The misses stand in signoff/pending with their figures. The skewed corners of signoff/skewed.toml were run on the schematic only, where every write took 0.44 ns or less.
 
 Rules for the parts not built yet
 ---------------------------------
