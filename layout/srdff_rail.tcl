@@ -6,10 +6,10 @@ proc ::ovrgen::srdff_rail {x params} {
     namespace upvar ::ovrgen::template height height
     dict with params {}
 
-    # BANDS
+    # HEIGHTS
     set yn 0.48         ;# bottom of the rail NMOS
     set yp 3.30         ;# top of the rail PMOS
-    set inset 0.09
+    set inset 0.09      ;# supply contacts stop short of the channel
     set low 1.44        ;# poly contacts over the NMOS
     set high 2.35       ;# poly contacts under the narrow PMOS
     set jog 1.77        ;# bottom of the poly that crosses a clock pair
@@ -18,15 +18,13 @@ proc ::ovrgen::srdff_rail {x params} {
     set stack 0.09      ;# room for a poly contact beside the next gate
     lassign {1.53 1.94 2.35 2.76} t1 t2 t3 t4
 
+    # The poly contacts keep Cnt.e (0.14) from the devices beside them.
     if {$nf_q != 1} {error "this layout draws the Q driver in one finger"}
-    foreach name {wn_d wn_tg wn_core wn_slave} {
-        if {$yn + [set $name] + 0.22 > $low + 1e-6} {error "$name is [set $name] um, too wide for the core's poly contacts"}
-    }
-    foreach name {wp_d wp_tg wp_core wp_slave} {
-        if {$yp - [set $name] - 0.53 < $high - 1e-6} {error "$name is [set $name] um, too wide for the core's poly contacts"}
-    }
-    foreach name {wn_q wn_qb wn_tgs wn_master wn_clk} {
+    foreach name {wn_q wn_qb wn_slave wn_core wn_tgs wn_master wn_tg wn_d wn_clk} {
         if {$yn + [set $name] + 0.22 > $low + 1e-6} {error "$name is [set $name] um, too wide for the poly contacts above it"}
+    }
+    foreach name {wp_slave wp_core wp_tg wp_d} {
+        if {$yp - [set $name] - 0.22 < $high - 1e-6} {error "$name is [set $name] um, too wide for the poly contacts below it"}
     }
     foreach name {wp_q wp_qb wp_tgs wp_master wp_clk} {
         if {$yp - [set $name] - 0.22 < $t2 - 1e-6} {error "$name is [set $name] um, too wide for the poly contacts below it"}
@@ -80,10 +78,10 @@ proc ::ovrgen::srdff_rail {x params} {
     Join [lindex [Get $nmos g.clkn] end] [lindex [Get $pmos g.clkn] end]
 
     # CLOCK CROSSINGS
-    # In each pair one clock runs from the NMOS gate of one column to the
-    # PMOS gate of the other in poly, under the contact column between
-    # them. The other clock takes a poly contact on each of its gates and
-    # joins them on its Metal2 track.
+    # In each pair clkn runs from the NMOS gate of one column to the PMOS
+    # gate of the other in poly, under the contact column between them, and
+    # takes its via on the lowest track. clkp takes a poly contact on each
+    # of its gates and joins them on track 4.
     set crossings [list \
         [lindex [Get $nmos g.clkn] 0] [lindex [Get $pmos g.clkn] 0] \
         [lindex [Get $nmos g.clkp] 0] [lindex [Get $pmos g.clkp] 0] clkn clkp \
@@ -95,31 +93,31 @@ proc ::ovrgen::srdff_rail {x params} {
         Via $poly [Middle $lower] $t1
         Contact $metal $other_lower $low
         Contact $metal $other_upper $high
-        wire m1 $metal [Middle $other_lower] $low [Middle $other_lower] $t3
-        foreach gate [list $other_lower $other_upper] {Via $metal [Middle $gate] $t3}
-        # The short islands run along their gates for M1.d, because the fill
-        # keeps them 0.18 from the via of the column between.
+        wire m1 $metal [Middle $other_lower] $low [Middle $other_lower] $t4
+        wire m1 $metal [Middle $other_upper] $high [Middle $other_upper] $t4
+        foreach gate [list $other_lower $other_upper] {Via $metal [Middle $gate] $t4}
+        # The fill would keep this short island 0.18 from the s1 and m1 wires
+        # beside it, so it runs down its gate for M1.d.
         Pad $poly [Middle $lower] 1.10 $t1
-        Pad $metal [Middle $other_upper] $t3 2.65
     }
 
-    # Q DRIVER
+    # Q DRIVER AND SLAVE
     # s1 joins the two gates that it drives in poly, under the q_n and s2
-    # columns, and leaves on Metal2 from the first one.
+    # columns. Metal2 from the left ends on the first gate, and Metal1 runs
+    # from the second to the s1 column, between the clock contacts of the
+    # crossed pair.
     set x1 [Beside [lindex [Get $nmos g.q_n] 0] $low q_n $aside]
     wire m1 q_n $x1 $low [X nmos c.q_n] $low
     lassign [Get $nmos g.s1] driver slave
     set xs1 [Beside $driver $t2 s1 -0.115]
-    rect poly [lindex $driver 0] [expr {$t2 - 0.065}] [lindex $slave 1] [expr {$t2 + 0.065}]
     Via s1 $xs1 $t2
-    set x1 [X nmos c.s1]
-    Via s1 $x1 $t2
-    wire m2 s1 $xs1 $t2 $x1 $t2
+    rect poly [lindex $driver 0] [expr {$t2 - 0.065}] [lindex $slave 1] [expr {$t2 + 0.065}]
+    set x1 [Beside $slave $t2 s1 $aside]
+    wire m1 s1 $x1 $t2 [X nmos c.s1] $t2
 
-    # SLAVE
     set xs2 [X nmos c.s2]
-    set x1 [Beside [lindex [Get $nmos g.s2] 0] $high s2 -0.08]
-    wire m1 s2 $xs2 $high $x1 $high
+    set x1 [Beside [lindex [Get $nmos g.s2] 0] $low s2 -0.08]
+    wire m1 s2 $xs2 $low $x1 $low
     Via s2 $xs2 $t4
 
     # MASTER
@@ -129,8 +127,9 @@ proc ::ovrgen::srdff_rail {x params} {
     Contact m1 $gate $t2
     set x0 [Middle $gate]
     set x1 [X nmos c.m1]
-    foreach x [list $x0 $x1] {Via m1 $x $t2}
-    wire m2 m1 $x0 $t2 $x1 $t2
+    wire m1 m1 $x0 $t2 $x0 $t3
+    foreach x [list $x0 $x1] {Via m1 $x $t3}
+    wire m2 m1 $x0 $t3 $x1 $t3
 
     # D AND CLOCK INVERTERS
     # The D and CLK contacts lean towards the VSS contact between them, so
@@ -140,15 +139,20 @@ proc ::ovrgen::srdff_rail {x params} {
     set x1 [Beside [lindex [Get $nmos g.CLK] 0] $low CLK -0.115]
     rect m1 [expr {$x1 - 0.08}] $low [expr {$x1 + 0.08}] 1.63
     ::ovrgen::metal::record m1 CLK [expr {$x1 - 0.08}] $low [expr {$x1 + 0.08}] 1.63
-    set xck [Beside [lindex [Get $nmos g.clkn] end] $t1 clkn -0.115]
-    Via clkn $xck $t1
-    Via clkn [X nmos c.clkn] $t1
-    Via clkp [X nmos c.clkp] $t3
+    set xck [Beside [lindex [Get $nmos g.clkn] end] $t2 clkn -0.115]
+    Via clkn $xck $t2
+    Via clkn [X nmos c.clkn] $t2
+    Via clkp [X nmos c.clkp] $t4
 
     # CLOCK TRACKS
+    # clkn leaves the lowest track, beside the VDDR track, as soon as it is
+    # past the slave's pair, and runs on track 2 over the master.
     set x0 [X nmos g.clkn]
-    wire m2 clkn $x0 $t1 $xck $t1
-    wire m2 clkp $x0 $t3 [X nmos c.clkp] $t3
+    set x1 [expr {([X nmos g.clkp] + [X nmos c.m2]) / 2.0}]
+    set x2 [X nmos g.clkn 1]
+    wire m2 clkn $x0 $t1 $x1 $t1 $x1 $t2 $xck $t2
+    wire m2 clkn $x2 $t1 $x2 $t2
+    wire m2 clkp $x0 $t4 [X nmos c.clkp] $t4
 
     # PINS
     set pins {}
