@@ -86,13 +86,14 @@ proc ::ovrgen::srdff {cell params} {
         {c w1 w} [list g RESTORE $wn_write1] [list s $step] [list g r_n $wn_saved] {c VSS w} \
         [list g r $wn_saved] [list s $step] [list g RESTORE $wn_write2] {c w2 w}]]
 
-    # A DEVICES AND SAVE STACKS, BESIDE THE SLAVE
-    # The slave nodes s1 and s2 meet their write device, their save gate and
-    # the rail within this strip.
+    # SAVE STACKS AND A DEVICES, BESIDE THE SLAVE
+    # The s1 A device sits in the lower row under the s2 one, where no
+    # island lies, and the two share their gate.
     set save [strip n [expr {[dict get $restore right] + $act_gap}] $yu b [list \
-        {c w1 w} [list g A $wn_write1] {c s1 w} {b} {c r_n w} [list g B $wn_save] [list s $stack] \
-        [list g s1 $wn_save] {c VSS w} [list g s2 $wn_save] [list s $stack] [list g B $wn_save] {c r w} {b} \
-        {c s2 w} [list g A $wn_write2] {c w2 w}]]
+        {c r w} [list g B $wn_save] [list s $stack] [list g s2 $wn_save] {c VSS w} [list g s1 $wn_save] \
+        [list s $stack] [list g B $wn_save] {c r_n w} {b} {c s2 w} [list g A $wn_write2] {c w2 w}]]
+    set xa [X save g.A]
+    set lower [strip n [expr {$xa - 0.41 - 0.15}] $yn b [list {c w1 w} [list g A $wn_write1] {c s1 w}]]
     set rail_from [expr {max($island_x1 + $well_clearance, [dict get $save right] + $well_gap)}]
 
     # RAIL SECTION
@@ -157,11 +158,15 @@ proc ::ovrgen::srdff {cell params} {
     set track [expr {([lindex $vddr_track 0] + [lindex $vddr_track 1]) / 2.0}]
     rect m2 0 [lindex $vddr_track 0] $width [lindex $vddr_track 1]
     ::ovrgen::metal::record m2 VDDR 0 [lindex $vddr_track 0] $width [lindex $vddr_track 1] 1
-    foreach c [concat [Get $island_pa c.VDDR] [Get $island_pb c.VDDR] [list [list $xtap]]] {
+    foreach c [concat [Get $island_pb c.VDDR] [list [list $xtap]]] {
         set x [lindex $c 0]
         Via VDDR $x $track
         Pad VDDR $x 0.5 [expr {$track + 0.145}]
     }
+    # The latch's VDDR via sits low on the track, clear of the r lane.
+    set x [X island_pa c.VDDR]
+    Via VDDR $x 0.89
+    Pad VDDR $x 0.5 1.035
 
     # GATES SHARED BY NMOS AND PMOS
     foreach {n p} $rail {
@@ -172,6 +177,7 @@ proc ::ovrgen::srdff {cell params} {
     Join [lindex [Get $island_pa g.r_n] 0] [lindex [Get $latch g.r_n] 0]
     Join [lindex [Get $island_pa g.r] 0] [lindex [Get $latch g.r] 0]
     Join [lindex [Get $island_pb g.r_n] 0] [lindex [Get $son g.r_n] 0]
+    Join [lindex [Get $lower g.A] 0] [lindex [Get $save g.A] 0]
 
     # POLY CONTACTS
     # rail strips
@@ -242,38 +248,45 @@ proc ::ovrgen::srdff {cell params} {
     wire m2 RESTORE $xr $drop $xr $t4 [lindex $gates end] $t4
 
     # w2 runs on t5 from the left end of the scan strip, clear of the bar,
-    # to its restore and A contacts; w1 on t2 from the right end.
+    # to its restore and A contacts; w1 on t1 from the right end down to
+    # the A device in the lower row.
     set xs [list [X scan c.w2] [X restore c.w2] [X save c.w2]]
     foreach x $xs {
         wire m1 w2 $x 2.5 $x $t5
         Via w2 $x $t5
     }
     wire m2 w2 [lindex $xs 0] $t5 [lindex $xs end] $t5
-    set xs [list [X scan c.w1] [X restore c.w1] [X save c.w1]]
-    foreach x $xs {Via w1 $x $t2}
-    wire m2 w1 [lindex $xs 0] $t2 [lindex $xs end] $t2
+    # The scan strip's via steps right of its contact, M2.b from the
+    # restore_n via beside it.
+    set xs [list [X scan c.w1] [X restore c.w1] [X lower c.w1]]
+    foreach x [lrange $xs 0 1] {wire m1 w1 $x $t1 $x 2.0}
+    wire m1 w1 [lindex $xs 2] 1.0 [lindex $xs 2] $t1
+    set xs [lreplace $xs 0 0 [expr {[lindex $xs 0] + 0.105}]]
+    foreach x $xs {Via w1 $x $t1}
+    wire m2 w1 [lindex $xs 0] $t1 [lindex $xs end] $t1
 
     # LATCH WIRING
-    # r runs on t1 from its column to the l1 gate, its restore gate and its
-    # save contact; r_n on t3 from the l2 and SO gates and its column to its
-    # restore gate and save contact.
+    # r joins its column and the l1 gate on a Metal1 lane over the island
+    # and runs on t2 to its restore gate and save contact; r_n on t3 from
+    # the l2 and SO gates and its column to its restore gate and save
+    # contact.
     set xlr [X latch c.r]
     set xrn [X latch c.r_n]
     set l1 [lindex [Get $latch g.r] 0]
     set l2 [lindex [Get $latch g.r_n] 0]
     set so [lindex [Get $son g.r_n] 0]
 
-    Via r $xlr $t1
-    Contact r $l1 $t1
-    Via r [Middle $l1] $t1
-    Pad r [Middle $l1] 1.12 $t1
+    set lane_r 1.30
+    Contact r $l1 $lane_r h
+    wire m1 r $xlr $lane_r [Middle $l1] $lane_r
+    Via r $xlr $t2
     set g [lindex [Get $restore g.r] 0]
     Contact r $g $ch
-    Via r [Middle $g] $t1
+    wire m1 r [Middle $g] $ch [Middle $g] $t2
+    Via r [Middle $g] $t2
     set xsave [X save c.r]
-    wire m1 r $xsave $t1 $xsave 2.0
-    Via r $xsave $t1
-    wire m2 r $xlr $t1 $xsave $t1
+    Via r $xsave $t2
+    wire m2 r $xlr $t2 $xsave $t2
 
     foreach gate [list $l2 $so] {
         Contact r_n $gate $t3
@@ -291,40 +304,40 @@ proc ::ovrgen::srdff {cell params} {
     wire m2 r_n [Middle $l2] $t3 $xsave $t3
 
     # SLAVE NODES
-    # s1 joins its A contact and save gate on t2 and runs on to the rail
-    # section. s2 joins its save gate and A contact on t3 and steps up to
-    # the rail section's track.
+    # s1 runs on t2 from its save gate to the rail section, and on t1 from
+    # the lower A device, which steps up before the rail section. s2 runs on
+    # t4 from its save gate and A contact.
     set g [lindex [Get $save g.s1] 0]
     Contact s1 $g $ch
     wire m1 s1 [Middle $g] $ch [Middle $g] $t2
-    foreach x [list [X save c.s1] [Middle $g]] {Via s1 $x $t2}
+    Via s1 [Middle $g] $t2
     lassign [dict get $section s1] x1 y
-    wire m2 s1 [X save c.s1] $t2 $x1 $y
+    wire m2 s1 [Middle $g] $t2 $x1 $y
+    set x0 [X lower c.s1]
+    set xj [expr {[dict get $save right] + $well_gap}]
+    wire m1 s1 $x0 1.0 $x0 $t1
+    Via s1 $x0 $t1
+    wire m2 s1 $x0 $t1 $xj $t1 $xj $t2
 
     set g [lindex [Get $save g.s2] 0]
     Contact s2 $g $ch
-    wire m1 s2 [Middle $g] $ch [Middle $g] $t3
+    wire m1 s2 [Middle $g] $ch [Middle $g] $t4
     set x0 [Middle $g]
     set x1 [X save c.s2]
-    foreach x [list $x0 $x1] {Via s2 $x $t3}
-    set xj [expr {[dict get $save right] + $well_gap}]
+    foreach x [list $x0 $x1] {Via s2 $x $t4}
     lassign [dict get $section s2] x2 y
-    wire m2 s2 $x0 $t3 $xj $t3 $xj $y $x2 $y
+    wire m2 s2 $x0 $t4 $x2 $y
 
-    # A joins its two gates on t4; the left one carries the pin.
-    set xs {}
-    foreach g [Get $save g.A] {
-        Contact A $g $ch
-        wire m1 A [Middle $g] $ch [Middle $g] $t4
-        Via A [Middle $g] $t4
-        lappend xs [Middle $g]
-    }
-    wire m2 A [lindex $xs 0] $t4 [lindex $xs end] $t4
+    # A takes its contact on the shared column, between the lower row's
+    # vias, and carries the pin there.
+    Contact A [lindex [Get $lower g.A] 0] $ch
 
-    # B joins its two gates over the save stacks.
+    # B joins its two gates high over the save stacks, clear of the s2 via
+    # on t4 between them.
+    set high 3.165
     set xs [lmap g [Get $save g.B] {Middle $g}]
-    foreach g [Get $save g.B] {Contact B $g $above h}
-    wire m1 B [lindex $xs 0] $above [lindex $xs end] $above
+    foreach g [Get $save g.B] {Contact B $g $high h}
+    wire m1 B [lindex $xs 0] $high [lindex $xs end] $high
 
     ::ovrgen::metal::fill_area 0.09
     set failed {}
@@ -344,7 +357,7 @@ proc ::ovrgen::srdff {cell params} {
     pin VSS m1 0 [lindex $::ovrgen::template::vss_rail 0] $width [lindex $::ovrgen::template::vss_rail 1] inout ground
 
     if {[info exists ::env(OVRGEN_DUMP)]} {
-        foreach name {rs_n rs_p si_n si_p scan latch island_pa son island_pb restore save section} {
+        foreach name {rs_n rs_p si_n si_p scan latch island_pa son island_pb restore save lower section} {
             puts "DUMP $name [set $name]"
         }
         puts "DUMP width $width nw $nw rail_from $rail_from island $island_x0 $island_x1"
