@@ -55,7 +55,7 @@ All lengths are 0.13 um except where given. Widths are in um.
    * - clocked feedback, master and slave
      - wn_core, wp_core
      - 0.36
-     - 0.36
+     - 0.40
      -
    * - slave transmission gate
      - wn_tgs, wp_tgs
@@ -64,12 +64,17 @@ All lengths are 0.13 um except where given. Widths are in um.
      -
    * - slave forward inverter (s2)
      - wn_slave, wp_slave
-     - 0.42
+     - 0.30
      - 0.30
      -
-   * - Q buffer, first and second stage
-     - wn_qb, wp_qb, wn_q, wp_q, nf_q
+   * - Q buffer, first stage (q_n)
+     - wn_qb, wp_qb
      - 0.74
+     - 1.12
+     -
+   * - Q buffer, second stage (Q)
+     - wn_q, wp_q, nf_q
+     - 0.55
      - 1.12
      -
    * - SI inverter (si_n)
@@ -94,7 +99,7 @@ All lengths are 0.13 um except where given. Widths are in um.
      -
    * - saved-bit restore devices
      - wn_saved
-     - 0.50
+     - 0.56
      -
      -
    * - save stacks
@@ -120,10 +125,10 @@ The sizes were set in exploratory ngspice runs on a hand-written copy of the net
 
 - With D behind an inverter, Q equals the forward-inverter node s2 inverted. Driving Q from s2 would have put the Q driver's gate on s2 and forced a strong forward inverter, which the s2 write must overpower. In the exploratory runs that arrangement was 241 ps for Q falling at typ with the slave inverter at 0.42, against about 218 ps for sg13g2_sdfrbpq_1, and widening the inverter to fix it made the s2 write harder. Buffering Q from s1 costs two devices and keeps the slave loop small.
 - The master forward inverter and the slave transmission gate take the kit's sizes (sg13g2_dfrbpq_1), which brought clock to Q under the kit's on both edges.
-- The write networks were sized per side (R20). With the slave forward PMOS at 0.30 the s2 side needs 0.80 and the s1 side, which fights two PMOS in series, 0.70. A weaker clocked feedback (PMOS at 0.30) made the s1 write easy but lost the s2 write at mos_sf, -40 C, because after s2 falls the feedback must pull s1 up to regenerate (the same effect as R21). The feedback therefore stayed at 0.42 on the schematic. After its later step to 0.36 (below), ``signoff sim signoff/skewed.toml write_margin`` of 22 December 2026, on the schematic, still wrote every case at mos_sf, 1.08 V, -40 C within 0.44 ns (restore 1). The skewed corners were not run on the extracted layout.
+- The write networks were sized per side (R20). With the slave forward PMOS at 0.30 the s2 side needs 0.80 and the s1 side, which fights two PMOS in series, 0.70. A weaker clocked feedback (PMOS at 0.30) made the s1 write easy but lost the s2 write at mos_sf, -40 C, because after s2 falls the feedback must pull s1 up to regenerate (the same effect as R21). The feedback therefore stayed at 0.42 on the schematic. After its later retune (below) the skewed corners were run again on the schematic (Results after extraction).
 - The saved-bit devices (wn_saved) are 0.50, against 1.0 before, because the one whose gate is the saved 1 sits with VDDR on its gate through sleep (R19). Going to 0.30, and the save stacks to 0.30, saved only about 7 pA at typ in the exploratory runs, so we kept the wider devices and their restore margin.
 - The latch and the SO driver are at the minimum width with L = 0.20 (R19). The SO driver's drive limit is a matter for the characteriser (R24).
-- After the floorplan of the 61-site layout, four sizes were retuned on its extracted netlist, one ``signoff run --only pex,spec`` at a time. The master inverter and slave transmission gate PMOS went from 1.00 to 1.12, which is as wide as the rail section's poly contacts allow, and took 8 ps off Q rising at typ. The clocked feedback went from 0.42 to 0.36, which eased the restore of a 0 and took off 1 ps more. The save stacks went from 0.42 to 0.30, which lowered the standby current by about 1 pA. Narrowing the Q driver's first stage (0.60/0.90) made both edges slower and was dropped, as was 0.56 for the saved-bit devices, which left restore1 at 0.55 ns and put the standby at the 46 and 52 pA bound.
+- The layout's floorplan was drawn first, and then seven sizes were retuned on its extracted netlist, one ``signoff run --only pex,spec`` at a time, each against the clkq goals, the write rows and the standby bound of 46 and 52 pA at typ_1p20V_25C. The master inverter and slave transmission gate PMOS went from 1.00 to 1.12, which is as wide as the rail section's poly contacts allow. The Q driver's output NMOS went from 0.74 to 0.55 and the slave inverter NMOS from 0.42 to 0.30, which unload q_n and s1 and took about 8 ps off Q rising. The clocked feedback went to 0.36 (NMOS) and 0.40 (PMOS), the save stacks to 0.30 and the saved-bit devices to 0.56, which balanced the two restores under 0.5 ns at slow_1p08V_125C. Narrowing the Q driver's first stage (0.60/0.90) made both edges slower and was dropped.
 - The figures under Results at schematic level were taken with the sizes before that retune.
 
 Results at schematic level
@@ -223,9 +228,9 @@ At typ_1p20V_25C a saved 1 costs 55 pW per bit, against 721 pW of leakage for sg
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/ovrgen.toml`` simulates every bench on the netlist that it extracts from the layout, as ``signoff extract signoff/ovrgen.toml ovr_srdff_1`` writes it (52 devices, no wire resistance). The figures below come from that run of 22 December 2026 on the 61-site floorplan and the retuned sizes, at the two locked corners. The 68-site layout that came before gave 277 and 273 ps for Q rising and falling at typ_1p20V_25C, with 52.4 fF of wiring.
+``signoff run signoff/ovrgen.toml`` simulates every bench on the netlist that it extracts from the layout, as ``signoff extract signoff/ovrgen.toml ovr_srdff_1`` writes it (52 devices, no wire resistance). The figures below come from that run of 23 December 2026 on the 59-site floorplan and the retuned sizes, at the two locked corners. The 68-site layout that came before gave 277 and 273 ps for Q rising and falling at typ_1p20V_25C, with 52.4 fF of wiring.
 
-The retention rows and our own loaded and wake_write rows hold at both corners. The standby current of VDDR per bit is 43.6 pA with a saved 1 and 49.9 pA with a saved 0 at typ_1p20V_25C.
+The retention rows and our own loaded and wake_write rows hold at both corners. The standby current of VDDR per bit is 44.9 pA with a saved 1 and 50.2 pA with a saved 0 at typ_1p20V_25C, and 192 and 164 pA at slow_1p08V_125C.
 
 Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, both cells extracted:
 
@@ -238,17 +243,17 @@ Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, both cells extracted:
      - sg13g2_sdfrbpq_1 rise
      - sg13g2_sdfrbpq_1 fall
    * - typ_1p20V_25C
+     - 202 ps
      - 218 ps
-     - 217 ps
      - 212 ps
      - 226 ps
    * - slow_1p08V_125C
-     - 331 ps
-     - 334 ps
+     - 307 ps
+     - 336 ps
      - 326 ps
      - 346 ps
 
-The clkq_fall goal is met at both corners and clkq_rise is missed by 6 ps at typ_1p20V_25C and 5 ps at slow_1p08V_125C. Shortest A pulse of the write_margin bench at slow_1p08V_125C: 0.43 ns for scan 0 and 0.46 ns for scan 1, which meet the 0.5 ns rows, and 0.51 ns for restore 0 and 0.57 ns for restore 1, which miss them. At typ_1p20V_25C the restores need 0.32 and 0.34 ns. The misses stand in signoff/pending with their figures. The skewed corners of signoff/skewed.toml were run on the schematic only, where every write took 0.44 ns or less.
+Both clkq goals are met, with at least 10 ps rising and 8 ps falling. Shortest A pulse of the write_margin bench (scan 0, scan 1, restore 0, restore 1): 0.26, 0.23, 0.28 and 0.25 ns at typ_1p20V_25C and 0.40, 0.40, 0.46 and 0.41 ns at slow_1p08V_125C, against the 0.5 ns rows. The search steps by about 4 %, so restore 0 at slow_1p08V_125C is two steps inside its row. ``signoff sim signoff/skewed.toml write_margin --schematic`` of the same day, on the schematic with the same sizes, wrote every case within 0.38 ns at mos_sf, 1.08 V, -40 and 125 C. The skewed corners were not run on the extracted layout.
 
 Rules for the parts not built yet
 ---------------------------------
@@ -358,7 +363,7 @@ The Template probe of the same review records that in flat mode the unstrapped p
 Layout of ovr_srdff_1
 ---------------------
 
-The cell is drawn by layout/srdff.tcl, with the rail section in layout/srdff_rail.tcl. Its floorplan keeps the slave nodes short: the A devices and the save stacks, which write and read s1 and s2, sit next to the rail section, whose slave is at its left end. The latch nodes r and r_n and the write nodes w1 and w2 run further, because they load only the latch, the saved-bit devices and the write stacks, never the clock-to-Q path. From left to right (x in um, in the run of 22 December 2026 named below):
+The cell is drawn by layout/srdff.tcl, with the rail section in layout/srdff_rail.tcl. Its floorplan keeps the slave nodes short: the A devices and the save stacks, which write and read s1 and s2, sit next to the rail section, whose slave is at its left end. The latch nodes r and r_n and the write nodes w1 and w2 run further, because they load only the latch, the saved-bit devices and the write stacks, never the clock-to-Q path. From left to right (x in um, in the run of 23 December 2026 named below):
 
 .. list-table::
    :header-rows: 1
@@ -374,14 +379,14 @@ The cell is drawn by layout/srdff.tcl, with the rail section in layout/srdff_rai
      - The VDDR island, 1.80 from the VDDV band on its left, with the latch and SO PMOS and the island tap. The latch and SO NMOS sit above it at y 1.90.
    * - 11.05 to 13.85
      - Restore paths: [w1] RESTORE·r_n [VSS] r·RESTORE [w2].
-   * - 14.06 to 19.46
-     - [w1] A [s1], the save stacks [r_n] B·s1 [VSS] s2·B [r], and [s2] A [w2], in one row with two diffusion breaks.
-   * - 20.08 to 28.58
+   * - 14.06 to 18.13
+     - Save stacks [r] B·s2 [VSS] s1·B [r_n] and, after a diffusion break, the s2 A device [s2] A [w2]. The s1 A device [w1] A [s1] sits below it in the NMOS row at y 0.48, where no island lies, and shares its gate.
+   * - 18.75 to 27.25
      - Rail section, one diffusion chain from left to right: Q driver, slave, master, D inverter and clock inverters. The clock pairs of opposite polarity on NMOS and PMOS (around s1 and m1) are crossed in poly.
 
-The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a VSS bar under the VDD rail that drops through the scan strip's VSS contact. Other upper-row VSS contacts drop straight to the rail. Five Metal2 tracks carry the nets between the groups, each net over the stretch that it spans. si_p runs on a Metal1 lane at y 0.60 under the scan strip.
+The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a VSS bar under the VDD rail that drops through the scan strip's VSS contact. Other upper-row VSS contacts drop straight to the rail. Five Metal2 tracks carry the nets between the groups, each net over the stretch that it spans. si_p runs on a Metal1 lane at y 0.60 under the scan strip, and r joins its column and the l1 gate on a Metal1 lane at y 1.30 over the island.
 
-``make layout`` of 22 December 2026 draws the cell with no Magic DRC error, and ``signoff run signoff/ovrgen.toml`` of the same day passed drc, abutment, lvs (52 devices, 11 ports), pex, lef, original and rebuilt. ``ovrgen rows ovr_srdff_1`` found the strapped pair clean in the kit deck. ``make picture`` writes a PNG of the built GDS into build/picture.
+``make layout`` of 23 December 2026 draws the cell with no Magic DRC error, and ``signoff run signoff/ovrgen.toml`` of the same day passed drc, abutment, lvs (52 devices, 11 ports), pex, lef, original and rebuilt. ``ovrgen rows ovr_srdff_1`` found the strapped pair clean in the kit deck. ``make picture`` writes a PNG of the built GDS into build/picture.
 
 .. list-table::
    :header-rows: 1
@@ -392,10 +397,10 @@ The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a 
      - Extracted wiring
      - Five largest nets
    * - ovr_srdff_1
-     - 61 sites (29.28 um, 110.68 um2)
+     - 59 sites (28.32 um, 107.05 um2)
      - 52
-     - 42.4 fF
-     - VSS 12.0, VDDR 7.4, VDD 6.2, RESTORE 5.9, r 5.8 fF
+     - 40.4 fF
+     - VSS 11.8, VDDR 6.9, VDD 6.2, RESTORE 5.9, r_n 5.6 fF
    * - sg13g2_sdfrbpq_1
      - 35 sites (63.50 um2)
      - 42
@@ -407,6 +412,6 @@ The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a 
      -
      -
 
-Widths and wiring are CELL.area_um2 and CELL.wiring_fF of that run (the kit cell's wiring is the sum of its extracted coupling capacitors). Net sums are the extracted coupling capacitors of each net in build/signoff/ovrgen/netlists, where a capacitor counts on both of its nets. The slave nodes carry s1 4.9 fF and s2 3.1 fF, against 10.2 and 7.8 fF in the 68-site layout, and the clocks clkn 4.2 and clkp 3.5 fF. sg13g2_dfrbpq_1's devices are those of its SPICE netlist in the kit.
+Widths and wiring are CELL.area_um2 and CELL.wiring_fF of that run. Net sums are the extracted coupling capacitors of each net in build/signoff/ovrgen/netlists, where a capacitor counts on both of its nets. The slave nodes carry s1 3.8 fF and s2 3.4 fF, against 10.2 and 7.8 fF in the 68-site layout, and the clocks clkn 3.7 and clkp 3.8 fF. The device counts of the kit cells are those of their netlists in the kit's SPICE library.
 
-The cell misses the 48-site and 30 fF goals. Most of the width is the single NMOS row above the island and its clearances, which holds the 17 NMOS of the scan, latch, restore and save groups in about 14 um of strip. The lower halves of the clearance columns beside the island stay empty, because poly contacts and Metal1 between two rows of NMOS there would collide with the row above in a single channel. Moving about 6 um of strip down there, and shortening RESTORE, r, r_n, w1 and w2 with it, is what the goals need.
+The cell misses the 48-site and 30 fF goals. Most of the width is the NMOS row above the island and its clearances, which holds 16 of the 17 NMOS of the scan, latch, restore and save groups in about 13 um of strip. The lower halves of the clearance columns beside the island stay nearly empty, because the single channel between two rows of NMOS there takes one row of poly contacts, one Metal1 lane and the lowest Metal2 track, and the nets of a lower strip must leave it without crossing. Two trials were dropped: an island tap butted on the SO driver's source broke pSD.i, and plain contacts at the ends of the save stacks (one site less) made the save of a 1 fail in the write_margin bench at slow_1p08V_125C, where r stayed at 0 V through the B pulse. Its cause was not found, and the 59-site layout saves a 1 there with B pulses down to 0.25 ns (the bench's deck run by hand with shorter B pulses). What the goals need is the scan, restore and save strips in two rows with their nets routed over poly and a second channel, about 5 um of strip, and with it shorter RESTORE, r, r_n, w1 and w2.
