@@ -228,7 +228,7 @@ At typ_1p20V_25C a saved 1 costs 55 pW per bit, against 721 pW of leakage for sg
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/ovrgen.toml`` simulates every bench on the netlist that it extracts from the layout, as ``signoff extract signoff/ovrgen.toml ovr_srdff_1`` writes it (52 devices, no wire resistance). The figures below come from that run of 23 December 2026 on the 59-site floorplan and the retuned sizes, at the two locked corners. The 68-site layout that came before gave 277 and 273 ps for Q rising and falling at typ_1p20V_25C, with 52.4 fF of wiring.
+``signoff run signoff/ovrgen.toml`` simulates every bench on the netlist that it extracts from the layout, as ``signoff extract signoff/ovrgen.toml ovr_srdff_1`` writes it (52 devices, no wire resistance). The figures below come from that run of 23 December 2026 on the 58-site floorplan and the retuned sizes, at the two locked corners. The 68-site layout that came before gave 277 and 273 ps for Q rising and falling at typ_1p20V_25C, with 52.4 fF of wiring.
 
 The retention rows and our own loaded and wake_write rows hold at both corners. The standby current of VDDR per bit is 44.9 pA with a saved 1 and 50.2 pA with a saved 0 at typ_1p20V_25C, and 192 and 164 pA at slow_1p08V_125C.
 
@@ -253,7 +253,7 @@ Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, both cells extracted:
      - 326 ps
      - 346 ps
 
-Both clkq goals are met, with at least 10 ps rising and 8 ps falling. Shortest A pulse of the write_margin bench (scan 0, scan 1, restore 0, restore 1): 0.26, 0.23, 0.28 and 0.25 ns at typ_1p20V_25C and 0.40, 0.40, 0.46 and 0.41 ns at slow_1p08V_125C, against the 0.5 ns rows. The search steps by about 4 %, so restore 0 at slow_1p08V_125C is two steps inside its row. ``signoff sim signoff/skewed.toml write_margin --schematic`` of the same day, on the schematic with the same sizes, wrote every case within 0.38 ns at mos_sf, 1.08 V, -40 and 125 C. The skewed corners were not run on the extracted layout.
+Both clkq goals are met, with at least 10 ps rising and 8 ps falling. Shortest A pulse of the write_margin bench (scan 0, scan 1, restore 0, restore 1): 0.26, 0.19, 0.28 and 0.25 ns at typ_1p20V_25C and 0.40, 0.33, 0.46 and 0.41 ns at slow_1p08V_125C, against the 0.5 ns rows. The search steps by about 4 %, so restore 0 at slow_1p08V_125C is two steps inside its row. ``signoff sim signoff/skewed.toml write_margin --schematic`` of the same day, on the schematic with the same sizes, wrote every case within 0.38 ns at mos_sf, 1.08 V, -40 and 125 C. The skewed corners were not run on the extracted layout.
 
 Rules for the parts not built yet
 ---------------------------------
@@ -373,15 +373,15 @@ The cell is drawn by layout/srdff.tcl, with the rail section in layout/srdff_rai
      - Group
    * - 0.65 to 3.49
      - RESTORE inverter and the two SI inverters, on the rail, with the VDDV band up to 3.80.
-   * - 4.11 to 6.85
+   * - 4.11 to 6.69
      - Scan paths in the NMOS row above the island's clearance: [w2] restore_n·si_p [VSS] si_n·restore_n [w1], with the series node between each pair uncontacted.
-   * - 6.75 to 11.15
+   * - 6.59 to 10.99
      - The VDDR island, 1.80 from the VDDV band on its left, with the latch and SO PMOS and the island tap. The latch and SO NMOS sit above it at y 1.90.
-   * - 11.05 to 13.85
+   * - 10.89 to 13.69
      - Restore paths: [w1] RESTORE·r_n [VSS] r·RESTORE [w2].
-   * - 14.06 to 18.13
+   * - 13.90 to 17.97
      - Save stacks [r] B·s2 [VSS] s1·B [r_n] and, after a diffusion break, the s2 A device [s2] A [w2]. The s1 A device [w1] A [s1] sits below it in the NMOS row at y 0.48, where no island lies, and shares its gate.
-   * - 18.75 to 27.25
+   * - 18.59 to 27.09
      - Rail section, one diffusion chain from left to right: Q driver, slave, master, D inverter and clock inverters. The clock pairs of opposite polarity on NMOS and PMOS (around s1 and m1) are crossed in poly.
 
 The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a VSS bar under the VDD rail that drops through the scan strip's VSS contact. Other upper-row VSS contacts drop straight to the rail. Five Metal2 tracks carry the nets between the groups, each net over the stretch that it spans. si_p runs on a Metal1 lane at y 0.60 under the scan strip, and r joins its column and the l1 gate on a Metal1 lane at y 1.30 over the island.
@@ -397,10 +397,10 @@ The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a 
      - Extracted wiring
      - Five largest nets
    * - ovr_srdff_1
-     - 59 sites (28.32 um, 107.05 um2)
+     - 58 sites (27.84 um, 105.24 um2)
      - 52
-     - 40.4 fF
-     - VSS 11.8, VDDR 6.9, VDD 6.2, RESTORE 5.9, r_n 5.6 fF
+     - 40.2 fF
+     - VSS 11.7, VDDR 6.8, VDD 6.2, RESTORE 5.8, r_n 5.6 fF
    * - sg13g2_sdfrbpq_1
      - 35 sites (63.50 um2)
      - 42
@@ -414,4 +414,4 @@ The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a 
 
 Widths and wiring are CELL.area_um2 and CELL.wiring_fF of that run. Net sums are the extracted coupling capacitors of each net in build/signoff/ovrgen/netlists, where a capacitor counts on both of its nets. The slave nodes carry s1 3.8 fF and s2 3.4 fF, against 10.2 and 7.8 fF in the 68-site layout, and the clocks clkn 3.7 and clkp 3.8 fF. The device counts of the kit cells are those of their netlists in the kit's SPICE library.
 
-The cell misses the 48-site and 30 fF goals. Most of the width is the NMOS row above the island and its clearances, which holds 16 of the 17 NMOS of the scan, latch, restore and save groups in about 13 um of strip. The lower halves of the clearance columns beside the island stay nearly empty, because the single channel between two rows of NMOS there takes one row of poly contacts, one Metal1 lane and the lowest Metal2 track, and the nets of a lower strip must leave it without crossing. Two trials were dropped: an island tap butted on the SO driver's source broke pSD.i, and plain contacts at the ends of the save stacks (one site less) made the save of a 1 fail in the write_margin bench at slow_1p08V_125C, where r stayed at 0 V through the B pulse. Its cause was not found, and the 59-site layout saves a 1 there with B pulses down to 0.25 ns (the bench's deck run by hand with shorter B pulses). What the goals need is the scan, restore and save strips in two rows with their nets routed over poly and a second channel, about 5 um of strip, and with it shorter RESTORE, r, r_n, w1 and w2.
+The cell misses the 48-site and 30 fF goals. Most of the width is the NMOS row above the island and its clearances, which holds 16 of the 17 NMOS of the scan, latch, restore and save groups in about 13 um of strip. The lower halves of the clearance columns beside the island stay nearly empty, because the single channel between two rows of NMOS there takes one row of poly contacts, one Metal1 lane and the lowest Metal2 track, and the nets of a lower strip must leave it without crossing. Two trials were dropped: an island tap butted on the SO driver's source broke pSD.i, and plain contacts at the ends of the save stacks made the save of a 1 fail in the write_margin bench at slow_1p08V_125C, where r stayed at 0 V through the B pulse. Its cause was not found, and the 58-site layout saves both values there with B pulses down to 0.25 ns (the bench's deck run by hand with shorter B pulses). What the goals need is the scan, restore and save strips in two rows with their nets routed over poly and a second channel, about 5 um of strip, and with it shorter RESTORE, r, r_n, w1 and w2.

@@ -5,7 +5,7 @@ The architecture was reviewed by reading before any design work, and its finding
 
 Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15.
 
-The state is that at the end of issue 15. The library holds ovr_srdff_1 alone, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 59-site layout with the LEF, and the Verilog model without delays. The Liberty, the characteriser, the block, the faults and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
+The state is that at the end of issue 15. The library holds ovr_srdff_1 alone, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, and the Verilog model without delays. The Liberty, the characteriser, the block, the faults and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The state is that at the end of issue 15. The library holds ovr_srdff_1 alone, a
      - A write into s2 fights the forward inverter and one into s1 the clocked feedback, so the restore of a 0 failed with W 0.5 write devices, while the W 1.0 devices slowed Q falling to 233 ps against 199 ps for sg13g2_sdfrbpq_1.
      - serious
      - Q is buffered from s1, so the slave forward inverter can stay weak (PMOS 0.30 um). The s1 and s2 write networks are sized apart (0.70 and 0.80 um).
-     - The write_margin bench (rows write_scan0, write_scan1, write_restore0, write_restore1, at most 0.5 ns of A) and the clkq goals, met on the schematic and on the extracted 59-site layout at both corners. The mos_sf figures come from signoff/skewed.toml on the schematic and are in the design notes.
+     - The write_margin bench (rows write_scan0, write_scan1, write_restore0, write_restore1, at most 0.5 ns of A) and the clkq goals, met on the schematic and on the extracted 58-site layout at both corners. The mos_sf figures come from signoff/skewed.toml on the schematic and are in the design notes.
    * - R21
      - Tristating the slave forward inverter during A leaves s2 undriven, and the feedback restores the old bit when A falls.
      - serious
@@ -130,7 +130,7 @@ The state is that at the end of issue 15. The library holds ovr_srdff_1 alone, a
      - The clock-to-Q comparison with sg13g2_sdfrbpq_1 was only reported, so a slower edge would have passed CI.
      - minor
      - A goal per edge bounds the slack of ovr_srdff_1 against sg13g2_sdfrbpq_1 at each corner. A missed goal keeps a pending row with both figures.
-     - signoff goals on spec.clkq_rise_slack and spec.clkq_fall_slack, met on the extracted 59-site layout with at least 10 ps rising and 8 ps falling, both at typ_1p20V_25C, in ``signoff run``.
+     - signoff goals on spec.clkq_rise_slack and spec.clkq_fall_slack, met on the extracted 58-site layout with at least 10 ps rising and 8 ps falling, both at typ_1p20V_25C, in ``signoff run``.
    * - R24
      - A standby-sized SO driver rises in 12.5 ns into 0.3 pF at slow_1p08V_125C, which overruns the B to SO characterisation budget.
      - minor
@@ -145,4 +145,4 @@ The state is that at the end of issue 15. The library holds ovr_srdff_1 alone, a
      - In the 68-site layout s1 and s2 carried 10.2 and 7.8 fF of wiring, because they ran about 16 um on Metal2 from the save stacks at the left edge to the core. After extraction clock to Q was 30 % behind sg13g2_sdfrbpq_1 (277 and 273 ps against 212 and 226 ps at typ_1p20V_25C), and the shortest restore pulse grew to 0.81 ns at slow_1p08V_125C.
      - serious
      - The A devices and save stacks sit beside the rail section, whose slave is at its left end, and the rail section is one diffusion chain with its clock pairs crossed in poly. Seven sizes were retuned on the extracted netlist. s1 and s2 now carry 3.8 and 3.4 fF.
-     - The clkq goals, the write rows and the goals on ovr_srdff_1.area_um2 (at most 87.09) and ovr_srdff_1.wiring_fF (at most 30) in ``signoff run``. The clkq goals and the write rows are met at both corners. The area (59 sites against 48) and the wiring (40.4 fF against 30) are pending with their figures as ``ovrgen:goals:ovr_srdff_1.area_um2`` and ``ovrgen:goals:ovr_srdff_1.wiring_fF``.
+     - The clkq goals, the write rows and the goals on ovr_srdff_1.area_um2 (at most 87.09) and ovr_srdff_1.wiring_fF (at most 30) in ``signoff run``. The clkq goals and the write rows are met at both corners. The area (58 sites against 48) and the wiring (40.2 fF against 30) are pending with their figures as ``ovrgen:goals:ovr_srdff_1.area_um2`` and ``ovrgen:goals:ovr_srdff_1.wiring_fF``.

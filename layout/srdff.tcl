@@ -58,7 +58,7 @@ proc ::ovrgen::srdff {cell params} {
     # w2 sits at the left end and w1 at the right, next to the latch, so
     # that each reaches the restore strip on a track of its own.
     set scan [strip n [expr {$nw + $well_gap}] $yu b [list \
-        {c w2 w} [list g restore_n $wn_write2] [list s $stack] [list g si_p $wn_write2] {c VSS w} \
+        {c w2} [list g restore_n $wn_write2] [list s $stack] [list g si_p $wn_write2] {c VSS w} \
         [list g si_n $wn_write1] [list s $stack] [list g restore_n $wn_write1] {c w1 w}]]
 
     # RETENTION LATCH AND SO

@@ -32,7 +32,7 @@ While designing, `signoff sim signoff/ovrgen.toml BENCH --schematic` runs one be
 | lib/ovrgen/ | Tcl package: parameters, netlisting, input check, layout driver |
 | topologies/ | xschem schematics and symbols, one per topology |
 | cells/ | one xschem schematic per cell, holding its sizes |
-| layout/ | Magic Tcl layout procedures and the physical template |
+| layout/ | Magic Tcl layout procedures, the physical template and the KLayout picture script |
 | benches/ | ngspice benches that signoff runs |
 | views/ | committed Verilog and LEF, and later Liberty |
 | doc/ | design notes and the design review table |
