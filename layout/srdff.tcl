@@ -216,9 +216,8 @@ proc ::ovrgen::srdff {cell params} {
     set x1 [X si_n g.si_n]
     set x2 [X scan g.si_n]
     wire m1 si_n $x1 $mid $x1 $t3
-    Contact si_n [lindex [Get $scan g.si_n] 0] $above h
-    wire m1 si_n $x2 $t3 $x2 $above
-    foreach x [list $x0 $x1 $x2] {Via si_n $x $t3}
+    Riser si_n [lindex [Get $scan g.si_n] 0] $above $t3 h
+    foreach x [list $x0 $x1] {Via si_n $x $t3}
     wire m2 si_n $x0 $t3 $x2 $t3
 
     set x0 [X si_n c.si_p]
@@ -240,11 +239,7 @@ proc ::ovrgen::srdff {cell params} {
     wire m1 RESTORE $xr $mid $xr $drop
     Via RESTORE $xr $drop v
     set gates [lmap g [Get $restore g.RESTORE] {Middle $g}]
-    foreach g [Get $restore g.RESTORE] {
-        Contact RESTORE $g $above
-        wire m1 RESTORE [Middle $g] $t4 [Middle $g] $above
-        Via RESTORE [Middle $g] $t4
-    }
+    foreach g [Get $restore g.RESTORE] {Riser RESTORE $g $above $t4}
     wire m2 RESTORE $xr $drop $xr $t4 [lindex $gates end] $t4
 
     # w2 runs on t5 from the left end of the scan strip, clear of the bar,
@@ -280,10 +275,7 @@ proc ::ovrgen::srdff {cell params} {
     Contact r $l1 $lane_r h
     wire m1 r $xlr $lane_r [Middle $l1] $lane_r
     Via r $xlr $t2
-    set g [lindex [Get $restore g.r] 0]
-    Contact r $g $ch
-    wire m1 r [Middle $g] $ch [Middle $g] $t2
-    Via r [Middle $g] $t2
+    Riser r [lindex [Get $restore g.r] 0] $ch $t2
     set xsave [X save c.r]
     Via r $xsave $t2
     wire m2 r $xlr $t2 $xsave $t2
@@ -295,10 +287,7 @@ proc ::ovrgen::srdff {cell params} {
     }
     wire m1 r_n $xrn 2.1 $xrn $t3
     Via r_n $xrn $t3
-    set g [lindex [Get $restore g.r_n] 0]
-    Contact r_n $g $ch
-    wire m1 r_n [Middle $g] $ch [Middle $g] $t3
-    Via r_n [Middle $g] $t3
+    Riser r_n [lindex [Get $restore g.r_n] 0] $ch $t3
     set xsave [X save c.r_n]
     Via r_n $xsave $t3
     wire m2 r_n [Middle $l2] $t3 $xsave $t3
@@ -307,24 +296,18 @@ proc ::ovrgen::srdff {cell params} {
     # s1 runs on t2 from its save gate to the rail section, and on t1 from
     # the lower A device, which steps up before the rail section. s2 runs on
     # t4 from its save gate and A contact.
-    set g [lindex [Get $save g.s1] 0]
-    Contact s1 $g $ch
-    wire m1 s1 [Middle $g] $ch [Middle $g] $t2
-    Via s1 [Middle $g] $t2
+    set x0 [Riser s1 [lindex [Get $save g.s1] 0] $ch $t2]
     lassign [dict get $section s1] x1 y
-    wire m2 s1 [Middle $g] $t2 $x1 $y
+    wire m2 s1 $x0 $t2 $x1 $y
     set x0 [X lower c.s1]
     set xj [expr {[dict get $save right] + $well_gap}]
     wire m1 s1 $x0 1.0 $x0 $t1
     Via s1 $x0 $t1
     wire m2 s1 $x0 $t1 $xj $t1 $xj $t2
 
-    set g [lindex [Get $save g.s2] 0]
-    Contact s2 $g $ch
-    wire m1 s2 [Middle $g] $ch [Middle $g] $t4
-    set x0 [Middle $g]
+    set x0 [Riser s2 [lindex [Get $save g.s2] 0] $ch $t4]
     set x1 [X save c.s2]
-    foreach x [list $x0 $x1] {Via s2 $x $t4}
+    Via s2 $x1 $t4
     lassign [dict get $section s2] x2 y
     wire m2 s2 $x0 $t4 $x2 $y
 
@@ -430,6 +413,16 @@ proc ::ovrgen::Contact {net gate y {dir v}} {
         ::ovrgen::draw::rect poly $x0 $y $x1 $y0
     }
     ::ovrgen::draw::pcon $net [expr {($x0 + $x1) / 2.0}] $y $dir
+}
+
+# Poly contact on a gate at height y, with Metal1 from there to a via on
+# the Metal2 track at height track. Returns the gate's x.
+proc ::ovrgen::Riser {net gate y track {dir v}} {
+    set x [Middle $gate]
+    Contact $net $gate $y $dir
+    ::ovrgen::draw::wire m1 $net $x $y $x $track
+    Via $net $x $track
+    return $x
 }
 
 # The tallest recorded Metal1 shape of a net that reaches y, as
