@@ -100,7 +100,7 @@ proc ::ovrgen::srdff {cell params} {
     set section [::ovrgen::srdff_rail [expr {$rail_from + $well_gap}] $params]
 
     set rail [list $rs_n $rs_p $si_n $si_p]
-    foreach {n p} $rail {
+    foreach {n p} [concat $rail [list [dict get $section nmos] [dict get $section pmos]]] {
         if {abs([dict get $n right] - [dict get $p right]) > 0.001} {
             error "the rail NMOS and PMOS strips do not line up"
         }

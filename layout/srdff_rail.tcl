@@ -154,16 +154,8 @@ proc ::ovrgen::srdff_rail {x params} {
     wire m2 clkn $x2 $t1 $x2 $t2
     wire m2 clkp $x0 $t4 [X nmos c.clkp] $t4
 
-    # PINS
-    set pins {}
-    foreach net {CLK D Q} {
-        set shape [Reaching $net $::ovrgen::template::pin_reach]
-        if {$shape eq ""} {error "pin $net has no Metal1 that reaches y $::ovrgen::template::pin_reach"}
-        dict set pins $net [lrange $shape 2 5]
-    }
-
     return [dict create right [dict get $nmos right] s1 [list $xs1 $t2] s2 [list $xs2 $t4] \
-        nmos $nmos pmos $pmos pins $pins]
+        nmos $nmos pmos $pmos]
 }
 
 # Poly from the NMOS gate of one column to the PMOS gate of the next, with
