@@ -412,6 +412,6 @@ The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a 
      -
      -
 
-Widths and wiring are CELL.area_um2 and CELL.wiring_fF of that run. Net sums are the extracted coupling capacitors of each net in build/signoff/ovrgen/netlists, where a capacitor counts on both of its nets. The slave nodes carry s1 3.8 fF and s2 3.4 fF, against 10.2 and 7.8 fF in the 68-site layout, and the clocks clkn 3.7 and clkp 3.8 fF. The device counts of the kit cells are those of their netlists in the kit's SPICE library.
+The width and wiring of ovr_srdff_1 are CELL.area_um2 and CELL.wiring_fF of that run. The widths of the kit cells are the SIZE of their LEF in the kit, and the wiring of sg13g2_sdfrbpq_1 is the sum of the coupling capacitors of its netlist that the same run extracted. Net sums are the extracted coupling capacitors of each net in build/signoff/ovrgen/netlists, where a capacitor counts on both of its nets. The slave nodes carry s1 3.8 fF and s2 3.4 fF, against 10.2 and 7.8 fF in the 68-site layout, and the clocks clkn 3.7 and clkp 3.8 fF. The device counts of the kit cells are those of their netlists in the kit's SPICE library.
 
 The cell misses the 48-site and 30 fF goals. Most of the width is the NMOS row above the island and its clearances, which holds 16 of the 17 NMOS of the scan, latch, restore and save groups in about 13 um of strip. The lower halves of the clearance columns beside the island stay nearly empty, because the single channel between two rows of NMOS there takes one row of poly contacts, one Metal1 lane and the lowest Metal2 track, and the nets of a lower strip must leave it without crossing. Two trials were dropped: an island tap butted on the SO driver's source broke pSD.i, and plain contacts at the ends of the save stacks made the save of a 1 fail in the write_margin bench at slow_1p08V_125C, where r stayed at 0 V through the B pulse. Its cause was not found, and the 58-site layout saves both values there with B pulses down to 0.25 ns (the bench's deck run by hand with shorter B pulses). What the goals need is the scan, restore and save strips in two rows with their nets routed over poly and a second channel, about 5 um of strip, and with it shorter RESTORE, r, r_n, w1 and w2.

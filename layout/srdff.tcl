@@ -357,12 +357,6 @@ proc ::ovrgen::X {strip key {i 0}} {
     return [lindex $c 0]
 }
 
-# Strip elements with every contact wide, so that contacts and gates keep
-# one pitch and each column has room for a Metal1 lane and a via.
-proc ::ovrgen::Wide {elements} {
-    return [lmap e $elements {expr {[lindex $e 0] eq "c" ? [list c [lindex $e 1] w] : $e}}]
-}
-
 proc ::ovrgen::Get {strip key} {
     if {[dict exists $strip $key]} {return [dict get $strip $key]}
     return {}
