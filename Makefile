@@ -2,15 +2,33 @@ CELLS ?= ovr_srdff_1
 BUILD ?= build
 OVRGEN = bin/ovrgen
 
-.PHONY: all netlist layout inputs rows picture test signoff check clean
+.PHONY: all netlist layout extract char lib views inputs rows picture test signoff check clean
 
-all: netlist layout
+all: netlist layout lib
 
 netlist:
 	$(OVRGEN) netlist --build $(BUILD) $(CELLS)
 
 layout: netlist
 	$(OVRGEN) layout --build $(BUILD) $(CELLS)
+
+# the netlist with parasitics that signoff simulates, characterised at
+# both corners into Liberty and the Verilog model's specify block
+extract: layout
+	signoff extract signoff/ovrgen.toml $(CELLS)
+
+char: extract
+	$(OVRGEN) char --build $(BUILD) $(CELLS)
+
+lib: char
+	$(OVRGEN) liberty --build $(BUILD) $(CELLS)
+	$(OVRGEN) verilog --build $(BUILD) $(CELLS)
+
+# copies the built Liberty and Verilog over the committed views
+views: lib
+	mkdir -p views/lib views/verilog
+	cp $(BUILD)/lib/ovrgen_*.lib views/lib/
+	for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v views/verilog/ || exit 1; done
 
 inputs: netlist
 	$(OVRGEN) check --build $(BUILD) $(CELLS)
@@ -32,10 +50,10 @@ picture: layout
 test:
 	tclsh tests/all.tcl
 
-signoff: netlist layout
+signoff: netlist layout lib
 	signoff run signoff/ovrgen.toml
 
-check: netlist layout inputs rows test signoff
+check: netlist layout lib inputs rows test signoff
 
 clean:
 	rm -rf $(BUILD)

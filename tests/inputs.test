@@ -153,10 +153,12 @@ namespace eval ::inputs_test {
 
     test inputs-3.11 {check takes no kit} -body {
         ovrgen check --kit ihp-sg13g2 ovr_srdff_1
-    } -result {1 {} {ovrgen: check reads netlists only and takes no --kit
+    } -result {1 {} {ovrgen: check takes no --kit
 usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
        ovrgen check [--build DIR] CELL ...
-       ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] CELL ...}}
+       ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] CELL ...
+       ovrgen char [--build DIR] [--workers N] [--corner CORNER] CELL ...
+       ovrgen liberty|verilog [--build DIR] CELL ...}}
 
     # SYMBOL PIN DIRECTIONS
 

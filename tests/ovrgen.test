@@ -163,21 +163,27 @@ namespace eval ::ovrgen_test {
     } -result {1 {ovrgen: --kit needs a value
 usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
        ovrgen check [--build DIR] CELL ...
-       ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] CELL ...}}
+       ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] CELL ...
+       ovrgen char [--build DIR] [--workers N] [--corner CORNER] CELL ...
+       ovrgen liberty|verilog [--build DIR] CELL ...}}
 
     test ovrgen-4.3 {an unknown command fails} -body {
         ovrgen $root simulate ovr_srdff_1
     } -result {1 {ovrgen: unknown command "simulate"
 usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
        ovrgen check [--build DIR] CELL ...
-       ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] CELL ...}}
+       ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] CELL ...
+       ovrgen char [--build DIR] [--workers N] [--corner CORNER] CELL ...
+       ovrgen liberty|verilog [--build DIR] CELL ...}}
 
     test ovrgen-4.4 {no cell fails} -body {
         ovrgen $root netlist --build [file join $work no_cell_given]
     } -result {1 {ovrgen: no cell given
 usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
        ovrgen check [--build DIR] CELL ...
-       ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] CELL ...}}
+       ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] CELL ...
+       ovrgen char [--build DIR] [--workers N] [--corner CORNER] CELL ...
+       ovrgen liberty|verilog [--build DIR] CELL ...}}
 
     # NETLIST CHECKS
 

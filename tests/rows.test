@@ -117,7 +117,9 @@ namespace eval ::rows_test {
     } -result {ovrgen: --unstrapped applies to rows only
 usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
        ovrgen check [--build DIR] CELL ...
-       ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] CELL ...}
+       ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] CELL ...
+       ovrgen char [--build DIR] [--workers N] [--corner CORNER] CELL ...
+       ovrgen liberty|verilog [--build DIR] CELL ...}
 
     # RESULT DATABASES
 

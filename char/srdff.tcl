@@ -1,0 +1,977 @@
+namespace eval ::ovrgen::char::srdff {
+    variable ports {CLK D SI A B RESTORE Q SO VDD VDDR VSS}
+
+    # GRIDS (ns, pF)
+    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    variable test_slews {0.0186 0.3294 1.263}
+    variable transparent_slews {0.0186 1.263}
+    variable transparent_loads {0.001 0.039 0.3}
+    variable constraint_slews {0.0186 0.3294 1.263}
+    variable quiet_slew 0.0966
+
+    # SO drives a scan neighbour's SI and its wire, no more (R24)
+    variable so_loads {0.001 0.0025 0.005 0.0075 0.01 0.015 0.02}
+
+    variable steps 4
+    variable pushout 0.01       ;# clock to Q push-out that counts as disturbed
+
+    # WINDOWS
+    # An output settles within (base + per_pf * load) * stretch ns after its
+    # input edge; the slow corner takes longer.
+    variable fast 0.02
+    variable stretch {typ_1p20V_25C 1.0 slow_1p08V_125C 1.8}
+    variable clock_window {0.3 7.5}       ;# CLK to Q
+    variable latch_window {1.1 40.0}      ;# CLK to SO through the open latch
+    variable scan_window {1.0 7.5}        ;# A, SI and RESTORE to Q
+    variable save_window {0.8 40.0}       ;# B to SO
+}
+
+proc ::ovrgen::char::srdff::factor {corner} {
+    variable stretch
+    if {![dict exists $stretch $corner]} {
+        error "no windows for corner $corner"
+    }
+    return [dict get $stretch $corner]
+}
+
+proc ::ovrgen::char::srdff::settle {corner which load} {
+    lassign [set ::ovrgen::char::srdff::${which}_window] base per_pf
+    return [expr {[factor $corner] * ($base + $per_pf * $load)}]
+}
+
+proc ::ovrgen::char::srdff::pause {corner} {
+    return [expr {0.1 * [factor $corner]}]
+}
+
+# time for the local inverters of SI and RESTORE to settle before a
+# measured edge, so that every side input is static as in a timing model
+proc ::ovrgen::char::srdff::steady {corner} {
+    return [expr {0.4 * [factor $corner]}]
+}
+
+# PROGRAMS
+
+# A program is a timeline with its measured events. An event is
+# {tag pin level out out_level start end}; out is empty where no output moves.
+proc ::ovrgen::char::srdff::program {levels} {
+    return [dict create timeline [::ovrgen::char::timeline $levels] events {} checks {}]
+}
+
+proc ::ovrgen::char::srdff::set_state {programVar args} {
+    upvar 1 $programVar program
+    variable fast
+    set timeline [dict get $program timeline]
+    foreach {pin level} $args {
+        ::ovrgen::char::edge timeline $pin $level $fast
+    }
+    dict set program timeline $timeline
+}
+
+proc ::ovrgen::char::srdff::hold_for {programVar ns} {
+    upvar 1 $programVar program
+    set timeline [dict get $program timeline]
+    ::ovrgen::char::wait timeline $ns
+    dict set program timeline $timeline
+}
+
+# One measured edge of pin, starting now or at start, with the outputs that
+# it moves ({out level ...}) and the window after the edge.
+proc ::ovrgen::char::srdff::measured {programVar tag pin level ramp outs window {start ""}} {
+    upvar 1 $programVar program
+    set timeline [dict get $program timeline]
+    if {$start eq ""} {
+        set start [::ovrgen::char::now $timeline]
+    }
+    ::ovrgen::char::edge_at timeline $pin $level $ramp $start
+    set end [expr {$start + $ramp + $window}]
+    if {$end > [::ovrgen::char::now $timeline]} {
+        ::ovrgen::char::wait timeline [expr {$end - [::ovrgen::char::now $timeline]}]
+    }
+    dict set program timeline $timeline
+    if {![llength $outs]} {
+        dict lappend program events [list $tag $pin $level {} {} $start $end]
+    }
+    foreach {out out_level} $outs {
+        dict lappend program events [list ${tag}_[string tolower $out] $pin $level $out $out_level $start $end]
+    }
+    return $end
+}
+
+# Start-up common to every program: A high with SI low writes 0 into the
+# slave at the operating point and B copies it into the latch; B then falls
+# unless b stays high, and A falls.
+proc ::ovrgen::char::srdff::start {corner b {d 0}} {
+    set program [program [list CLK 0 D $d SI 0 A 1 B 1 RESTORE 0]]
+    if {!$b} {
+        set_state program B 0
+    }
+    set_state program A 0
+    hold_for program [pause $corner]
+    return $program
+}
+
+# CLK to Q and, with B high, CLK to SO: a 1 and then a 0 are captured.
+# B, SI and RESTORE are high, the slowest side states.
+proc ::ovrgen::char::srdff::clock_program {corner slew load so_load} {
+    set ramp [::ovrgen::char::ramp $slew]
+    set program [start $corner 1 1]
+    set_state program SI 1 RESTORE 1
+    hold_for program [pause $corner]
+    set window [expr {max([settle $corner clock $load], [settle $corner latch $so_load])}]
+
+    measured program clk_rise CLK 1 $ramp {Q 1 SO 1} $window
+    set_state program CLK 0
+    hold_for program [pause $corner]
+    set_state program D 0
+    hold_for program [expr {3 * [pause $corner]}]
+    measured program clk_fall CLK 1 $ramp {Q 0 SO 0} $window
+    return $program
+}
+
+# A to Q and B to SO. A rises four times so that both the scan and the
+# restore path write both values; the unmeasured writes between them use
+# fast edges.
+proc ::ovrgen::char::srdff::scan_program {corner slew load so_load} {
+    set ramp [::ovrgen::char::ramp $slew]
+    set q [settle $corner scan $load]
+    set so [settle $corner save $so_load]
+    set gap [pause $corner]
+    set steady [steady $corner]
+    set program [program [list CLK 0 D 0 SI 1 A 1 B 1 RESTORE 0]]
+    set_state program B 0 A 0 SI 0
+    hold_for program $steady
+
+    measured program a_fall_scan A 1 $ramp {Q 0} $q
+    set_state program A 0 RESTORE 1
+    hold_for program $steady
+    measured program a_rise_restore A 1 $ramp {Q 1} $q
+    set_state program A 0 RESTORE 0 A 1
+    hold_for program $q
+    set_state program A 0
+    hold_for program $gap
+    measured program b_fall B 1 $ramp {SO 0} $so
+    set_state program B 0 SI 1
+    hold_for program $steady
+
+    measured program a_rise_scan A 1 $ramp {Q 1} $q
+    set_state program A 0 RESTORE 1
+    hold_for program $steady
+    measured program a_fall_restore A 1 $ramp {Q 0} $q
+    set_state program A 0 RESTORE 0 A 1
+    hold_for program $q
+    set_state program A 0
+    hold_for program $gap
+    measured program b_rise B 1 $ramp {SO 1} $so
+    set_state program B 0
+    return $program
+}
+
+# SI and RESTORE to Q while A is high and the slave is open to them.
+proc ::ovrgen::char::srdff::transparent_program {corner slew load} {
+    set ramp [::ovrgen::char::ramp $slew]
+    set q [settle $corner scan $load]
+    set gap [pause $corner]
+    set steady [steady $corner]
+    set program [program [list CLK 0 D 0 SI 0 A 1 B 1 RESTORE 0]]
+    set_state program B 0
+    hold_for program $steady
+
+    measured program si_rise SI 1 $ramp {Q 1} $q
+    measured program si_fall SI 0 $ramp {Q 0} $q
+    set_state program SI 1
+    hold_for program [expr {$q + $steady}]
+    measured program restore_rise_load0 RESTORE 1 $ramp {Q 0} $q
+    measured program restore_fall_load1 RESTORE 0 $ramp {Q 1} $q
+    set_state program A 0 B 1
+    hold_for program [settle $corner save 0.001]
+    set_state program B 0 SI 0 A 1
+    hold_for program [expr {$q + $steady}]
+    measured program restore_rise_load1 RESTORE 1 $ramp {Q 1} $q
+    measured program restore_fall_load0 RESTORE 0 $ramp {Q 0} $q
+    return $program
+}
+
+# Each input moves with Q and SO still, for its capacitance and energy.
+proc ::ovrgen::char::srdff::quiet_program {corner slew} {
+    set ramp [::ovrgen::char::ramp $slew]
+    set window [expr {3 * [pause $corner]}]
+    set program [start $corner 0]
+    set from [::ovrgen::char::now [dict get $program timeline]]
+    foreach {pin} {D CLK SI RESTORE B A} {
+        set name [string tolower $pin]
+        measured program ${name}_rise $pin 1 $ramp {} $window
+        if {$pin eq "CLK"} {
+            measured program d_rise_clock D 1 $ramp {} $window
+            measured program d_fall_clock D 0 $ramp {} $window
+        }
+        measured program ${name}_fall $pin 0 $ramp {} $window
+    }
+    dict set program checks [list $from [::ovrgen::char::now [dict get $program timeline]]]
+    return $program
+}
+
+# A capture of level with fast clock edges between two tests, so that a
+# disturbed first test cannot spoil the second. D ends at the level.
+proc ::ovrgen::char::srdff::rewrite {programVar corner level q} {
+    upvar 1 $programVar program
+    set gap [pause $corner]
+    set_state program CLK 0
+    if {[dict get $program timeline levels D] != $level} {
+        set_state program D $level
+    }
+    hold_for program [expr {3 * $gap}]
+    set_state program CLK 1
+    hold_for program $q
+    set_state program CLK 0
+    hold_for program $gap
+}
+
+# D against CLK rising: a 1 is captured over a 0, then a 0 over a 1, with D
+# moving setup ns before the clock's threshold (setup) or hold ns after it
+# (hold), and q ns for the output to settle. B, SI and RESTORE are high.
+proc ::ovrgen::char::srdff::constraint_program {corner kind d_slew clk_slew rise fall q} {
+    set d_ramp [::ovrgen::char::ramp $d_slew]
+    set clk_ramp [::ovrgen::char::ramp $clk_slew]
+    set gap [pause $corner]
+    set program [start $corner 1 [expr {$kind eq "hold"}]]
+    set_state program SI 1 RESTORE 1
+    hold_for program $gap
+
+    foreach {tag level separation} [list ${kind}_rise 1 $rise ${kind}_fall 0 $fall] {
+        if {$level == 0} {
+            rewrite program $corner 1 $q
+            if {$kind eq "hold"} {
+                set_state program D 0
+                hold_for program [expr {3 * $gap}]
+            }
+        }
+        set now [::ovrgen::char::now [dict get $program timeline]]
+        if {$kind eq "setup"} {
+            set crossing [expr {$now + $gap + max($separation + $d_ramp / 2.0, $clk_ramp / 2.0)}]
+            set d_start [expr {$crossing - $separation - $d_ramp / 2.0}]
+            set d_level $level
+        } else {
+            set crossing [expr {$now + $gap + max($clk_ramp / 2.0, $d_ramp / 2.0 - $separation)}]
+            set d_start [expr {$crossing + $separation - $d_ramp / 2.0}]
+            set d_level [expr {!$level}]
+        }
+        set timeline [dict get $program timeline]
+        ::ovrgen::char::edge_at timeline D $d_level $d_ramp $d_start
+        dict set program timeline $timeline
+        set window [expr {max($clk_ramp + $q, $d_start + $d_ramp + $q - ($crossing - $clk_ramp / 2.0))}]
+        measured program $tag CLK 1 $clk_ramp [list Q $level] [expr {$window - $clk_ramp}] \
+            [expr {$crossing - $clk_ramp / 2.0}]
+    }
+    return $program
+}
+
+# DECKS
+
+proc ::ovrgen::char::srdff::body {cell programs corner q_loads so_loads} {
+    variable ports
+    set vdd [dict get [::ovrgen::char::corner $corner] vdd]
+    set lines {}
+    set names {}
+    set windows {}
+    set stop 0.0
+    set index 0
+    foreach program $programs q_load $q_loads so_load $so_loads {
+        set timeline [dict get $program timeline]
+        lappend lines {*}[::ovrgen::char::instance $index $cell $ports $timeline \
+            [list Q $q_load SO $so_load] $vdd]
+        foreach event [dict get $program events] {
+            lassign $event tag pin level out out_level start end
+            set tag i${index}_$tag
+            lassign [::ovrgen::char::event $tag $index $pin $level $out $out_level $start $end $vdd] \
+                more found
+            lappend lines {*}$more
+            lappend names {*}$found
+            dict set windows $tag [list $start $end]
+        }
+        set stop [expr {max($stop, [::ovrgen::char::now $timeline])}]
+        incr index
+    }
+    return [list $lines $names [expr {$stop + 0.05}] $windows]
+}
+
+proc ::ovrgen::char::srdff::job {name kit corner netlist cell programs q_loads so_loads {extra {}}} {
+    lassign [body $cell $programs $corner $q_loads $so_loads] lines names stop windows
+    lassign $extra more more_names optional
+    lappend lines {*}$more
+    lappend names {*}$more_names
+    set required {}
+    foreach figure $names {
+        if {$figure ni $optional} {
+            lappend required $figure
+        }
+    }
+    set names $required
+    set deck [::ovrgen::char::deck "$name, $cell at $corner" $kit $corner $netlist $lines $stop 0.01]
+    return [dict create job [list $name $deck $names $optional] instances [llength $programs] \
+        stop $stop windows $windows]
+}
+
+# LEAKAGE
+
+# Operating points with the storage nodes set by nodeset: the four stored
+# states with VDD up, and sleep (VDD at 0) with each saved value.
+proc ::ovrgen::char::srdff::leakage_job {name kit corner netlist cell main saved vdd_on} {
+    variable ports
+    set vdd [dict get [::ovrgen::char::corner $corner] vdd]
+    set timeline [::ovrgen::char::timeline {CLK 0 D 0 SI 0 A 0 B 0 RESTORE 0}]
+    set rails [list VDD [expr {$vdd_on ? $vdd : 0}]]
+    set lines [::ovrgen::char::instance 0 $cell $ports $timeline {Q 0.001 SO 0.001} $vdd $rails]
+    set one [expr {$vdd_on ? $vdd : 0}]
+    set s1 [expr {$main ? $one : 0}]
+    set s2 [expr {$main ? 0 : $one}]
+    set r [expr {$saved ? $vdd : 0}]
+    set r_n [expr {$saved ? 0 : $vdd}]
+    lappend lines ".nodeset v(x0.s1)=$s1 v(x0.s2)=$s2 v(x0.r)=$r v(x0.r_n)=$r_n"
+    set vectors {leak_vdd i(vvdd_0) leak_vddr i(vvddr_0) level_q v(q_0) level_so v(so_0)}
+    set deck [::ovrgen::char::operating_point "$name, $cell at $corner" $kit $corner $netlist \
+        $lines {}]
+    set control {}
+    foreach {variable vector} $vectors {
+        lappend control "let $variable = $vector" "print $variable"
+    }
+    set deck [string map [list "\nop\n" "\nop\n[join $control \n]\n"] $deck]
+    return [dict create job [list $name $deck [dict keys $vectors]] instances 0 stop 0]
+}
+
+# FLOW
+
+proc ::ovrgen::char::srdff::check_ports {netlist cell} {
+    variable ports
+    set text [::ovrgen::slurp $netlist]
+    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> found]} {
+        ::ovrgen::fail "$netlist has no subcircuit $cell"
+    }
+    if {[string toupper [join $found]] ne [join $ports]} {
+        ::ovrgen::fail "$netlist gives $cell the ports $found, not [join $ports]"
+    }
+}
+
+# Runs a batch of jobs and adds their counts to the tally.
+proc ::ovrgen::char::srdff::batch {kit folder workers jobs tallyVar kind} {
+    upvar 1 $tallyVar tally
+    set list {}
+    set windows {}
+    foreach job $jobs {
+        lappend list [dict get $job job]
+        if {[dict exists $job windows]} {
+            dict set windows [lindex [dict get $job job] 0] [dict get $job windows]
+        }
+        set instances [dict get $job instances]
+        set stop [dict get $job stop]
+        dict incr tally $kind,decks
+        if {$instances} {
+            dict incr tally $kind,equivalents [::ovrgen::char::equivalents $instances $stop]
+            dict set tally $kind,ns [expr {[dict get [dict merge [list $kind,ns 0.0] $tally] $kind,ns] + $stop}]
+        } else {
+            dict incr tally $kind,points
+        }
+    }
+    set found [::ovrgen::spice::pool $kit $folder $workers $list]
+    set results {}
+    dict for {name figures} $found {
+        set known [expr {[dict exists $windows $name] ? [dict get $windows $name] : {}}]
+        dict set results $name [dict create name $name figures $figures windows $known]
+    }
+    return $results
+}
+
+# BISECTION
+
+# Brackets come from the clock to Q delay and the ramps of the point: a setup
+# works once D moves a clock to Q delay and half its ramp ahead, and a hold
+# fails once D moves its whole ramp and a clock to Q delay before the clock.
+proc ::ovrgen::char::srdff::bracket {kind reference d_ramp clk_ramp} {
+    if {$kind eq "setup"} {
+        return [list [expr {-(0.5 * $reference + 0.25 * $clk_ramp)}] \
+            [expr {$reference + 0.5 * $d_ramp + 0.25 * $clk_ramp}]]
+    }
+    return [list [expr {-($reference + 0.5 * $d_ramp + 0.5 * $clk_ramp)}] \
+        [expr {$reference + 0.5 * $d_ramp}]]
+}
+
+proc ::ovrgen::char::srdff::constraints {kit folder workers corner netlist cell clock vdd tallyVar} {
+    upvar 1 $tallyVar tally
+    variable slews
+    variable constraint_slews
+    variable steps
+
+    # every point starts from its own bracket
+    set points {}
+    foreach d_slew $constraint_slews d_index [::ovrgen::char::indices $constraint_slews] {
+        foreach clk_slew $constraint_slews clk_index [::ovrgen::char::indices $constraint_slews] {
+            set slew_index [lsearch -exact -real $slews $clk_slew]
+            if {$slew_index < 0} {
+                error "constraint slew $clk_slew ns is not on the clock to Q grid"
+            }
+            foreach edge {rise fall} {
+                set reference [dict get $clock $slew_index 0 q_$edge]
+                foreach kind {setup hold} {
+                    dict set points $kind,$d_index,$clk_index,$edge [dict create \
+                        reference $reference \
+                        bracket [bracket $kind [dict get $reference delay] \
+                            [::ovrgen::char::ramp $d_slew] [::ovrgen::char::ramp $clk_slew]] \
+                        outcomes {}]
+                }
+            }
+        }
+    }
+
+    for {set step 1} {$step <= $steps} {incr step} {
+        set jobs {}
+        foreach d_slew $constraint_slews d_index [::ovrgen::char::indices $constraint_slews] {
+            foreach clk_slew $constraint_slews clk_index [::ovrgen::char::indices $constraint_slews] {
+                foreach kind {setup hold} {
+                    set rise [dict get $points $kind,$d_index,$clk_index,rise]
+                    set fall [dict get $points $kind,$d_index,$clk_index,fall]
+                    lappend jobs [constraint_job ${kind}_${d_index}_${clk_index}_$step $kit $corner \
+                        $netlist $cell $kind $d_slew $clk_slew $rise $fall $vdd]
+                }
+            }
+        }
+        set runs [batch $kit $folder $workers $jobs tally constraints]
+
+        foreach key [dict keys $points] {
+            lassign [split $key ,] kind d_index clk_index edge
+            set run [dict get $runs ${kind}_${d_index}_${clk_index}_$step]
+            set point [dict get $points $key]
+            set works [worked [dict get $run figures] i0_${kind}_${edge}_q [expr {$edge eq "rise"}] \
+                $vdd [dict get $point reference delay]]
+            dict set point bracket [::ovrgen::char::narrow [dict get $point bracket] $works]
+            dict lappend point outcomes $works
+            dict set points $key $point
+        }
+    }
+
+    set table {}
+    dict for {key point} $points {
+        lassign [split $key ,] kind d_index clk_index edge
+        dict set table $kind $edge $d_index $clk_index [::ovrgen::char::settled \
+            [dict get $point bracket] [dict get $point outcomes] "$kind of D, $edge, point $d_index $clk_index"]
+    }
+    return $table
+}
+
+# One deck for one point and kind, testing the middle of the rise and the
+# fall bracket. The delay and slew may be missing when the cell is disturbed;
+# the dip measure reads the output after it should have settled.
+proc ::ovrgen::char::srdff::constraint_job {name kit corner netlist cell kind d_slew clk_slew rise fall vdd} {
+    set trials {}
+    set settle 0.0
+    foreach point [list $rise $fall] {
+        lappend trials [::ovrgen::char::middle [dict get $point bracket]]
+        set reference [dict get $point reference]
+        set settle [expr {max($settle, 2.0 * [dict get $reference delay] + 3.0 * [dict get $reference slew])}]
+    }
+    set program [constraint_program $corner $kind $d_slew $clk_slew {*}$trials $settle]
+
+    set lines {}
+    set names {}
+    set optional {}
+    set clk_ramp [::ovrgen::char::ramp $clk_slew]
+    foreach event [dict get $program events] point [list $rise $fall] {
+        lassign $event tag pin level out out_level start end
+        set reference [dict get $point reference]
+        set from [expr {$start + $clk_ramp / 2.0 + 1.5 * [dict get $reference delay] + 2.0 * [dict get $reference slew]}]
+        set extreme [expr {$out_level ? "min" : "max"}]
+        lappend lines ".meas tran i0_${tag}_dip $extreme v(q_0) from=[format %.6gn $from] to=[format %.6gn $end]"
+        lappend names i0_${tag}_dip
+        lappend optional i0_${tag}_delay i0_${tag}_slew
+    }
+    return [job $name $kit $corner $netlist $cell [list $program] {0.001} {0.001} \
+        [list $lines $names $optional]]
+}
+
+# Whether a constraint test worked: the output reached its level within the
+# window, never left it afterwards, and came no later than the reference
+# clock to Q delay (ns) allows.
+proc ::ovrgen::char::srdff::worked {figures tag level vdd reference} {
+    variable pushout
+    foreach suffix {delay final dip} {
+        if {![dict exists $figures ${tag}_$suffix]} {
+            return 0
+        }
+    }
+    set target [expr {$level ? $vdd : 0.0}]
+    foreach suffix {final dip} {
+        if {abs([dict get $figures ${tag}_$suffix] - $target) > 0.1 * $vdd} {
+            return 0
+        }
+    }
+    return [expr {[dict get $figures ${tag}_delay] * 1e9 <= $reference * (1.0 + $pushout)}]
+}
+
+proc ::ovrgen::char::srdff::characterise {root kit build cell corner workers} {
+    variable slews
+    variable loads
+    variable test_slews
+    variable transparent_slews
+    variable transparent_loads
+    variable so_loads
+    variable constraint_slews
+    variable quiet_slew
+    variable steps
+
+    set netlist [file join $build extracted $cell.spice]
+    if {![file isfile $netlist]} {
+        ::ovrgen::fail "no extracted netlist [::ovrgen::relative $root $netlist]; run signoff extract first"
+    }
+    check_ports $netlist $cell
+    set vdd [dict get [::ovrgen::char::corner $corner] vdd]
+    set folder [file join $build char $corner]
+    file delete -force $folder
+    file mkdir $folder
+    set began [clock milliseconds]
+    set tally {}
+    set results [dict create cell $cell corner $corner vdd $vdd slews $slews loads $loads \
+        test_slews $test_slews so_loads $so_loads constraint_slews $constraint_slews \
+        transparent_slews $transparent_slews transparent_loads $transparent_loads]
+
+    # DELAYS, ENERGY, CAPACITANCE AND LEAKAGE
+    set jobs {}
+    foreach {main saved vdd_on} {0 0 1 0 1 1 1 0 1 1 1 1 0 0 0 0 1 0} {
+        lappend jobs [leakage_job leak_${main}${saved}_$vdd_on $kit $corner $netlist $cell \
+            $main $saved $vdd_on]
+    }
+    set leakage [batch $kit $folder $workers $jobs tally leakage]
+
+    set jobs {}
+    foreach slew $slews index [::ovrgen::char::indices $slews] {
+        set programs {}
+        foreach load $loads so_load $so_loads {
+            lappend programs [clock_program $corner $slew $load $so_load]
+        }
+        lappend jobs [job clock_$index $kit $corner $netlist $cell $programs $loads $so_loads]
+    }
+    set clock [batch $kit $folder $workers $jobs tally clock]
+
+    set jobs {}
+    foreach slew $test_slews index [::ovrgen::char::indices $test_slews] {
+        foreach load $loads so_load $so_loads load_index [::ovrgen::char::indices $loads] {
+            lappend jobs [job scan_${index}_$load_index $kit $corner $netlist $cell \
+                [list [scan_program $corner $slew $load $so_load]] [list $load] [list $so_load]]
+        }
+    }
+    foreach slew $transparent_slews index [::ovrgen::char::indices $transparent_slews] {
+        foreach load $transparent_loads load_index [::ovrgen::char::indices $transparent_loads] {
+            lappend jobs [job transparent_${index}_$load_index $kit $corner $netlist $cell \
+                [list [transparent_program $corner $slew $load]] [list $load] {0.001}]
+        }
+    }
+    set quiet [quiet_program $corner $quiet_slew]
+    lassign [dict get $quiet checks] from to
+    set checks {}
+    foreach output {q so} {
+        lappend checks ".meas tran quiet_$output max v(${output}_0) from=[format %.6gn $from] to=[format %.6gn $to]"
+    }
+    lappend jobs [job quiet $kit $corner $netlist $cell [list $quiet] {0.001} {0.001} \
+        [list $checks {quiet_q quiet_so}]]
+    set scan [batch $kit $folder $workers $jobs tally scan]
+
+    dict set results leakage [leakage_figures $leakage $vdd]
+    dict set results clock [clock_figures $clock $corner $vdd [dict get $results leakage]]
+    dict set results scan [scan_figures $scan $corner $vdd [dict get $results leakage]]
+    dict set results transparent [transparent_figures $scan $corner $vdd [dict get $results leakage]]
+    dict set results pins [pin_figures [dict get $scan quiet] $vdd [dict get $results leakage]]
+
+    # SETUP AND HOLD OF D
+    dict set results constraints [constraints $kit $folder $workers $corner $netlist $cell \
+        [dict get $results clock] $vdd tally]
+
+    set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
+    dict set results tally $tally
+    dict set results seconds $seconds
+    return $results
+}
+
+proc ::ovrgen::char::indices {list} {
+    set indices {}
+    for {set index 0} {$index < [llength $list]} {incr index} {
+        lappend indices $index
+    }
+    return $indices
+}
+
+# FIGURES
+# Delays and slews are kept in ns, energy in pJ, capacitance in pF, leakage
+# in pW and sleep current in pA.
+
+proc ::ovrgen::char::srdff::leakage_figures {runs vdd} {
+    set states {}
+    set sleep {}
+    foreach {main saved vdd_on} {0 0 1 0 1 1 1 0 1 1 1 1 0 0 0 0 1 0} {
+        set name leak_${main}${saved}_$vdd_on
+        set figures [dict get $runs $name figures]
+        set q [dict get $figures level_q]
+        set so [dict get $figures level_so]
+        if {abs($so - $saved * $vdd) > 0.1 * $vdd || ($vdd_on && abs($q - $main * $vdd) > 0.1 * $vdd)} {
+            error "$name: the operating point holds Q at [format %.3f $q] V and SO at [format %.3f $so] V, not the state asked for"
+        }
+        set vdd_pw [expr {-[dict get $figures leak_vdd] * ($vdd_on ? $vdd : 0.0) * 1e12}]
+        set vddr_pw [expr {-[dict get $figures leak_vddr] * $vdd * 1e12}]
+        if {$vdd_on} {
+            dict set states $main$saved [dict create vdd_pw $vdd_pw vddr_pw $vddr_pw \
+                total_pw [expr {$vdd_pw + $vddr_pw}]]
+        } else {
+            dict set sleep $saved [dict create vddr_pa [expr {-[dict get $figures leak_vddr] * 1e12}] \
+                vddr_pw $vddr_pw]
+        }
+    }
+    set totals [lmap state [dict keys $states] {dict get $states $state total_pw}]
+    return [dict create states $states sleep $sleep \
+        mean_pw [::ovrgen::char::mean $totals leakage] \
+        mean_vdd_pw [::ovrgen::char::mean [lmap state [dict keys $states] {dict get $states $state vdd_pw}] leakage] \
+        mean_vddr_pw [::ovrgen::char::mean [lmap state [dict keys $states] {dict get $states $state vddr_pw}] leakage]]
+}
+
+# One measured edge: delay, slew and internal energy from the given supplies.
+proc ::ovrgen::char::srdff::edge_figures {run tag level vdd leakage supplies load} {
+    set figures [dict get $run figures]
+    if {[catch {::ovrgen::char::settled_output $figures $tag $level $vdd} message]} {
+        error "[dict get $run name]: $message"
+    }
+    lassign [dict get $run windows $tag] start end
+    set leak 0.0
+    foreach supply $supplies {
+        set leak [expr {$leak + [dict get $leakage mean_${supply}_pw]}]
+    }
+    set energy [::ovrgen::char::internal_energy $figures $tag $supplies $vdd $leak \
+        [expr {$end - $start}] $load $level]
+    return [dict create delay [expr {[dict get $figures ${tag}_delay] * 1e9}] \
+        slew [expr {[dict get $figures ${tag}_slew] * 1e9}] energy $energy]
+}
+
+proc ::ovrgen::char::srdff::clock_figures {runs corner vdd leakage} {
+    variable slews
+    variable loads
+    variable so_loads
+    set table {}
+    foreach slew_index [::ovrgen::char::indices $slews] {
+        set run [dict get $runs clock_$slew_index]
+        foreach load_index [::ovrgen::char::indices $loads] {
+            set load [lindex $loads $load_index]
+            set so_load [lindex $so_loads $load_index]
+            foreach {edge level} {rise 1 fall 0} {
+                set tag i${load_index}_clk_$edge
+                dict set table $slew_index $load_index q_$edge \
+                    [edge_figures $run ${tag}_q $level $vdd $leakage vdd $load]
+                dict set table $slew_index $load_index so_$edge \
+                    [edge_figures $run ${tag}_so $level $vdd $leakage vddr $so_load]
+            }
+        }
+    }
+    return $table
+}
+
+# A to Q is the slower of the scan and the restore path, for each edge.
+proc ::ovrgen::char::srdff::scan_figures {runs corner vdd leakage} {
+    variable test_slews
+    variable loads
+    variable so_loads
+    set table {}
+    foreach slew_index [::ovrgen::char::indices $test_slews] {
+        foreach load_index [::ovrgen::char::indices $loads] {
+            set run [dict get $runs scan_${slew_index}_$load_index]
+            set load [lindex $loads $load_index]
+            set so_load [lindex $so_loads $load_index]
+            dict for {arc tags} {a_rise {a_rise_scan_q a_rise_restore_q} a_fall {a_fall_scan_q a_fall_restore_q}} {
+                set level [string match *_rise $arc]
+                set found {}
+                foreach tag $tags {
+                    lappend found [edge_figures $run i0_$tag $level $vdd $leakage vdd $load]
+                }
+                dict set table $slew_index $load_index $arc [worst $found $arc]
+            }
+            foreach {arc level} {b_rise 1 b_fall 0} {
+                dict set table $slew_index $load_index $arc \
+                    [edge_figures $run i0_${arc}_so $level $vdd $leakage vddr $so_load]
+            }
+        }
+    }
+    return $table
+}
+
+# RESTORE to Q is the slower of RESTORE's two edges, for each edge of Q.
+proc ::ovrgen::char::srdff::transparent_figures {runs corner vdd leakage} {
+    variable transparent_slews
+    variable transparent_loads
+    set table {}
+    foreach slew_index [::ovrgen::char::indices $transparent_slews] {
+        foreach load_index [::ovrgen::char::indices $transparent_loads] {
+            set run [dict get $runs transparent_${slew_index}_$load_index]
+            set load [lindex $transparent_loads $load_index]
+            set arcs [dict create si_rise {si_rise_q} si_fall {si_fall_q} \
+                restore_rise {restore_rise_load1_q restore_fall_load1_q} \
+                restore_fall {restore_rise_load0_q restore_fall_load0_q}]
+            dict for {arc tags} $arcs {
+                set level [string match *_rise $arc]
+                set found {}
+                foreach tag $tags {
+                    lappend found [edge_figures $run i0_$tag $level $vdd $leakage vdd $load]
+                }
+                dict set table $slew_index $load_index $arc [worst $found $arc]
+            }
+        }
+    }
+    return $table
+}
+
+# the greatest delay, slew and energy among the given edges
+proc ::ovrgen::char::srdff::worst {edges what} {
+    set worst {}
+    foreach key {delay slew energy} {
+        dict set worst $key [::ovrgen::char::slowest [lmap edge $edges {dict get $edge $key}] "$what $key"]
+    }
+    return $worst
+}
+
+proc ::ovrgen::char::srdff::pin_figures {run vdd leakage} {
+    set figures [dict get $run figures]
+    foreach output {q so} {
+        if {[dict get $figures quiet_$output] > 0.1 * $vdd} {
+            error "quiet run: [string toupper $output] rose to [format %.3f [dict get $figures quiet_$output]] V while the inputs moved"
+        }
+    }
+
+    # D moves once with CLK low, where the master follows it, and once with
+    # CLK high
+    set pins {}
+    foreach {pin name suffix} {D d "" D d _clock CLK clk "" SI si "" RESTORE restore "" B b "" A a ""} {
+        foreach edge {rise fall} {
+            set tag i0_${name}_$edge$suffix
+            lassign [dict get $run windows $tag] start end
+            set energy [::ovrgen::char::internal_energy $figures $tag {vdd vddr} $vdd \
+                [dict get $leakage mean_pw] [expr {$end - $start}] 0 0]
+            if {$suffix eq ""} {
+                dict set pins $pin ${edge}_capacitance [::ovrgen::char::pin_capacitance $figures $tag $vdd]
+                dict set pins $pin ${edge}_energy $energy
+            } else {
+                dict set pins $pin ${edge}_energy$suffix $energy
+            }
+        }
+    }
+    return $pins
+}
+
+# LIBERTY
+
+# The main state IQ follows D on a rising CLK while A is low, and SI (RESTORE
+# low) or the saved state IS (RESTORE high) while A is high. IS follows IQ
+# while B is high. A high with CLK or B high is outside the legal inputs.
+variable ::ovrgen::char::srdff::statetable {
+    {R   L  -  L  -  L  :  -  -  :  L  N}
+    {R   H  -  L  -  L  :  -  -  :  H  N}
+    {~R  -  -  L  -  L  :  -  -  :  N  N}
+    {R   L  -  L  -  H  :  -  -  :  L  L}
+    {R   H  -  L  -  H  :  -  -  :  H  H}
+    {~R  -  -  L  -  H  :  L  -  :  N  L}
+    {~R  -  -  L  -  H  :  H  -  :  N  H}
+    {-   -  L  H  L  L  :  -  -  :  L  N}
+    {-   -  H  H  L  L  :  -  -  :  H  N}
+    {-   -  -  H  H  L  :  -  L  :  L  N}
+    {-   -  -  H  H  L  :  -  H  :  H  N}
+    {-   -  -  H  -  H  :  -  -  :  X  X}
+}
+
+proc ::ovrgen::char::srdff::liberty {results area} {
+    variable statetable
+    set cell [dict get $results cell]
+    set slews [dict get $results slews]
+    set loads [dict get $results loads]
+    set test_slews [dict get $results test_slews]
+    set so_loads [dict get $results so_loads]
+    set transparent_slews [dict get $results transparent_slews]
+    set transparent_loads [dict get $results transparent_loads]
+    set constraint_slews [dict get $results constraint_slews]
+
+    set delay {input_net_transition total_output_net_capacitance}
+    set power {input_transition_time total_output_net_capacitance}
+    set templates [list \
+        lu_table_template delay_7x7 $delay [list $slews $loads] \
+        power_lut_template energy_7x7 $power [list $slews $loads] \
+        lu_table_template delay_7x7_so $delay [list $slews $so_loads] \
+        power_lut_template energy_7x7_so $power [list $slews $so_loads] \
+        lu_table_template delay_3x7 $delay [list $test_slews $loads] \
+        power_lut_template energy_3x7 $power [list $test_slews $loads] \
+        lu_table_template delay_3x7_so $delay [list $test_slews $so_loads] \
+        power_lut_template energy_3x7_so $power [list $test_slews $so_loads] \
+        lu_table_template delay_2x3 $delay [list $transparent_slews $transparent_loads] \
+        power_lut_template energy_2x3 $power [list $transparent_slews $transparent_loads] \
+        lu_table_template constraint_3x3 {constrained_pin_transition related_pin_transition} \
+            [list $constraint_slews $constraint_slews]]
+
+    set leakage [dict get $results leakage]
+    set lines {}
+    lappend lines "  cell ($cell) \{" "    area : [::ovrgen::liberty::number $area];" \
+        "    retention_cell : \"ovr_srdff\";" \
+        "    cell_leakage_power : [::ovrgen::liberty::number [dict get $leakage mean_pw]];"
+    dict for {state figures} [dict get $leakage states] {
+        lassign [split $state {}] main saved
+        set when "!CLK & !D & !SI & !A & !B & !RESTORE & [expr {$main ? "" : "!"}]Q & [expr {$saved ? "" : "!"}]SO"
+        lappend lines "    leakage_power () \{" "      when : \"$when\";" \
+            "      value : [::ovrgen::liberty::number [dict get $figures total_pw]];" "    \}"
+    }
+    foreach {pin type} {VDD primary_power VDDR backup_power VSS primary_ground} {
+        lappend lines "    pg_pin ($pin) \{" "      voltage_name : $pin;" "      pg_type : $type;" "    \}"
+    }
+    lappend lines "    statetable (\"CLK D SI A RESTORE B\", \"IQ IS\") \{"
+    set rows [lmap row $statetable {join $row " "}]
+    lappend lines "      table : \"[join $rows ", \\\n               "]\";" "    \}"
+
+    # INPUTS
+    set pins [dict get $results pins]
+    foreach {pin power extra} {
+        CLK VDD {"clock : true;"}
+        D VDD {"nextstate_type : data;"}
+        SI VDD {"signal_type : test_scan_in;"}
+        A VDD {"signal_type : test_clock;"}
+        B VDDR {"retention_pin (save, \"1\");"}
+        RESTORE VDD {"retention_pin (restore, \"1\");"}
+    } {
+        set figures [dict get $pins $pin]
+        set rise [dict get $figures rise_capacitance]
+        set fall [dict get $figures fall_capacitance]
+        set limit [expr {$pin eq "CLK" ? [lindex $slews end] : [lindex $test_slews end]}]
+        lappend lines "    pin ($pin) \{" "      direction : input;" \
+            "      related_power_pin : \"$power\";" "      related_ground_pin : \"VSS\";"
+        foreach line $extra {
+            lappend lines "      $line"
+        }
+        lappend lines "      max_transition : [::ovrgen::liberty::number $limit];" \
+            "      capacitance : [::ovrgen::liberty::number [expr {($rise + $fall) / 2.0}]];" \
+            "      rise_capacitance : [::ovrgen::liberty::number $rise];" \
+            "      fall_capacitance : [::ovrgen::liberty::number $fall];"
+        if {$pin eq "D"} {
+            foreach kind {setup hold} {
+                lappend lines "      timing () \{" "        related_pin : \"CLK\";" \
+                    "        timing_type : ${kind}_rising;"
+                foreach {edge group} {rise rise_constraint fall fall_constraint} {
+                    set rows {}
+                    foreach d_index [::ovrgen::char::indices $constraint_slews] {
+                        set row {}
+                        foreach clk_index [::ovrgen::char::indices $constraint_slews] {
+                            lappend row [dict get $results constraints $kind $edge $d_index $clk_index]
+                        }
+                        lappend rows $row
+                    }
+                    lappend lines [::ovrgen::liberty::table 8 $group constraint_3x3 \
+                        $constraint_slews $constraint_slews $rows]
+                }
+                lappend lines "      \}"
+            }
+        }
+        set groups [list {} {}]
+        if {$pin eq "D"} {
+            set groups [list "!CLK" {} CLK _clock]
+        }
+        foreach {when suffix} $groups {
+            lappend lines "      internal_power () \{" "        related_pg_pin : \"$power\";"
+            if {$when ne ""} {
+                lappend lines "        when : \"$when\";"
+            }
+            lappend lines [::ovrgen::liberty::scalar 8 rise_power [dict get $figures rise_energy$suffix]] \
+                [::ovrgen::liberty::scalar 8 fall_power [dict get $figures fall_energy$suffix]] "      \}"
+        }
+        lappend lines "    \}"
+    }
+
+    # OUTPUTS
+    set clock [dict get $results clock]
+    set scan [dict get $results scan]
+    set transparent [dict get $results transparent]
+    set q_arcs [list \
+        CLK rising_edge non_unate {} $clock q delay_7x7 energy_7x7 $slews $loads \
+        A rising_edge non_unate {} $scan a delay_3x7 energy_3x7 $test_slews $loads \
+        SI combinational positive_unate "A & !RESTORE" $transparent si delay_2x3 energy_2x3 \
+            $transparent_slews $transparent_loads \
+        RESTORE combinational non_unate A $transparent restore delay_2x3 energy_2x3 \
+            $transparent_slews $transparent_loads]
+    set so_arcs [list \
+        B rising_edge non_unate {} $scan b delay_3x7_so energy_3x7_so $test_slews $so_loads \
+        CLK rising_edge non_unate B $clock so delay_7x7_so energy_7x7_so $slews $so_loads]
+    foreach {pin power state limit arcs} [list Q VDD IQ [lindex $loads end] $q_arcs \
+            SO VDDR IS [lindex $so_loads end] $so_arcs] {
+        lappend lines "    pin ($pin) \{" "      direction : output;" \
+            "      related_power_pin : \"$power\";" "      related_ground_pin : \"VSS\";" \
+            "      power_down_function : \"!$power + VSS\";" "      state_function : \"$state\";" \
+            "      max_capacitance : [::ovrgen::liberty::number $limit];"
+        foreach {related type sense when table arc delay_template energy_template index_1 index_2} $arcs {
+            lappend lines "      timing () \{" "        related_pin : \"$related\";" \
+                "        timing_type : $type;" "        timing_sense : $sense;"
+            if {$when ne ""} {
+                lappend lines "        when : \"$when\";" "        sdf_cond : \"[sdf $when]\";"
+            }
+            foreach {group edge figure} {cell_rise rise delay rise_transition rise slew \
+                    cell_fall fall delay fall_transition fall slew} {
+                lappend lines [::ovrgen::liberty::table 8 $group $delay_template $index_1 $index_2 \
+                    [::ovrgen::liberty::grid $table ${arc}_$edge $figure $index_1 $index_2]]
+            }
+            lappend lines "      \}"
+            lappend lines "      internal_power () \{" "        related_pin : \"$related\";" \
+                "        related_pg_pin : \"$power\";"
+            if {$when ne ""} {
+                lappend lines "        when : \"$when\";"
+            }
+            foreach {group edge} {rise_power rise fall_power fall} {
+                lappend lines [::ovrgen::liberty::table 8 $group $energy_template $index_1 $index_2 \
+                    [::ovrgen::liberty::grid $table ${arc}_$edge energy $index_1 $index_2]]
+            }
+            lappend lines "      \}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "  \}"
+    return [list $templates [join $lines \n]]
+}
+
+# a when condition as an SDF condition
+proc ::ovrgen::char::srdff::sdf {when} {
+    set parts {}
+    foreach term [split [string map {" " ""} $when] &] {
+        if {[string index $term 0] eq "!"} {
+            lappend parts "[string range $term 1 end] == 1'b0"
+        } else {
+            lappend parts "$term == 1'b1"
+        }
+    }
+    return [join $parts " && "]
+}
+
+# VERILOG
+
+proc ::ovrgen::char::srdff::specify {results slew load} {
+    foreach {name grid value} [list clock slews $slew test test_slews $slew \
+            transparent transparent_slews $slew constraint constraint_slews $slew \
+            q loads $load so so_loads $load tq transparent_loads $load] {
+        set $name [::ovrgen::verilog::nearest [dict get $results $grid] $value]
+    }
+
+    set lines {}
+    foreach {path table slew_index load_index arc} [list \
+        "(posedge CLK => (Q +: D))" clock $clock $q q \
+        "(posedge A => (Q +: SI))" scan $test $q a \
+        "if (A && !RESTORE) (SI => Q)" transparent $transparent $tq si \
+        "if (A) (RESTORE => Q)" transparent $transparent $tq restore \
+        "(posedge B => (SO +: Q))" scan $test $so b \
+        "if (B) (posedge CLK => (SO +: D))" clock $clock $so so] {
+        set figures [dict get $results $table $slew_index $load_index]
+        set rise [dict get $figures ${arc}_rise delay]
+        set fall [dict get $figures ${arc}_fall delay]
+        lappend lines [format "%s = (%.3f, %.3f);" $path $rise $fall]
+    }
+    set limits {}
+    foreach kind {setup hold} {
+        set values {}
+        foreach edge {rise fall} {
+            lappend values [dict get $results constraints $kind $edge $constraint $constraint]
+        }
+        lappend limits [::ovrgen::char::slowest $values "$kind of D"]
+    }
+    lappend lines [format "\$setuphold(posedge CLK, D, %.3f, %.3f);" {*}$limits]
+    return $lines
+}

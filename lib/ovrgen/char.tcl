@@ -1,0 +1,407 @@
+namespace eval ::ovrgen::char {
+    # one run-equivalent is one instance simulated for up to this long
+    variable equivalent_ns 12.0
+
+    # the library's thresholds, as shares of the swing
+    variable delay_share 0.5
+    variable slew_low 0.2
+    variable slew_high 0.8
+
+    # accepted time points before a run is stopped as one that does not end
+    variable max_steps 400000
+
+    variable corners {
+        typ_1p20V_25C {process tt vdd 1.2 temp 25 res typ cap typ}
+        slow_1p08V_125C {process ss vdd 1.08 temp 125 res wcs cap wcs}
+    }
+}
+
+# CORNERS
+
+proc ::ovrgen::char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        ::ovrgen::fail "unknown corner $name (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+# the lines that the sign-off tool puts at the head of its decks
+proc ::ovrgen::char::models {kit name} {
+    set corner [corner $name]
+    set models [file join $kit libs.tech ngspice models]
+    set process [dict get $corner process]
+    set lines {}
+    lappend lines ".lib [file join $models cornerMOSlv.lib] mos_$process"
+    lappend lines ".lib [file join $models cornerMOShv.lib] mos_$process"
+    lappend lines ".lib [file join $models cornerRES.lib] res_[dict get $corner res]"
+    lappend lines ".lib [file join $models cornerCAP.lib] cap_[dict get $corner cap]"
+    lappend lines ".lib [file join $models cornerHBT.lib] hbt_typ"
+    lappend lines ".lib [file join $models cornerDIO.lib] dio_[expr {$process eq "tt" ? "tt" : $process}]"
+    lappend lines ".option seed=1"
+    lappend lines ".temp [dict get $corner temp]"
+    return $lines
+}
+
+# TIMELINES
+
+# A timeline holds the piecewise-linear waveform of every input of one
+# instance, in ns and in logic levels, and the time reached so far.
+proc ::ovrgen::char::timeline {levels} {
+    set points {}
+    dict for {pin level} $levels {
+        dict set points $pin [list 0 $level]
+    }
+    return [dict create now 0.0 levels $levels points $points]
+}
+
+# Ramps pin to level, taking ramp ns from rail to rail, and returns the time
+# at which the pin crosses the delay threshold.
+proc ::ovrgen::char::edge {timelineVar pin level ramp} {
+    upvar 1 $timelineVar timeline
+    variable delay_share
+    if {![dict exists $timeline levels $pin]} {
+        error "no input $pin in the timeline"
+    }
+    set from [dict get $timeline levels $pin]
+    if {$from == $level} {
+        error "$pin is already at $level"
+    }
+    if {$ramp <= 0} {
+        error "a ramp must take some time, not $ramp ns"
+    }
+    set now [dict get $timeline now]
+    set points [dict get $timeline points $pin]
+    lappend points $now $from [expr {$now + $ramp}] $level
+    dict set timeline points $pin $points
+    dict set timeline levels $pin $level
+    dict set timeline now [expr {$now + $ramp}]
+    return [expr {$now + $delay_share * $ramp}]
+}
+
+# The same at a given start time, which may lie before the time reached by
+# other inputs but not before this pin's own last point.
+proc ::ovrgen::char::edge_at {timelineVar pin level ramp start} {
+    upvar 1 $timelineVar timeline
+    variable delay_share
+    set points [dict get $timeline points $pin]
+    if {$start < [lindex $points end-1] - 1e-9} {
+        error "$pin cannot move at $start ns, before its last point at [lindex $points end-1] ns"
+    }
+    set now [dict get $timeline now]
+    dict set timeline now $start
+    set crossing [edge timeline $pin $level $ramp]
+    if {$now > [dict get $timeline now]} {
+        dict set timeline now $now
+    }
+    return $crossing
+}
+
+proc ::ovrgen::char::wait {timelineVar ns} {
+    upvar 1 $timelineVar timeline
+    if {$ns < 0} {
+        error "cannot wait $ns ns"
+    }
+    dict set timeline now [expr {[dict get $timeline now] + $ns}]
+    return [dict get $timeline now]
+}
+
+proc ::ovrgen::char::now {timeline} {
+    return [dict get $timeline now]
+}
+
+# A slew between the library's thresholds needs a longer full ramp.
+proc ::ovrgen::char::ramp {slew} {
+    variable slew_low
+    variable slew_high
+    return [expr {$slew / ($slew_high - $slew_low)}]
+}
+
+# DECKS
+
+# An instance has its own inputs, supplies and loads, so that its charge and
+# energy can be read apart from the others.
+proc ::ovrgen::char::instance {index cell ports timeline loads vdd {rails {}}} {
+    set lines {}
+    set nodes {}
+    foreach port $ports {
+        lappend nodes [string tolower $port]_$index
+    }
+    lappend lines "x$index [join $nodes] $cell"
+    dict for {pin points} [dict get $timeline points] {
+        set node [string tolower $pin]_$index
+        set pwl {}
+        foreach {time level} $points {
+            lappend pwl [format %.6gn $time] [format %.6g [expr {$level * $vdd}]]
+        }
+        lappend lines "v$node $node 0 pwl([join $pwl])"
+    }
+    foreach supply {VDD VDDR} {
+        set node [string tolower $supply]_$index
+        set value [expr {[dict exists $rails $supply] ? [dict get $rails $supply] : $vdd}]
+        lappend lines "v$node $node 0 [format %.6g $value]"
+    }
+    lappend lines "v[string tolower vss]_$index vss_$index 0 0"
+    dict for {pin load} $loads {
+        lappend lines "c[string tolower $pin]_$index [string tolower $pin]_$index 0 [format %.6gp $load]"
+    }
+    return $lines
+}
+
+# The measure lines and names for one event: the delay from pin to out, the
+# slew of out, the charge of both supplies and of the pin's source over the
+# window, and the output at the end of the window.
+proc ::ovrgen::char::event {tag index pin pin_level out out_level start end vdd} {
+    variable delay_share
+    variable slew_low
+    variable slew_high
+    set pin [string tolower $pin]_$index
+    set lines {}
+    set names {}
+    set td [format %.6gn $start]
+    set half [format %.6g [expr {$delay_share * $vdd}]]
+    if {$out ne ""} {
+        set node [string tolower $out]_$index
+        set in_edge [expr {$pin_level ? "rise" : "fall"}]
+        set out_edge [expr {$out_level ? "rise" : "fall"}]
+        lappend lines ".meas tran ${tag}_delay trig v($pin) val=$half $in_edge=1 td=$td targ v($node) val=$half $out_edge=1 td=$td"
+        set low [format %.6g [expr {$slew_low * $vdd}]]
+        set high [format %.6g [expr {$slew_high * $vdd}]]
+        if {$out_level} {
+            lappend lines ".meas tran ${tag}_slew trig v($node) val=$low rise=1 td=$td targ v($node) val=$high rise=1 td=$td"
+        } else {
+            lappend lines ".meas tran ${tag}_slew trig v($node) val=$high fall=1 td=$td targ v($node) val=$low fall=1 td=$td"
+        }
+        lappend lines ".meas tran ${tag}_final find v($node) at=[format %.6gn $end]"
+        lappend names ${tag}_delay ${tag}_slew ${tag}_final
+    }
+    foreach {source suffix} [list vdd_$index vdd vddr_$index vddr $pin pin] {
+        lappend lines ".meas tran ${tag}_$suffix integ i(v$source) from=$td to=[format %.6gn $end]"
+        lappend names ${tag}_$suffix
+    }
+    return [list $lines $names]
+}
+
+# A transient deck, bounded by its stop time and by a count of time points.
+# The tool's own solver options are used, so that both agree.
+proc ::ovrgen::char::deck {title kit corner netlist body stop step} {
+    variable max_steps
+    set vdd [dict get [corner $corner] vdd]
+    set lines [list "* $title" {*}[models $kit $corner] ".param vdd=$vdd" ".include $netlist" {*}$body]
+    lappend lines ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
+    # read a point just short of the stop time, which a stopped run lacks
+    lappend lines ".meas tran ended find v(vdd_0) at=[format %.6gn [expr {$stop - $step}]]"
+    lappend lines ".control" "stop after $max_steps"
+    lappend lines "tran [format %.6gn [expr {$step / 10.0}]] [format %.6gn $stop] 0 [format %.6gn $step]"
+    lappend lines "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Operating points for leakage, one deck per state, with the storage nodes
+# set by nodeset.
+proc ::ovrgen::char::operating_point {title kit corner netlist body names} {
+    set vdd [dict get [corner $corner] vdd]
+    set lines [list "* $title" {*}[models $kit $corner] ".param vdd=$vdd" ".include $netlist" {*}$body]
+    lappend lines ".control" "op"
+    foreach name $names {
+        lappend lines "print $name"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# RUN-EQUIVALENTS
+
+proc ::ovrgen::char::equivalents {instances stop} {
+    variable equivalent_ns
+    return [expr {$instances * int(ceil($stop / $equivalent_ns - 1e-9))}]
+}
+
+# BISECTION
+
+# A bracket is {fails works}: the cell is disturbed at the first value and
+# works at the second. Each step tests the middle and keeps the half that
+# still holds the boundary. fails may lie above works (a hold that must be
+# long) or below (a setup that must be early); only their order matters.
+proc ::ovrgen::char::middle {bracket} {
+    lassign $bracket fails works
+    return [expr {($fails + $works) / 2.0}]
+}
+
+proc ::ovrgen::char::narrow {bracket works} {
+    lassign $bracket fails good
+    set middle [middle $bracket]
+    if {$works} {
+        return [list $fails $middle]
+    }
+    return [list $middle $good]
+}
+
+# After the steps the working end is the published value. A bracket whose
+# working end was never simulated (every step failed), or whose failing end
+# never failed (every step worked), did not hold the boundary.
+proc ::ovrgen::char::settled {bracket outcomes what} {
+    if {![llength $outcomes]} {
+        error "$what: no bisection step was run"
+    }
+    if {[lsearch -exact $outcomes 1] < 0} {
+        error "$what: the cell failed at every step, so the bracket's working end [lindex $bracket 1] ns was never shown to work"
+    }
+    if {[lsearch -exact $outcomes 0] < 0} {
+        error "$what: the cell worked at every step, so the bracket's failing end [lindex $bracket 0] ns was never shown to fail"
+    }
+    return [lindex $bracket 1]
+}
+
+# WORST AND MEAN
+
+proc ::ovrgen::char::slowest {values what} {
+    if {![llength $values]} {
+        error "$what: no value to choose from"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$what: \"$value\" is not a number"
+        }
+        if {$value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+proc ::ovrgen::char::mean {values what} {
+    if {![llength $values]} {
+        error "$what: no value to average"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$what: \"$value\" is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# MEASURED EVENTS
+
+# An output must have reached its rail, within 10 % of the swing, by the end
+# of its window; otherwise the window was too short and the delay, slew and
+# energy are not those of a finished edge.
+proc ::ovrgen::char::settled_output {figures tag level vdd} {
+    set final [dict get $figures ${tag}_final]
+    set target [expr {$level ? $vdd : 0.0}]
+    if {abs($final - $target) > 0.1 * $vdd} {
+        error "$tag: the output is at [format %.3f $final] V at the end of its window, not at [format %.3f $target] V"
+    }
+}
+
+# Energy drawn from the given supplies (vdd, vddr) over a window, in pJ,
+# less the leakage of that window and, where the output rises, the energy
+# that the supply delivered into the load (its charge at the window's end
+# times VDD).
+proc ::ovrgen::char::internal_energy {figures tag supplies vdd leakage_pw window_ns load_pf rises} {
+    set charge 0.0
+    foreach supply $supplies {
+        set charge [expr {$charge - [dict get $figures ${tag}_$supply]}]
+    }
+    set energy [expr {$charge * $vdd * 1e12 - $leakage_pw * 1e-12 * $window_ns * 1e-9 * 1e12}]
+    if {$rises} {
+        set energy [expr {$energy - $load_pf * $vdd * [dict get $figures ${tag}_final]}]
+    }
+    return $energy
+}
+
+# Charge taken from the pin's source over its edge, over the swing, in pF.
+proc ::ovrgen::char::pin_capacitance {figures tag vdd} {
+    set charge [dict get $figures ${tag}_pin]
+    return [expr {abs($charge) / $vdd * 1e12}]
+}
+
+# COMMAND
+
+# The topology's own procedures (char/TOPOLOGY.tcl) measure each cell at each
+# corner. The figures go to build/char/CORNER/CELL.tcl for the Liberty writer.
+proc ::ovrgen::characterise {root kit build cells corners workers} {
+    set kitdir [kit $kit]
+    foreach cell $cells {
+        set topology [char::topology $root $build $cell]
+        foreach corner $corners {
+            char::corner $corner
+            puts "ovrgen: characterising $cell at $corner with $workers workers"
+            set results [::ovrgen::char::${topology}::characterise $root $kitdir $build $cell $corner $workers]
+            set path [file join $build char $corner $cell.tcl]
+            set channel [open $path w]
+            puts $channel "# Generated by ovrgen char from [relative $root [file join $build extracted $cell.spice]]"
+            dict for {key value} $results {
+                puts $channel [list $key $value]
+            }
+            close $channel
+            puts [char::summary $results]
+        }
+    }
+}
+
+# The topology of a cell, whose procedures in char/TOPOLOGY.tcl are loaded.
+proc ::ovrgen::char::topology {root build cell} {
+    set params [file join $build params $cell.tcl]
+    set problem [::ovrgen::cell_input $root $cell $params parameters netlist]
+    if {$problem ne ""} {::ovrgen::fail $problem}
+    if {![regexp -line {^set topology (\w+)$} [::ovrgen::slurp $params] -> topology]} {
+        ::ovrgen::fail "[::ovrgen::relative $root $params] names no topology"
+    }
+    set script [file join $root char $topology.tcl]
+    if {![file isfile $script]} {
+        ::ovrgen::fail "topology $topology has no characterisation procedures ([::ovrgen::relative $root $script])"
+    }
+    namespace eval :: [list source $script]
+    return $topology
+}
+
+# a generated file of "key value" lines, after its first comment line
+proc ::ovrgen::char::read_tcl {path} {
+    set text [::ovrgen::slurp $path]
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            ::ovrgen::fail "$path: cannot read the line \"$line\""
+        }
+        dict set result {*}$line
+    }
+    return $result
+}
+
+proc ::ovrgen::char::summary {results} {
+    set tally [dict get $results tally]
+    set lines {}
+    set equivalents 0
+    set ns 0.0
+    set points 0
+    foreach kind {leakage clock scan constraints} {
+        set count [expr {[dict exists $tally $kind,equivalents] ? [dict get $tally $kind,equivalents] : 0}]
+        set simulated [expr {[dict exists $tally $kind,ns] ? [dict get $tally $kind,ns] : 0.0}]
+        set decks [expr {[dict exists $tally $kind,decks] ? [dict get $tally $kind,decks] : 0}]
+        set operating [expr {[dict exists $tally $kind,points] ? [dict get $tally $kind,points] : 0}]
+        incr equivalents $count
+        incr points $operating
+        set ns [expr {$ns + $simulated}]
+        lappend lines [format "  %-12s %3d decks %4d run-equivalents %7.1f ns simulated %2d operating points" \
+            $kind $decks $count $simulated $operating]
+    }
+    lappend lines [format "  %-12s %3s       %4d run-equivalents %7.1f ns simulated %2d operating points in %.0f s" \
+        total "" $equivalents $ns $points [dict get $results seconds]]
+    return "ovrgen: [dict get $results cell] at [dict get $results corner]\n[join $lines \n]"
+}
+
+# one worker per core
+proc ::ovrgen::char::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict [string trim $count]]} {
+        ::ovrgen::fail "nproc did not give the number of cores"
+    }
+    return [string trim $count]
+}
