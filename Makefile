@@ -50,7 +50,11 @@ picture: layout
 test:
 	tclsh tests/all.tcl
 
+# The vector sequence in signoff/ovrgen.toml keeps signoff from simulating
+# constraints and some arcs, so a second configuration without it runs the
+# Liberty checks again.
 signoff: netlist layout lib
+	signoff run signoff/arcs.toml --only liberty,arcs
 	signoff run signoff/ovrgen.toml
 
 check: netlist layout lib inputs rows test signoff

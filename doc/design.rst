@@ -255,6 +255,122 @@ Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, both cells extracted:
 
 Both clkq goals are met, with at least 10 ps rising and 8 ps falling. Shortest A pulse of the write_margin bench (scan 0, scan 1, restore 0, restore 1): 0.26, 0.19, 0.28 and 0.25 ns at typ_1p20V_25C and 0.40, 0.33, 0.46 and 0.41 ns at slow_1p08V_125C, against the 0.5 ns rows. The search steps by about 4 %, so restore 0 at slow_1p08V_125C is two steps inside its row. ``signoff sim signoff/skewed.toml write_margin --schematic`` of the same day, on the schematic with the same sizes, wrote every case within 0.38 ns at mos_sf, 1.08 V, -40 and 125 C. The skewed corners were not run on the extracted layout.
 
+Characterisation and views
+--------------------------
+
+``make lib`` characterises each cell on the netlist that ``signoff extract`` writes, at both locked corners, and writes build/lib/ovrgen_CORNER.lib and build/verilog/CELL.v. ``make views`` copies them to views/, where signoff's rebuilt check compares them with the next build. The generic code is in lib/ovrgen (spice.tcl runs the decks, char.tcl builds them, liberty.tcl and verilog.tcl write the views), and the measurement programs of the srdff topology are in char/srdff.tcl.
+
+Runs
+~~~~
+
+Each measurement is one ngspice deck, with the corner's model sections as signoff writes them, ``.option seed=1`` and the solver options of signoff's own decks (Gear integration, KLU, reltol 1e-3), at a maximum step of 10 ps. As many decks run at once as ``nproc`` gives, each in the folder of its worker with a start-up file that sets one thread. A deck runs from a ``.control`` block that stops the transient after 400,000 time points, and its ``ended`` measure just before the stop time then fails, so a run that does not end is a failure and never a skipped point. A measure that ngspice cannot take fails the run, except the delay of a constraint test, where a missing crossing means that the cell was disturbed.
+
+Before the grids were chosen, one transient of the extracted ovr_srdff_1 was timed on this machine on 23 December 2026: one instance over 12 ns, with two clock edges into 10 fF, took 6.2 s with a 1 ps maximum step and 0.9 s with a 10 ps step and KLU, which moved the clock to Q delays by 0.3 ps. The characteriser's own clock deck of one instance into 300 fF, 5.9 ns long, took 1.2 s. The grids below therefore stay at the plan's sizes.
+
+A run-equivalent is one instance simulated for up to 12 ns, so a deck of seven instances that lasts 13 ns counts 14. Every run of ``bin/ovrgen char`` prints its run-equivalents and simulated nanoseconds by kind. The run of 23 December 2026 with 8 workers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock
+     - Scan and transparent
+     - Setup and hold
+     - Total
+     - Time
+   * - typ_1p20V_25C
+     - 56
+     - 64
+     - 72
+     - 192
+     - 46 s
+   * - slow_1p08V_125C
+     - 70
+     - 87
+     - 72
+     - 229
+     - 46 s
+
+The six leakage states are operating points and are not counted. The budget is 280 per corner, and the scan and retention constraints, which are not characterised yet, must fit in the 51 that are left at slow_1p08V_125C.
+
+Grids and definitions
+~~~~~~~~~~~~~~~~~~~~~
+
+Delays are taken at 50 % of VDD and slews between 20 and 80 %, as in the kit's Liberty, and an input ramp of slew s runs rail to rail in s / 0.6. Every side input is held static for 0.4 ns (0.72 ns at slow_1p08V_125C) before a measured edge, and an output must be within 10 % of its rail at the end of its window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Input slews (ns)
+     - Loads (pF)
+     - Side state
+   * - CLK to Q
+     - the kit's seven, 0.0186 to 2.5074
+     - the kit's seven, 0.001 to 0.3
+     - B, SI and RESTORE high
+   * - CLK to SO, while B is high
+     - the kit's seven
+     - 0.001 to 0.02 (seven)
+     - SI and RESTORE high
+   * - A to Q
+     - 0.0186, 0.3294, 1.263
+     - the kit's seven
+     - the slower of the scan and the restore path
+   * - B to SO
+     - 0.0186, 0.3294, 1.263
+     - 0.001 to 0.02 (seven)
+     - A low
+   * - SI to Q, RESTORE to Q, while A is high
+     - 0.0186, 1.263
+     - 0.001, 0.039, 0.3
+     - for RESTORE, the slower of its two edges
+   * - setup and hold of D
+     - 0.0186, 0.3294, 1.263 for D and CLK
+     - 0.001
+     - B, SI and RESTORE high
+
+The CLK deck of one slew holds all seven loads as separate instances. SO's loads stop at 20 fF, which is a scan neighbour's SI (1.2 fF) and a long wire in the row, and its max_capacitance says so (R24).
+
+A constraint test captures a 1 over a 0 and then a 0 over a 1. It works when Q reaches its new level within the window, stays there, and comes no more than 1 % later than the clock to Q delay of the CLK deck at the same clock slew and 1 fF. This is the push-out that signoff's arcs check uses for hold. The search starts from a bracket taken from that delay and the two ramps and halves it four times. The published value is the working end of the last bracket, and a bracket whose ends were never shown to work and to fail stops the characterisation. At the smallest slews the last step is 17 ps for setup and 22 ps for hold at typ_1p20V_25C, and at a D slew of 0.3294 ns it is 55 ps.
+
+Internal energy is the charge drawn from VDD (Q arcs) or VDDR (SO arcs and the saved state) over the event's window, times VDD, less the leakage of the window and less the charge that the supply put into the load. Pin capacitance is the charge of the pin's source over its edge, divided by VDD, with every output still. D has two internal_power groups, one with CLK low, where the master follows it, and one with CLK high. Leakage is read from operating points with the slave and the latch set by nodeset, for the four stored states with VDD up and for sleep (VDD at 0 V) with each saved value.
+
+Liberty and Verilog
+~~~~~~~~~~~~~~~~~~~
+
+The Liberty files have pg_pin groups (VDD primary_power, VDDR backup_power, VSS primary_ground), a related_power_pin on every pin, power_down_function on Q and SO, retention_cell, and retention_pin on B (save) and on RESTORE (restore). The function is a statetable over CLK, D, SI, A, RESTORE and B with the main state IQ and the saved state IS (R2). OpenSTA 3.1 and Yosys read both files with no warning.
+
+The Verilog model is topologies/srdff.v under the cell's name with a specify block. Its delays are those of the typical Liberty at the grid point nearest 0.1 ns input slew and the load of three sg13g2_inv_1 (3 x 2.87 fF in the kit's typical Liberty), which is 1 fF for Q and 7.5 fF for SO.
+
+Results
+~~~~~~~
+
+Setup and hold of D at 0.0186 ns on both D and CLK:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup, D rising
+     - Setup, D falling
+     - Hold, D rising
+     - Hold, D falling
+   * - typ_1p20V_25C
+     - 133 ps
+     - 160 ps
+     - 15 ps
+     - 41 ps
+   * - slow_1p08V_125C
+     - 228 ps
+     - 247 ps
+     - 27 ps
+     - 68 ps
+
+VDDR current per bit in sleep, from the characteriser's operating points with SO unloaded: 44.7 pA (saved 1) and 48.6 pA (saved 0) at typ_1p20V_25C, and 192 and 164 pA at slow_1p08V_125C. The retention bench, which loads SO with a second cell's SI, gives 44.9 and 50.2 pA at typ_1p20V_25C. The cell leaks 588 pW with VDD up at typ_1p20V_25C (542 to 636 pW over the stored states), against 721 pW for sg13g2_sdfrbpq_1 in the kit's Liberty. Pin capacitance at typ_1p20V_25C is 3.25 fF on CLK, 1.89 fF on D, 1.19 fF on SI, 1.93 fF on A, 1.37 fF on B and 8.08 fF on RESTORE.
+
+In ``signoff run signoff/ovrgen.toml`` of 23 December 2026, liberty and logic pass at both corners, logic on the vector sequence of the [[cell]] entry, which captures both values, shifts both through A and B, saves, loads the opposite value and restores both (R14). With that sequence signoff's arcs check simulates no constraints and leaves out the SI, RESTORE and CLK to SO arcs and the energy of CLK, A and B, so ``make check`` also runs signoff/arcs.toml, the same library without the sequence, with ``--only liberty,arcs``. Its run of the same day passed all 92 items, with the setup and hold of D working at their table values and disturbed 30 % short of them. tests/liberty.test checks the typical Liberty's clock to Q at 0.3294 ns and 64.8 fF against a second simulation with ngspice's default integration and a 2 ps step, in the functional side state: 447 and 476 ps in the table against 446 and 476 ps.
+
 Rules for the parts not built yet
 ---------------------------------
 

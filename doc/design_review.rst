@@ -5,7 +5,7 @@ The architecture was reviewed by reading before any design work, and its finding
 
 Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15.
 
-The state is that at the end of issue 15. The library holds ovr_srdff_1 alone, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, and the Verilog model without delays. The Liberty, the characteriser, the block, the faults and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
+The state is that at the end of issue 9. The library holds ovr_srdff_1 alone, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays. The scan and retention constraints, the block, the latch fault and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The state is that at the end of issue 15. The library holds ovr_srdff_1 alone, a
      - After a capture of 0, the vector CLK = 0, SI = 1, A = 1 drives Q to 1, while an ff group on CLK and D keeps 0.
      - serious
      - The Liberty function is a statetable over CLK, D, A, SI, RESTORE and B with two internal nodes.
-     - signoff logic of the extracted ovr_srdff_1 against the Verilog model over 225 random steps within the cell's legal inputs (A never high with CLK or with B), which agree at both corners. Those steps restore a saved 0 over a 1 but never a saved 1 over a 0, so the sequence that restores both values is pending as ``plan:views:logic_vectors``, and the statetable as ``plan:views:liberty``. The Verilog model's capture, shift, save and restore of both values are checked by tests/model.test.
+     - signoff liberty and logic in ``signoff run signoff/ovrgen.toml`` of 23 December 2026. The Liberty files carry the statetable, and logic compares the extracted ovr_srdff_1 with it and with the Verilog model at both corners on the [[cell]] entry's 34 vectors, which capture both values, shift both through A and B, save, load the opposite value and restore both. The Verilog model's capture, shift, save and restore are also checked by tests/model.test.
    * - R3
      - A full-row Metal2 VDDR rail leaves sg13g2_and2_1 pin A without a Via1 access point (also and3_1, a21o_1, nor2b_2 and tielo).
      - serious
@@ -60,12 +60,12 @@ The state is that at the end of issue 15. The library holds ovr_srdff_1 alone, a
      - The plan priced 1,600 runs at 1.5 s. One measured run took 2.4 s and a delay run holds seven instances, which gives about 72 minutes of CI on two cores.
      - serious
      - The budget is counted in run-equivalents, at most 280 per sequential cell and corner. One extracted run is timed first, and every ngspice run has step limits and a watchdog that fails it.
-     - The run-equivalents printed by every characterisation run and the CI time of a two-core run. Not built yet, pending as ``plan:char:run_equivalents``.
+     - ``bin/ovrgen char`` prints its run-equivalents by kind. Its run of 23 December 2026 used 192 at typ_1p20V_25C and 229 at slow_1p08V_125C, and one extracted transient was timed first (design notes, Characterisation and views). Every deck stops after 400,000 time points and then fails. The CI time of a two-core run is in the closing note of issue 9.
    * - R10
      - Four fault copies that each re-run the characteriser cost 40 to 64 minutes.
      - serious
      - A fault's build regenerates only the patched cell's netlist and layout.
-     - The build commands of the fault entries and the CI time, pending as ``plan:fault:restore_from_b``, ``plan:fault:latch_on_vdd`` and ``plan:fault:swap_d_si``.
+     - The fault entries restore_from_b, restore_from_b_retention and swap_d_si build with ``make netlist layout``, which never characterises, and were caught in ``signoff run signoff/ovrgen.toml`` of 23 December 2026. The fault that moves the latch to VDD is pending as ``plan:fault:latch_on_vdd``.
    * - R11
      - Six sequential cells at the grids of release 0.1 take about 84 minutes of characterisation.
      - serious
@@ -85,7 +85,7 @@ The state is that at the end of issue 15. The library holds ovr_srdff_1 alone, a
      - The woken flip-flop always powers up the same way, so the retention bench tests one restore polarity only and a restore of 0 can pass without any write.
      - serious
      - After wake and before the restore, a scan A pulse writes the opposite value into the slave and Q is checked. The logic vectors restore both values.
-     - The retention bench writes the opposite value by scan after wake-up and checks Q (rows wake_write_zero and wake_write_one) before each restore, met on the schematic at both corners. The logic vectors that restore both values are pending as ``plan:views:logic_vectors``.
+     - The retention bench writes the opposite value by scan after wake-up and checks Q (rows wake_write_zero and wake_write_one) before each restore, met on the schematic at both corners. signoff logic runs the [[cell]] entry's vectors, which restore both values, in ``signoff run signoff/ovrgen.toml`` of 23 December 2026.
    * - R15
      - Only B, RESTORE and SLEEP are named always-on. A rail-powered kit buffer on the ISO input or the output of ovr_iso_1 loses its supply in sleep and still passes every block check.
      - serious
@@ -135,7 +135,7 @@ The state is that at the end of issue 15. The library holds ovr_srdff_1 alone, a
      - A standby-sized SO driver rises in 12.5 ns into 0.3 pF at slow_1p08V_125C, which overruns the B to SO characterisation budget.
      - minor
      - SO's load grid and max_capacitance stop at what a scan neighbour needs.
-     - The characteriser's printed run-equivalents and signoff arcs on SO, pending as ``plan:char:run_equivalents`` and ``ovrgen:arcs:run``.
+     - SO's loads stop at 20 fF, and its max_capacitance is 0.02 pF. B to SO at 3 slews by 7 loads took 2 to 3 run-equivalents per load at slow_1p08V_125C in the characterisation of 23 December 2026, and signoff arcs passed on SO at both corners in the runs of signoff/ovrgen.toml and signoff/arcs.toml of that day.
    * - R25
      - Only D of ovr_srdff_1 was held at 1 in a bench, so a transmission-gate input on another cell would pass CI.
      - minor

@@ -2,17 +2,20 @@
 
 ovrgen generates scan and state-retention flip-flops for IHP SG13G2, together with the header switch, always-on buffer and isolation cell that a power-gated block needs around them. The cells sit in ordinary sg13g2_stdcell rows. The retention flip-flop keeps its bit in the LSSD scan latch, which runs from the always-on supply VDDR while the rest of the cell runs from the switched rail.
 
-Release 0.1 is in progress. Only ovr_srdff_1 exists so far, as a schematic, a layout with its LEF abstract, and a Verilog model. Its Liberty and the other cells are listed in signoff/pending.
+Release 0.1 is in progress. Only ovr_srdff_1 exists so far, as a schematic, a layout with its LEF abstract, Liberty files at typ_1p20V_25C and slow_1p08V_125C, and a Verilog model with specify delays. The other cells are listed in signoff/pending.
 
 ## Building
 
 On a fresh machine, from the repository root:
 
 ```
-make          # netlists and lays out every cell into build/ (GDS and LEF)
+make          # netlists, lays out and characterises every cell into build/ (GDS, LEF, Liberty, Verilog)
 make check    # tests, structural checks and signoff run
+make views    # copies the built Liberty and Verilog over the committed ones in views/
 make picture  # a PNG of each cell's layout in build/picture/, drawn by KLayout (not in make check)
 ```
+
+Characterisation runs one ngspice per core and prints its run-equivalents (one instance simulated for up to 12 ns) for each corner. After a change to a cell, run `make views` and commit views/, because signoff's rebuilt check compares the committed views with the built ones.
 
 `make CELLS=name` builds one cell. A new variant is a copy of a cell schematic in cells/ with other values.
 
@@ -22,6 +25,8 @@ The build needs these tools on PATH: tclsh (8.6, with tcllib), xschem, magic, ne
 
 `signoff run signoff/ovrgen.toml` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end. That file also lists every cell, view, bench, fault and block check of the plan that is not built yet.
 
+`make check` first runs `signoff run signoff/arcs.toml --only liberty,arcs`, the same library without the vector sequence of signoff/ovrgen.toml. With that sequence signoff simulates no constraints and skips some arcs, and this second run checks them against ngspice.
+
 While designing, `signoff sim signoff/ovrgen.toml BENCH --schematic` runs one bench on the schematic netlist. signoff/skewed.toml adds the skewed corners (mos_sf at -40 and 125 C) for `signoff sim` only.
 
 ## Layout of the repository
@@ -29,12 +34,13 @@ While designing, `signoff sim signoff/ovrgen.toml BENCH --schematic` runs one be
 | folder | contents |
 |---|---|
 | bin/ | the ovrgen command (netlist, layout, build, check, rows) |
-| lib/ovrgen/ | Tcl package: parameters, netlisting, input check, layout driver |
-| topologies/ | xschem schematics and symbols, one per topology |
+| lib/ovrgen/ | Tcl package: parameters, netlisting, input check, layout driver, ngspice runs, Liberty and Verilog writers |
+| topologies/ | xschem schematics and symbols, and the Verilog model, one set per topology |
 | cells/ | one xschem schematic per cell, holding its sizes |
 | layout/ | Magic Tcl layout procedures, the physical template and the KLayout picture script |
 | benches/ | ngspice benches that signoff runs |
-| views/ | committed Verilog and LEF, and later Liberty |
+| char/ | characterisation procedures, one file per topology |
+| views/ | committed LEF, Liberty and Verilog, all generated |
 | doc/ | design notes and the design review table |
 | signoff/ | configuration, the specification's limits, pending list |
 | tests/ | tcltest files, their inputs in tests/cases |
