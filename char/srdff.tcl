@@ -20,7 +20,7 @@ namespace eval ::ovrgen::char::srdff {
     # An output settles within (base + per_pf * load) * stretch ns after its
     # input edge; the slow corner takes longer.
     variable fast 0.02
-    variable stretch {typ_1p20V_25C 1.0 slow_1p08V_125C 1.8}
+    variable stretch {typ_1p20V_25C 1.0 slow_1p08V_125C 1.7}
     variable clock_window {0.3 7.5}       ;# CLK to Q
     variable latch_window {1.1 40.0}      ;# CLK to SO through the open latch
     variable scan_window {1.0 7.5}        ;# A, SI and RESTORE to Q
@@ -76,7 +76,7 @@ proc ::ovrgen::char::srdff::hold_for {programVar ns} {
 }
 
 # One measured edge of pin, starting now or at start, with the outputs that
-# it moves ({out level ...}) and the window after the edge.
+# it moves ({out level ...}) and the window after the ramp.
 proc ::ovrgen::char::srdff::measured {programVar tag pin level ramp outs window {start ""}} {
     upvar 1 $programVar program
     set timeline [dict get $program timeline]
@@ -117,14 +117,13 @@ proc ::ovrgen::char::srdff::clock_program {corner slew load so_load} {
     set ramp [::ovrgen::char::ramp $slew]
     set program [start $corner 1 1]
     set_state program SI 1 RESTORE 1
-    hold_for program [pause $corner]
     set window [expr {max([settle $corner clock $load], [settle $corner latch $so_load])}]
 
     measured program clk_rise CLK 1 $ramp {Q 1 SO 1} $window
     set_state program CLK 0
     hold_for program [pause $corner]
     set_state program D 0
-    hold_for program [expr {3 * [pause $corner]}]
+    hold_for program [expr {2 * [pause $corner]}]
     measured program clk_fall CLK 1 $ramp {Q 0 SO 0} $window
     return $program
 }

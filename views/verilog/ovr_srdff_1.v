@@ -48,8 +48,8 @@ module ovr_srdff_1 (CLK, D, SI, A, B, RESTORE, Q, SO, VDD, VDDR, VSS);
 		if (A && !RESTORE) (SI => Q) = (0.706, 0.341);
 		if (A) (RESTORE => Q) = (0.637, 0.284);
 		(posedge B => (SO +: Q)) = (0.506, 0.726);
-		if (B) (posedge CLK => (SO +: D)) = (0.681, 1.007);
-		$setuphold(posedge CLK, D, 0.160, 0.041);
+		if (B) (posedge CLK => (SO +: D)) = (0.682, 1.008);
+		$setuphold(posedge CLK, D, 0.161, 0.041);
 	endspecify
 
 endmodule
