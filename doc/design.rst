@@ -285,18 +285,18 @@ A run-equivalent is one instance simulated for up to 12 ns, so a deck of seven i
      - 192
      - 46 s
    * - slow_1p08V_125C
-     - 70
-     - 87
+     - 63
+     - 84
      - 72
-     - 229
-     - 46 s
+     - 219
+     - 47 s
 
-The six leakage states are operating points and are not counted. The budget is 280 per corner, and the scan and retention constraints, which are not characterised yet, must fit in the 51 that are left at slow_1p08V_125C.
+The six leakage states are operating points and are not counted. The budget is 280 per corner, and the scan and retention constraints, which are not characterised yet, must fit in the 61 that are left at slow_1p08V_125C. With 2 workers the run of both corners took 5 min 8 s on this machine (9 min 28 s of processor time), in a run of the same day before the windows at slow_1p08V_125C were trimmed from 229 run-equivalents to 219.
 
 Grids and definitions
 ~~~~~~~~~~~~~~~~~~~~~
 
-Delays are taken at 50 % of VDD and slews between 20 and 80 %, as in the kit's Liberty, and an input ramp of slew s runs rail to rail in s / 0.6. Every side input is held static for 0.4 ns (0.72 ns at slow_1p08V_125C) before a measured edge, and an output must be within 10 % of its rail at the end of its window.
+Delays are taken at 50 % of VDD and slews between 20 and 80 %, as in the kit's Liberty, and an input ramp of slew s runs rail to rail in s / 0.6. Every side input is held static for 0.4 ns (0.68 ns at slow_1p08V_125C) before a measured edge, and an output must be within 10 % of its rail at the end of its window.
 
 .. list-table::
    :header-rows: 1
