@@ -4,8 +4,8 @@ namespace eval ::ovrgen::char::srdff {
     # GRIDS (ns, pF)
     variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
     variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
-    variable test_slews {0.0186 0.3294 1.263}
-    variable transparent_slews {0.0186 1.263}
+    variable test_slews {0.05 0.3294 1.263}
+    variable transparent_slews {0.05 1.263}
     variable transparent_loads {0.001 0.039 0.3}
     variable constraint_slews {0.0186 0.3294 1.263}
     variable quiet_slew 0.0966
@@ -117,13 +117,13 @@ proc ::ovrgen::char::srdff::clock_program {corner slew load so_load} {
     set ramp [::ovrgen::char::ramp $slew]
     set program [start $corner 1 1]
     set_state program SI 1 RESTORE 1
-    set window [expr {max([settle $corner clock $load], [settle $corner latch $so_load])}]
+    # Q's window runs from the ramp's end, and a slow clock edge takes back
+    # less of the delay than its half ramp
+    set window [expr {max([settle $corner clock $load] - 0.35 * $ramp, [settle $corner latch $so_load])}]
 
     measured program clk_rise CLK 1 $ramp {Q 1 SO 1} $window
-    set_state program CLK 0
-    hold_for program [pause $corner]
-    set_state program D 0
-    hold_for program [expr {2 * [pause $corner]}]
+    set_state program CLK 0 D 0
+    hold_for program [expr {max([pause $corner], 3 * [pause $corner] - $ramp / 2.0)}]
     measured program clk_fall CLK 1 $ramp {Q 0 SO 0} $window
     return $program
 }
@@ -394,88 +394,143 @@ proc ::ovrgen::char::srdff::bracket {kind reference d_ramp clk_ramp} {
         [expr {$reference + 0.5 * $d_ramp}]]
 }
 
+# Four-step searches for many points at once: every step runs one deck per
+# group, which tests the middle of each of its keys' brackets. make builds
+# the deck from the step's name and the trial of each key, and judge tells
+# from the run whether the cell worked at a key's trial.
+proc ::ovrgen::char::srdff::search {kit folder workers groups tallyVar kind} {
+    upvar 1 $tallyVar tally
+    variable steps
+    set points {}
+    foreach group $groups {
+        set floor [expr {[dict exists $group floor] && [dict get $group floor]}]
+        dict for {key bracket} [dict get $group brackets] {
+            dict set points $key [dict create bracket $bracket outcomes {} floor $floor]
+        }
+    }
+
+    # A group that judges its delays against its own working ends runs
+    # them first, as step 0.
+    set references {}
+    set jobs {}
+    foreach group $groups {
+        if {[dict exists $group reference] && [dict get $group reference]} {
+            set trials {}
+            dict for {key bracket} [dict get $group brackets] {
+                dict set trials $key [lindex $bracket 1]
+            }
+            lappend jobs [{*}[dict get $group make] [dict get $group name]_0 $trials]
+        }
+    }
+    if {[llength $jobs]} {
+        set references [batch $kit $folder $workers $jobs tally $kind]
+    }
+
+    for {set step 1} {$step <= $steps} {incr step} {
+        set jobs {}
+        foreach group $groups {
+            set trials {}
+            foreach key [dict keys [dict get $group brackets]] {
+                dict set trials $key [::ovrgen::char::middle [dict get $points $key bracket]]
+            }
+            lappend jobs [{*}[dict get $group make] [dict get $group name]_$step $trials]
+        }
+        set runs [batch $kit $folder $workers $jobs tally $kind]
+
+        foreach group $groups {
+            set run [dict get $runs [dict get $group name]_$step]
+            set reference {}
+            if {[dict exists $references [dict get $group name]_0]} {
+                set reference [dict get $references [dict get $group name]_0]
+            }
+            foreach key [dict keys [dict get $group brackets]] {
+                set works [{*}[dict get $group judge] $key $run $reference]
+                set point [dict get $points $key]
+                dict set point bracket [::ovrgen::char::narrow [dict get $point bracket] $works]
+                dict lappend point outcomes $works
+                dict set points $key $point
+            }
+        }
+    }
+
+    # A pulse cannot be shorter than its two ramps, so a pulse width whose
+    # failing end is that floor may work at every step and is then the
+    # shortest pulse tested.
+    set values {}
+    dict for {key point} $points {
+        if {[dict get $point floor] && [lsearch -exact [dict get $point outcomes] 0] < 0} {
+            dict set values $key [lindex [dict get $point bracket] 1]
+            continue
+        }
+        dict set values $key [::ovrgen::char::settled [dict get $point bracket] \
+            [dict get $point outcomes] $key]
+    }
+    return $values
+}
+
 proc ::ovrgen::char::srdff::constraints {kit folder workers corner netlist cell clock vdd tallyVar} {
     upvar 1 $tallyVar tally
     variable slews
     variable constraint_slews
-    variable steps
 
-    # every point starts from its own bracket
-    set points {}
+    set groups {}
     foreach d_slew $constraint_slews d_index [::ovrgen::char::indices $constraint_slews] {
         foreach clk_slew $constraint_slews clk_index [::ovrgen::char::indices $constraint_slews] {
             set slew_index [lsearch -exact -real $slews $clk_slew]
             if {$slew_index < 0} {
                 error "constraint slew $clk_slew ns is not on the clock to Q grid"
             }
-            foreach edge {rise fall} {
-                set reference [dict get $clock $slew_index 0 q_$edge]
-                foreach kind {setup hold} {
-                    dict set points $kind,$d_index,$clk_index,$edge [dict create \
-                        reference $reference \
-                        bracket [bracket $kind [dict get $reference delay] \
-                            [::ovrgen::char::ramp $d_slew] [::ovrgen::char::ramp $clk_slew]] \
-                        outcomes {}]
+            foreach kind {setup hold} {
+                set brackets {}
+                set references {}
+                foreach edge {rise fall} {
+                    set reference [dict get $clock $slew_index 0 q_$edge]
+                    dict set references $edge $reference
+                    dict set brackets "$kind of D, $edge, point $d_index $clk_index" \
+                        [bracket $kind [dict get $reference delay] \
+                            [::ovrgen::char::ramp $d_slew] [::ovrgen::char::ramp $clk_slew]]
                 }
+                lappend groups [dict create name ${kind}_${d_index}_$clk_index brackets $brackets \
+                    make [list [namespace current]::constraint_job $kit $corner $netlist $cell \
+                        $kind $d_slew $clk_slew $references] \
+                    judge [list [namespace current]::constraint_worked $kind $vdd $references]]
             }
         }
     }
-
-    for {set step 1} {$step <= $steps} {incr step} {
-        set jobs {}
-        foreach d_slew $constraint_slews d_index [::ovrgen::char::indices $constraint_slews] {
-            foreach clk_slew $constraint_slews clk_index [::ovrgen::char::indices $constraint_slews] {
-                foreach kind {setup hold} {
-                    set rise [dict get $points $kind,$d_index,$clk_index,rise]
-                    set fall [dict get $points $kind,$d_index,$clk_index,fall]
-                    lappend jobs [constraint_job ${kind}_${d_index}_${clk_index}_$step $kit $corner \
-                        $netlist $cell $kind $d_slew $clk_slew $rise $fall $vdd]
-                }
-            }
-        }
-        set runs [batch $kit $folder $workers $jobs tally constraints]
-
-        foreach key [dict keys $points] {
-            lassign [split $key ,] kind d_index clk_index edge
-            set run [dict get $runs ${kind}_${d_index}_${clk_index}_$step]
-            set point [dict get $points $key]
-            set works [worked [dict get $run figures] i0_${kind}_${edge}_q [expr {$edge eq "rise"}] \
-                $vdd [dict get $point reference delay]]
-            dict set point bracket [::ovrgen::char::narrow [dict get $point bracket] $works]
-            dict lappend point outcomes $works
-            dict set points $key $point
-        }
-    }
+    set values [search $kit $folder $workers $groups tally constraints]
 
     set table {}
-    dict for {key point} $points {
-        lassign [split $key ,] kind d_index clk_index edge
-        dict set table $kind $edge $d_index $clk_index [::ovrgen::char::settled \
-            [dict get $point bracket] [dict get $point outcomes] "$kind of D, $edge, point $d_index $clk_index"]
+    dict for {key value} $values {
+        regexp {^(\w+) of D, (\w+), point (\d) (\d)$} $key -> kind edge d_index clk_index
+        dict set table $kind $edge $d_index $clk_index $value
     }
     return $table
+}
+
+proc ::ovrgen::char::srdff::constraint_worked {kind vdd references key run reference_run} {
+    set edge [lindex [split $key ,] 1]
+    set edge [string trim $edge]
+    return [worked [dict get $run figures] i0_${kind}_${edge}_q [expr {$edge eq "rise"}] \
+        $vdd [dict get $references $edge delay]]
 }
 
 # One deck for one point and kind, testing the middle of the rise and the
 # fall bracket. The delay and slew may be missing when the cell is disturbed;
 # the dip measure reads the output after it should have settled.
-proc ::ovrgen::char::srdff::constraint_job {name kit corner netlist cell kind d_slew clk_slew rise fall vdd} {
-    set trials {}
+proc ::ovrgen::char::srdff::constraint_job {kit corner netlist cell kind d_slew clk_slew references name trials} {
     set settle 0.0
-    foreach point [list $rise $fall] {
-        lappend trials [::ovrgen::char::middle [dict get $point bracket]]
-        set reference [dict get $point reference]
+    dict for {edge reference} $references {
         set settle [expr {max($settle, 2.0 * [dict get $reference delay] + 3.0 * [dict get $reference slew])}]
     }
-    set program [constraint_program $corner $kind $d_slew $clk_slew {*}$trials $settle]
+    set program [constraint_program $corner $kind $d_slew $clk_slew {*}[dict values $trials] $settle]
 
     set lines {}
     set names {}
     set optional {}
     set clk_ramp [::ovrgen::char::ramp $clk_slew]
-    foreach event [dict get $program events] point [list $rise $fall] {
+    foreach event [dict get $program events] edge {rise fall} {
         lassign $event tag pin level out out_level start end
-        set reference [dict get $point reference]
+        set reference [dict get $references $edge]
         set from [expr {$start + $clk_ramp / 2.0 + 1.5 * [dict get $reference delay] + 2.0 * [dict get $reference slew]}]
         set extreme [expr {$out_level ? "min" : "max"}]
         lappend lines ".meas tran i0_${tag}_dip $extreme v(q_0) from=[format %.6gn $from] to=[format %.6gn $end]"
@@ -489,8 +544,10 @@ proc ::ovrgen::char::srdff::constraint_job {name kit corner netlist cell kind d_
 # Whether a constraint test worked: the output reached its level within the
 # window, never left it afterwards, and came no later than the reference
 # clock to Q delay (ns) allows.
-proc ::ovrgen::char::srdff::worked {figures tag level vdd reference} {
-    variable pushout
+proc ::ovrgen::char::srdff::worked {figures tag level vdd reference {pushout ""}} {
+    if {$pushout eq ""} {
+        set pushout [set [namespace current]::pushout]
+    }
     foreach suffix {delay final dip} {
         if {![dict exists $figures ${tag}_$suffix]} {
             return 0
@@ -581,6 +638,9 @@ proc ::ovrgen::char::srdff::characterise {root kit build cell corner workers} {
     # SETUP AND HOLD OF D
     dict set results constraints [constraints $kit $folder $workers $corner $netlist $cell \
         [dict get $results clock] $vdd tally]
+
+    # SCAN AND RETENTION CONSTRAINTS
+    dict set results scalars [scalars $kit $folder $workers $corner $netlist $cell $results $vdd tally]
 
     set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
     dict set results tally $tally
@@ -802,7 +862,8 @@ proc ::ovrgen::char::srdff::liberty {results area} {
         lu_table_template delay_2x3 $delay [list $transparent_slews $transparent_loads] \
         power_lut_template energy_2x3 $power [list $transparent_slews $transparent_loads] \
         lu_table_template constraint_3x3 {constrained_pin_transition related_pin_transition} \
-            [list $constraint_slews $constraint_slews]]
+            [list $constraint_slews $constraint_slews] \
+        lu_table_template constraint_b constrained_pin_transition [list [b_slews $test_slews]]]
 
     set leakage [dict get $results leakage]
     set lines {}
@@ -864,6 +925,7 @@ proc ::ovrgen::char::srdff::liberty {results area} {
                 lappend lines "      \}"
             }
         }
+        lappend lines {*}[scalar_lines $pin [dict get $results scalars] [b_slews $test_slews]]
         set groups [list {} {}]
         if {$pin eq "D"} {
             set groups [list "!CLK" {} CLK _clock]
@@ -972,5 +1034,575 @@ proc ::ovrgen::char::srdff::specify {results slew load} {
         lappend limits [::ovrgen::char::slowest $values "$kind of D"]
     }
     lappend lines [format "\$setuphold(posedge CLK, D, %.3f, %.3f);" {*}$limits]
+    return $lines
+}
+
+# SCAN AND RETENTION CONSTRAINTS
+# Scalars at the grid's fastest slew with 1 fF on Q and SO, except that B
+# falls at the grid's slowest slew before CLK or A rises (R16). Each deck
+# holds two tests, one for each value.
+
+namespace eval ::ovrgen::char::srdff {
+    variable pulse_a 0.5        ;# A pulse ahead of a save (the write_margin rows' bound)
+    variable pulse_clk 0.5      ;# CLK high pulse ahead of a save
+    variable scalar_slew 0.05   ;# the slew that a scalar constraint stands for in signoff
+    variable glitch 0.5         ;# share of the swing that a standing output may move
+}
+
+# linear interpolation in a grid, for a value inside it
+proc ::ovrgen::char::srdff::interpolate {grid values x} {
+    for {set index 1} {$index < [llength $grid]} {incr index} {
+        set low [lindex $grid $index-1]
+        set high [lindex $grid $index]
+        if {$x >= $low && $x <= $high} {
+            set share [expr {($x - $low) / ($high - $low)}]
+            return [expr {[lindex $values $index-1] + $share * ([lindex $values $index] - [lindex $values $index-1])}]
+        }
+    }
+    error "$x lies outside the grid $grid"
+}
+
+# A trial edge whose delay to out is judged against reference ns. The dip
+# check reads out from one and a half reference delays after the input's
+# threshold.
+proc ::ovrgen::char::srdff::trial {programVar corner tag pin level ramp out out_level reference start {until ""}} {
+    upvar 1 $programVar program
+    set crossing [expr {$start + $ramp / 2.0}]
+    set end [expr {$crossing + 2.0 * $reference + [pause $corner]}]
+    if {$until ne "" && $until > $end} {
+        set end $until
+    }
+    measured program $tag $pin $level $ramp [list $out $out_level] [expr {$end - $start - $ramp}] $start
+    set tag ${tag}_[string tolower $out]
+    dict lappend program dips [list $tag $out $out_level [expr {$crossing + 1.5 * $reference}] $end]
+    dict lappend program optional $tag
+}
+
+# A check that out stays at level from one time to another.
+proc ::ovrgen::char::srdff::kept {programVar tag out level from to} {
+    upvar 1 $programVar program
+    dict lappend program dips [list $tag $out $level $from $to]
+    dict lappend program finals [list $tag $out $to]
+    set timeline [dict get $program timeline]
+    if {$to > [::ovrgen::char::now $timeline]} {
+        ::ovrgen::char::wait timeline [expr {$to - [::ovrgen::char::now $timeline]}]
+    }
+    dict set program timeline $timeline
+}
+
+proc ::ovrgen::char::srdff::edge_at {programVar pin level ramp start} {
+    upvar 1 $programVar program
+    set timeline [dict get $program timeline]
+    ::ovrgen::char::edge_at timeline $pin $level $ramp $start
+    dict set program timeline $timeline
+}
+
+proc ::ovrgen::char::srdff::now {program} {
+    return [::ovrgen::char::now [dict get $program timeline]]
+}
+
+# Start-up for the constraint tests: SI's level is written into the slave
+# at the operating point and copied into the latch, then B and A fall.
+proc ::ovrgen::char::srdff::begin {corner si {d 0}} {
+    set program [program [list CLK 0 D $d SI $si A 1 B 1 RESTORE 0]]
+    set_state program B 0 A 0
+    hold_for program [pause $corner]
+    return $program
+}
+
+# A scan write with a long A pulse, held for one and a half A to Q delays.
+proc ::ovrgen::char::srdff::write {programVar corner level references} {
+    upvar 1 $programVar program
+    if {[dict get $program timeline levels SI] != $level} {
+        set_state program SI $level
+    }
+    set_state program A 1
+    hold_for program [expr {1.5 * max([dict get $references a_rise], [dict get $references a_fall])}]
+    set_state program A 0
+    hold_for program [pause $corner]
+}
+
+proc ::ovrgen::char::srdff::save {programVar corner} {
+    upvar 1 $programVar program
+    set_state program B 1
+    hold_for program [settle $corner save 0.001]
+    set_state program B 0
+    hold_for program [pause $corner]
+}
+
+# SI against A falling: SI moves setup ns before A's threshold, and Q must
+# follow it as fast as with A held high.
+proc ::ovrgen::char::srdff::si_setup_program {corner slew references trials} {
+    set ramp [::ovrgen::char::ramp $slew]
+    set gap [pause $corner]
+    set program [program {CLK 0 D 0 SI 0 A 1 B 1 RESTORE 0}]
+    set_state program B 0
+    hold_for program [steady $corner]
+    foreach {edge level} {rise 1 fall 0} {
+        set setup [dict get $trials $edge]
+        set crossing [expr {[now $program] + $gap + $ramp / 2.0 + max($setup, 0.0)}]
+        edge_at program A 0 $ramp [expr {$crossing - $ramp / 2.0}]
+        # A slave that A closes before the write has finished sits near its
+        # balance point and can resolve either way, whatever Q showed, so its
+        # two nodes must be 30 % of the swing apart, the right way round, when
+        # A crosses.
+        trial program $corner si_setup_$edge SI $level $ramp Q $level [dict get $references si_$edge] \
+            [expr {$crossing - $setup - $ramp / 2.0}] \
+            [expr {$crossing + 1.5 * [dict get $references si_$edge] + [pause $corner]}]
+        dict lappend program slaves [list si_setup_${edge}_q s1 $level $crossing]
+        set_state program A 1
+        hold_for program [settle $corner scan 0.001]
+    }
+    return $program
+}
+
+# SI against A falling: SI moves hold ns after A's threshold, and Q must
+# keep what A wrote.
+proc ::ovrgen::char::srdff::si_hold_program {corner slew references trials} {
+    set ramp [::ovrgen::char::ramp $slew]
+    set gap [pause $corner]
+    set program [program {CLK 0 D 0 SI 1 A 1 B 1 RESTORE 0}]
+    set_state program B 0
+    hold_for program [steady $corner]
+    foreach {edge level} {fall 1 rise 0} {
+        set hold [dict get $trials $edge]
+        set crossing [expr {[now $program] + $gap + $ramp / 2.0 + max(-$hold, 0.0)}]
+        edge_at program A 0 $ramp [expr {$crossing - $ramp / 2.0}]
+        edge_at program SI [expr {!$level}] $ramp [expr {$crossing + $hold - $ramp / 2.0}]
+        set from [expr {$crossing + min($hold, 0.0) - $ramp / 2.0}]
+        kept program si_hold_$edge Q $level $from \
+            [expr {$crossing + max($hold, 0.0) + 2.0 * [dict get $references si_$edge] + $gap}]
+        set_state program A 1
+        hold_for program [settle $corner scan 0.001]
+    }
+    return $program
+}
+
+# RESTORE rising ahead of A rising: the restore of a saved 0 over a 1 and of
+# a saved 1 over a 0, with SI at the slave's old value, must not come later
+# than with RESTORE long settled.
+proc ::ovrgen::char::srdff::restore_setup_program {corner slew references trials} {
+    set ramp [::ovrgen::char::ramp $slew]
+    set gap [pause $corner]
+    set program [begin $corner 0]
+    write program $corner 1 $references
+    foreach {saved level} {0 0 1 1} {
+        if {$saved} {
+            save program $corner
+            write program $corner 0 $references
+        }
+        hold_for program $gap
+        set setup [dict get $trials $saved]
+        set crossing [expr {[now $program] + $gap + $ramp / 2.0 + max($setup, 0.0)}]
+        edge_at program RESTORE 1 $ramp [expr {$crossing - $setup - $ramp / 2.0}]
+        trial program $corner restore_setup_$saved A 1 $ramp Q $level \
+            [dict get $references a_[expr {$level ? "rise" : "fall"}]] [expr {$crossing - $ramp / 2.0}]
+        set_state program A 0 RESTORE 0
+        hold_for program $gap
+        if {!$saved} {
+            write program $corner 1 $references
+        }
+    }
+    return $program
+}
+
+# RESTORE falling after A falling: with SI opposite to the saved value, Q
+# must keep the restored value.
+proc ::ovrgen::char::srdff::restore_hold_program {corner slew references trials} {
+    set ramp [::ovrgen::char::ramp $slew]
+    set gap [pause $corner]
+    set program [begin $corner 0]
+    foreach {saved si} {0 1 1 0} {
+        if {$saved} {
+            write program $corner 1 $references
+            save program $corner
+        }
+
+        # the slave already holds the saved value, so the restore moves nothing
+        set_state program SI $si RESTORE 1
+        hold_for program [steady $corner]
+        set_state program A 1
+        hold_for program $gap
+        set hold [dict get $trials $saved]
+        set crossing [expr {[now $program] + $gap + $ramp / 2.0 + max(-$hold, 0.0)}]
+        edge_at program A 0 $ramp [expr {$crossing - $ramp / 2.0}]
+        edge_at program RESTORE 0 $ramp [expr {$crossing + $hold - $ramp / 2.0}]
+        kept program restore_hold_$saved Q $saved [expr {$crossing + min($hold, 0.0) - $ramp / 2.0}] \
+            [expr {$crossing + max($hold, 0.0) + 2.0 * [dict get $references a_rise] + $gap}]
+    }
+    return $program
+}
+
+# B rising after A falls at the end of a short A pulse (R8): the save must
+# be as fast as that of a settled slave.
+proc ::ovrgen::char::srdff::b_after_a_program {corner slew references trials} {
+    variable pulse_a
+    set ramp [::ovrgen::char::ramp $slew]
+    set gap [pause $corner]
+    set program [begin $corner 0]
+    foreach {level edge} {1 rise 0 fall} {
+        set_state program SI $level
+        hold_for program [steady $corner]
+        set separation [dict get $trials $level]
+        set start [expr {[now $program] + $gap + max(0.0, -($separation + $pulse_a))}]
+        edge_at program A 1 $ramp $start
+        set crossing [expr {$start + $ramp / 2.0 + $pulse_a}]
+        edge_at program A 0 $ramp [expr {$crossing - $ramp / 2.0}]
+        trial program $corner b_after_a_$level B 1 $ramp SO $level [dict get $references b_$edge] \
+            [expr {$crossing + $separation - $ramp / 2.0}]
+        set_state program B 0
+        hold_for program $gap
+    }
+    return $program
+}
+
+# B rising after CLK falls at the end of a capture.
+proc ::ovrgen::char::srdff::b_after_clk_program {corner slew references trials} {
+    variable pulse_clk
+    set ramp [::ovrgen::char::ramp $slew]
+    set gap [pause $corner]
+    set program [begin $corner 0]
+    foreach {level edge} {1 rise 0 fall} {
+        set_state program D $level
+        hold_for program [steady $corner]
+        set separation [dict get $trials $level]
+        set start [expr {[now $program] + $gap + max(0.0, -($separation + $pulse_clk))}]
+        edge_at program CLK 1 $ramp $start
+        set crossing [expr {$start + $ramp / 2.0 + $pulse_clk}]
+        edge_at program CLK 0 $ramp [expr {$crossing - $ramp / 2.0}]
+        trial program $corner b_after_clk_$level B 1 $ramp SO $level [dict get $references b_$edge] \
+            [expr {$crossing + $separation - $ramp / 2.0}]
+        set_state program B 0
+        hold_for program $gap
+    }
+    return $program
+}
+
+# B falling at the grid's slowest slew ahead of a CLK capture (pin CLK) or
+# an A write (pin A) of the opposite value: SO must keep the saved value.
+proc ::ovrgen::char::srdff::b_fall_program {pin corner slew b_slew references trials} {
+    variable pulse_a
+    set ramp [::ovrgen::char::ramp $slew]
+    set b_ramp [::ovrgen::char::ramp $b_slew]
+    set gap [pause $corner]
+    set program [program {CLK 0 D 0 SI 1 A 1 B 1 RESTORE 0}]
+    set_state program A 0
+    hold_for program $gap
+    foreach saved {1 0} {
+        if {!$saved} {
+            set_state program B 1
+            hold_for program [settle $corner save 0.001]
+        }
+        set data [expr {$pin eq "CLK" ? "D" : "SI"}]
+        if {[dict get $program timeline levels $data] == $saved} {
+            set_state program $data [expr {!$saved}]
+        }
+        hold_for program [expr {3 * $gap}]
+        set separation [dict get $trials $saved]
+        set b_start [expr {[now $program] + max(0.0, -$separation - $b_ramp / 2.0)}]
+        edge_at program B 0 $b_ramp $b_start
+        set crossing [expr {$b_start + $b_ramp / 2.0 + $separation}]
+        edge_at program $pin 1 $ramp [expr {$crossing - $ramp / 2.0}]
+        set width [expr {$pin eq "CLK" ? [settle $corner clock 0.001] : $pulse_a}]
+        edge_at program $pin 0 $ramp [expr {$crossing + $width - $ramp / 2.0}]
+        set reference [dict get $references [expr {$pin eq "CLK" ? "q_rise" : "a_rise"}]]
+        kept program b_fall_[string tolower $pin]_$saved SO $saved $b_start \
+            [expr {max($crossing + $width, $b_start + $b_ramp) + 1.5 * $reference \
+                + max([dict get $references b_rise], [dict get $references b_fall])}]
+    }
+    return $program
+}
+
+# The shortest high pulse of CLK, A or B, and low pulse of CLK, that still
+# moves Q or SO as fast as a long one.
+proc ::ovrgen::char::srdff::pulse_program {pulses corner slew references trials} {
+    set ramp [::ovrgen::char::ramp $slew]
+    set gap [pause $corner]
+    set program [begin $corner 0]
+    foreach {pin polarity} $pulses {
+        if {$pin eq "CLK" && $polarity eq "low"} {
+            set_state program CLK 1
+            hold_for program $gap
+        }
+        foreach {level edge} {1 rise 0 fall} {
+            switch -- $pin {
+                CLK {set_state program D $level}
+                A {set_state program SI $level}
+                B {write program $corner $level $references}
+            }
+            hold_for program [steady $corner]
+            set tag ${pin}_$polarity$level
+            set width [dict get $trials $tag]
+            set start [expr {[now $program] + $gap}]
+            set out [expr {$pin eq "B" ? "SO" : "Q"}]
+            set reference [dict get $references [dict get {CLK q A a B b} $pin]_$edge]
+            if {$polarity eq "high"} {
+                trial program $corner $tag $pin 1 $ramp $out $level $reference $start \
+                    [expr {$start + $width + $ramp}]
+                edge_at program $pin 0 $ramp [expr {$start + $width}]
+            } else {
+                edge_at program CLK 0 $ramp $start
+                trial program $corner $tag CLK 1 $ramp $out $level $reference [expr {$start + $width}]
+            }
+            hold_for program $gap
+        }
+    }
+    return $program
+}
+
+# A deck of one instance, with a dip measure for every trial and check and
+# a final value for every check. A trial's delay may be missing.
+proc ::ovrgen::char::srdff::scalar_job {kit corner netlist cell build references name trials} {
+    set program [{*}$build $references $trials]
+    set lines {}
+    set names {}
+    set optional {}
+    foreach dip [expr {[dict exists $program dips] ? [dict get $program dips] : {}}] {
+        lassign $dip tag out level from to
+        set extreme [expr {$level ? "min" : "max"}]
+        set node [string tolower $out]_0
+        lappend lines ".meas tran i0_${tag}_dip $extreme v($node) from=[format %.6gn $from] to=[format %.6gn $to]"
+        lappend names i0_${tag}_dip
+    }
+    foreach final [expr {[dict exists $program finals] ? [dict get $program finals] : {}}] {
+        lassign $final tag out at
+        lappend lines ".meas tran i0_${tag}_final find v([string tolower $out]_0) at=[format %.6gn $at]"
+        lappend names i0_${tag}_final
+    }
+    foreach tag [expr {[dict exists $program optional] ? [dict get $program optional] : {}}] {
+        lappend optional i0_${tag}_delay i0_${tag}_slew
+    }
+    foreach slave [expr {[dict exists $program slaves] ? [dict get $program slaves] : {}}] {
+        lassign $slave tag node level at
+        lappend lines ".meas tran i0_${tag}_slave find par('v(x0.s1)-v(x0.s2)') at=[format %.6gn $at]"
+        lappend names i0_${tag}_slave
+    }
+    return [job $name $kit $corner $netlist $cell [list $program] {0.001} {0.001} \
+        [list $lines $names $optional]]
+}
+
+# Whether a check held: the output within 10 % of its level at the end and
+# never further than the glitch allowance from it.
+proc ::ovrgen::char::srdff::held {figures tag level vdd} {
+    variable glitch
+    set target [expr {$level ? $vdd : 0.0}]
+    foreach {suffix share} [list final 0.1 dip $glitch] {
+        if {![dict exists $figures ${tag}_$suffix]} {
+            return 0
+        }
+        if {abs([dict get $figures ${tag}_$suffix] - $target) > $share * $vdd} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# A key of a scalar search is {tag out level delay}; delay is empty for a
+# check that the output holds, and otherwise the test's delay is judged
+# against that of the same deck at the bracket's working end (step 0).
+proc ::ovrgen::char::srdff::scalar_worked {vdd tests key run reference_run} {
+    lassign [dict get $tests $key] tag out level delay
+    set figures [dict get $run figures]
+    set tag i0_${tag}
+    if {$delay eq ""} {
+        return [held $figures $tag $level $vdd]
+    }
+    set tag ${tag}_[string tolower $out]
+    set reference [dict get $reference_run figures]
+    if {![worked $reference $tag $level $vdd Inf] || ![slave_done $reference $tag $level $vdd]} {
+        error "[dict get $reference_run name]: $tag does not work at the bracket's working end"
+    }
+    if {![slave_done $figures $tag $level $vdd]} {
+        return 0
+    }
+    return [worked $figures $tag $level $vdd [expr {[dict get $reference ${tag}_delay] * 1e9}]]
+}
+
+# where a test reads the slave, s1 less s2 must be at least 30 % of the swing
+# towards the new level
+proc ::ovrgen::char::srdff::slave_done {figures tag level vdd} {
+    if {![dict exists $figures ${tag}_slave]} {
+        return 1
+    }
+    set apart [dict get $figures ${tag}_slave]
+    return [expr {($level ? $apart : -$apart) >= 0.3 * $vdd}]
+}
+
+proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell results vdd tallyVar} {
+    upvar 1 $tallyVar tally
+    variable test_slews
+    variable scalar_slew
+    variable pulse_a
+    variable pulse_clk
+    set slew $scalar_slew
+    set ramp [::ovrgen::char::ramp $slew]
+    set f [factor $corner]
+
+    # delays at the scalar slew and 1 fF, as the Liberty tables give them
+    set references {}
+    foreach {name table grid arc} {si_rise transparent transparent_slews si_rise \
+            si_fall transparent transparent_slews si_fall a_rise scan test_slews a_rise \
+            a_fall scan test_slews a_fall b_rise scan test_slews b_rise b_fall scan test_slews b_fall \
+            q_rise clock slews q_rise q_fall clock slews q_fall} {
+        set slews [dict get $results $grid]
+        set values {}
+        foreach index [::ovrgen::char::indices $slews] {
+            lappend values [dict get $results $table $index 0 $arc delay]
+        }
+        dict set references $name [interpolate $slews $values $slew]
+    }
+    set si [expr {max([dict get $references si_rise], [dict get $references si_fall])}]
+    set a [expr {max([dict get $references a_rise], [dict get $references a_fall])}]
+    set q [expr {max([dict get $references q_rise], [dict get $references q_fall])}]
+    set b [expr {max([dict get $references b_rise], [dict get $references b_fall])}]
+    set low [expr {$ramp + 0.005}]
+
+    # name, program, then per key: key, tag, output, level, reference, bracket
+    set plan [list \
+        si_setup [list si_setup_program $corner $slew] [list \
+            rise si_setup_rise Q 1 [dict get $references si_rise] [list [expr {-$si / 2.0}] [expr {1.5 * $si + 0.1}]] \
+            fall si_setup_fall Q 0 [dict get $references si_fall] [list [expr {-$si / 2.0}] [expr {1.5 * $si + 0.1}]]] \
+        si_hold [list si_hold_program $corner $slew] [list \
+            fall si_hold_fall Q 1 {} [list [expr {-(2.0 * $si + 0.1)}] $si] \
+            rise si_hold_rise Q 0 {} [list [expr {-(2.0 * $si + 0.1)}] $si]] \
+        restore_setup [list restore_setup_program $corner $slew] [list \
+            0 restore_setup_0 Q 0 [dict get $references a_fall] [list [expr {-0.1 * $f}] [expr {0.4 * $f}]] \
+            1 restore_setup_1 Q 1 [dict get $references a_rise] [list [expr {-0.1 * $f}] [expr {0.4 * $f}]]] \
+        restore_hold [list restore_hold_program $corner $slew] [list \
+            0 restore_hold_0 Q 0 {} [list [expr {-(2.0 * $a + 0.1)}] $a] \
+            1 restore_hold_1 Q 1 {} [list [expr {-(2.0 * $a + 0.1)}] $a]] \
+        b_after_a [list b_after_a_program $corner $slew] [list \
+            1 b_after_a_1 SO 1 [dict get $references b_rise] [list [expr {-$pulse_a}] [expr {$a + 0.3 * $f}]] \
+            0 b_after_a_0 SO 0 [dict get $references b_fall] [list [expr {-$pulse_a}] [expr {$a + 0.3 * $f}]]] \
+        b_after_clk [list b_after_clk_program $corner $slew] [list \
+            1 b_after_clk_1 SO 1 [dict get $references b_rise] [list [expr {-($pulse_clk + $ramp)}] [expr {$q + 0.3 * $f}]] \
+            0 b_after_clk_0 SO 0 [dict get $references b_fall] [list [expr {-($pulse_clk + $ramp)}] [expr {$q + 0.3 * $f}]]]]
+
+    # B falling ahead of CLK or A, at the scalar slew and at the grid's
+    # slowest (R16)
+    foreach b_slew [list $slew [lindex $test_slews end]] index {0 1} {
+        set b_ramp [::ovrgen::char::ramp $b_slew]
+        set works [expr {$b_ramp / 2.0 + 0.3 * $f}]
+        foreach {pin name reference} [list CLK clk $q A a $a] {
+            set early [expr {-($b_ramp / 2.0 + 2.0 * $reference + 2.0 * $b + 0.2 * $f)}]
+            lappend plan b_fall_${name}_$index [list b_fall_program $pin $corner $slew $b_slew] [list \
+                1 b_fall_${name}_1 SO 1 {} [list $early $works] \
+                0 b_fall_${name}_0 SO 0 {} [list $early $works]]
+        }
+    }
+
+    # two pulse widths in each deck
+    lappend plan \
+        clock_pulses [list pulse_program {CLK high CLK low} $corner $slew] [list \
+            CLK_high1 CLK_high1 Q 1 [dict get $references q_rise] [list $low [expr {3.0 * $q + 0.1}]] \
+            CLK_high0 CLK_high0 Q 0 [dict get $references q_fall] [list $low [expr {3.0 * $q + 0.1}]] \
+            CLK_low1 CLK_low1 Q 1 [dict get $references q_rise] [list $low [expr {3.0 * $q + 0.3 * $f}]] \
+            CLK_low0 CLK_low0 Q 0 [dict get $references q_fall] [list $low [expr {3.0 * $q + 0.3 * $f}]]] \
+        scan_pulses [list pulse_program {A high B high} $corner $slew] [list \
+            A_high1 A_high1 Q 1 [dict get $references a_rise] [list $low [expr {1.0 * $f}]] \
+            A_high0 A_high0 Q 0 [dict get $references a_fall] [list $low [expr {1.0 * $f}]] \
+            B_high1 B_high1 SO 1 [dict get $references b_rise] [list $low [expr {1.0 * $f}]] \
+            B_high0 B_high0 SO 0 [dict get $references b_fall] [list $low [expr {1.0 * $f}]]]
+
+    set groups {}
+    foreach {name build keys} $plan {
+        set brackets {}
+        set tests {}
+        foreach {key tag out level reference bracket} $keys {
+            dict set brackets $name,$key $bracket
+            dict set tests $name,$key [list $tag $out $level $reference]
+        }
+        lappend groups [dict create name $name brackets $brackets \
+            floor [string match *_pulses $name] \
+            reference [expr {[lsearch -exact -index 4 [lmap {k t o l r b} $keys {list $k $t $o $l $r}] {}] < 0}] \
+            make [list [namespace current]::scalar_job $kit $corner $netlist $cell \
+                [list [namespace current]::scalar_trials $build] $references] \
+            judge [list [namespace current]::scalar_worked $vdd $tests]]
+    }
+    set values [search $kit $folder $workers $groups tally scalars]
+
+    set table {}
+    dict for {key value} $values {
+        lassign [split $key ,] name part
+        dict set table $name $part $value
+    }
+    return $table
+}
+
+# The program builders take their trials by the part of the key after the
+# group's name.
+proc ::ovrgen::char::srdff::scalar_trials {build references trials} {
+    set parts {}
+    dict for {key value} $trials {
+        dict set parts [lindex [split $key ,] 1] $value
+    }
+    return [{*}$build $references $parts]
+}
+
+# The scan and retention constraints of one input pin: its pulse widths and
+# its scalar checks against A and CLK, where a pair of tests gives the
+# larger of the two.
+# the longer of a pulse's two widths, for capturing or writing a 1 and a 0
+proc ::ovrgen::char::srdff::pulse {scalars group name} {
+    return [::ovrgen::char::slowest [list [dict get $scalars $group ${name}1] \
+        [dict get $scalars $group ${name}0]] "$name pulse"]
+}
+
+proc ::ovrgen::char::srdff::b_slews {test_slews} {
+    variable scalar_slew
+    return [list $scalar_slew [lindex $test_slews end]]
+}
+
+proc ::ovrgen::char::srdff::scalar_lines {pin scalars b_slews} {
+    set number ::ovrgen::liberty::number
+    set larger {apply {{values} {::ovrgen::char::slowest [dict values $values] scalar}}}
+    set lines {}
+    switch -- $pin {
+        CLK {
+            lappend lines "      min_pulse_width_high : [$number [pulse $scalars clock_pulses CLK_high]];" \
+                "      min_pulse_width_low : [$number [pulse $scalars clock_pulses CLK_low]];"
+            return $lines
+        }
+        A {
+            return [list "      min_pulse_width_high : [$number [pulse $scalars scan_pulses A_high]];"]
+        }
+        B {
+            lappend lines "      min_pulse_width_high : [$number [pulse $scalars scan_pulses B_high]];"
+            set checks [list \
+                A hold_falling rise_constraint [{*}$larger [dict get $scalars b_after_a]] \
+                CLK hold_falling rise_constraint [{*}$larger [dict get $scalars b_after_clk]] \
+                A setup_rising fall_constraint [list [{*}$larger [dict get $scalars b_fall_a_0]] \
+                    [{*}$larger [dict get $scalars b_fall_a_1]]] \
+                CLK setup_rising fall_constraint [list [{*}$larger [dict get $scalars b_fall_clk_0]] \
+                    [{*}$larger [dict get $scalars b_fall_clk_1]]]]
+        }
+        SI {
+            set checks [list \
+                A setup_falling {rise_constraint fall_constraint} \
+                    [list [dict get $scalars si_setup rise] [dict get $scalars si_setup fall]] \
+                A hold_falling {rise_constraint fall_constraint} \
+                    [list [dict get $scalars si_hold rise] [dict get $scalars si_hold fall]]]
+        }
+        RESTORE {
+            set checks [list \
+                A non_seq_setup_rising rise_constraint [{*}$larger [dict get $scalars restore_setup]] \
+                A hold_falling fall_constraint [{*}$larger [dict get $scalars restore_hold]]]
+        }
+        default {
+            return {}
+        }
+    }
+    # B's checks against a rising CLK or A are tables over B's slew
+    foreach {related type groups values} $checks {
+        lappend lines "      timing () \{" "        related_pin : \"$related\";" "        timing_type : $type;"
+        if {$pin eq "B" && $type eq "setup_rising"} {
+            lappend lines [::ovrgen::liberty::table 8 $groups constraint_b $b_slews {} [list $values]]
+        } else {
+            foreach group $groups value $values {
+                lappend lines [::ovrgen::liberty::scalar 8 $group $value]
+            }
+        }
+        lappend lines "      \}"
+    }
     return $lines
 }

@@ -275,23 +275,26 @@ A run-equivalent is one instance simulated for up to 12 ns, so a deck of seven i
    * - Corner
      - Clock
      - Scan and transparent
-     - Setup and hold
+     - Setup and hold of D
+     - Scan and retention constraints
      - Total
      - Time
    * - typ_1p20V_25C
      - 56
      - 64
      - 72
-     - 192
-     - 46 s
+     - 54
+     - 246
+     - 65 s
    * - slow_1p08V_125C
-     - 63
+     - 56
      - 84
      - 72
-     - 219
-     - 47 s
+     - 65
+     - 277
+     - 62 s
 
-The six leakage states are operating points and are not counted. The budget is 280 per corner, and the scan and retention constraints, which are not characterised yet, must fit in the 61 that are left at slow_1p08V_125C. With 2 workers the run of both corners took 5 min 8 s on this machine (9 min 28 s of processor time), in a run of the same day before the windows at slow_1p08V_125C were trimmed from 229 run-equivalents to 219.
+The six leakage states are operating points and are not counted. The budget is 280 per corner. With 2 workers, an earlier run of the same day without the scan and retention constraints (192 and 229 run-equivalents) took 5 min 8 s on this machine, with 9 min 28 s of processor time.
 
 Grids and definitions
 ~~~~~~~~~~~~~~~~~~~~~
@@ -314,15 +317,15 @@ Delays are taken at 50 % of VDD and slews between 20 and 80 %, as in the kit's L
      - 0.001 to 0.02 (seven)
      - SI and RESTORE high
    * - A to Q
-     - 0.0186, 0.3294, 1.263
+     - 0.05, 0.3294, 1.263
      - the kit's seven
      - the slower of the scan and the restore path
    * - B to SO
-     - 0.0186, 0.3294, 1.263
+     - 0.05, 0.3294, 1.263
      - 0.001 to 0.02 (seven)
      - A low
    * - SI to Q, RESTORE to Q, while A is high
-     - 0.0186, 1.263
+     - 0.05, 1.263
      - 0.001, 0.039, 0.3
      - for RESTORE, the slower of its two edges
    * - setup and hold of D
@@ -369,7 +372,84 @@ Setup and hold of D at 0.0186 ns on both D and CLK:
 
 VDDR current per bit in sleep, from the characteriser's operating points with SO unloaded: 44.7 pA (saved 1) and 48.6 pA (saved 0) at typ_1p20V_25C, and 192 and 164 pA at slow_1p08V_125C. The retention bench, which loads SO with a second cell's SI, gives 44.9 and 50.2 pA at typ_1p20V_25C. The cell leaks 588 pW with VDD up at typ_1p20V_25C (542 to 636 pW over the stored states), against 721 pW for sg13g2_sdfrbpq_1 in the kit's Liberty. Pin capacitance at typ_1p20V_25C is 3.25 fF on CLK, 1.89 fF on D, 1.19 fF on SI, 1.93 fF on A, 1.37 fF on B and 8.08 fF on RESTORE.
 
-In ``signoff run signoff/ovrgen.toml`` of 23 December 2026, liberty and logic pass at both corners, logic on the vector sequence of the [[cell]] entry, which captures both values, shifts both through A and B, saves, loads the opposite value and restores both (R14). With that sequence signoff's arcs check simulates no constraints and leaves out the SI, RESTORE and CLK to SO arcs and the energy of CLK, A and B, so ``make check`` also runs signoff/arcs.toml, the same library without the sequence, with ``--only liberty,arcs``. Its run of the same day passed all 92 items, with the setup and hold of D working at their table values and disturbed 30 % short of them. tests/liberty.test checks the typical Liberty's clock to Q at 0.3294 ns and 64.8 fF against a second simulation with ngspice's default integration and a 2 ps step, in the functional side state: 447 and 476 ps in the table against 446 and 476 ps.
+In ``signoff run signoff/ovrgen.toml`` of 23 December 2026, liberty and logic pass at both corners, logic on the vector sequence of the [[cell]] entry, which captures both values, shifts both through A and B, saves, loads the opposite value and restores both (R14). With that sequence signoff's arcs check simulates no constraints and leaves out the SI, RESTORE and CLK to SO arcs and the energy of CLK, A and B, so ``make check`` also runs signoff/arcs.toml, the same library without the sequence, with ``--only liberty,arcs``. Its run of the same day passed all 104 items, with the setup and hold of D working at their table values and disturbed 30 % short of them. tests/liberty.test checks the typical Liberty's clock to Q at 0.3294 ns and 64.8 fF against a second simulation with ngspice's default integration and a 2 ps step, in the functional side state: 447 and 476 ps in the table against 446 and 476 ps.
+
+Scan and retention constraints
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A controller runs the save, sleep and restore sequence, and these checks let timing analysis protect it. Each is a scalar at 0.05 ns on both pins, the slew that signoff assumes for a scalar constraint, with 1 fF on Q and SO. B's setup to CLK and to A rising is a table over B's slew at 0.05 and 1.263 ns, the grid's slowest (R16). Each deck tests both values, and the larger of the two is published, except for SI, whose Liberty groups carry both edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Check
+     - Liberty
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - SI setup to A falling, SI rising / falling
+     - SI, setup_falling on A
+     - 601 / 505 ps
+     - 941 / 941 ps
+   * - SI hold after A falling, SI rising / falling
+     - SI, hold_falling on A
+     - -409 / -268 ps
+     - -636 / -410 ps
+   * - RESTORE rising ahead of A rising
+     - RESTORE, non_seq_setup_rising on A
+     - 88 ps
+     - 149 ps
+   * - RESTORE falling after A falling
+     - RESTORE, hold_falling on A
+     - -219 ps
+     - -330 ps
+   * - B rising after A falling (R8)
+     - B, hold_falling on A
+     - 350 ps
+     - 704 ps
+   * - B rising after CLK falling (R8)
+     - B, hold_falling on CLK
+     - -182 ps
+     - 284 ps
+   * - B falling ahead of CLK rising, B at 0.05 / 1.263 ns (R16)
+     - B, setup_rising on CLK
+     - -341 / -1014 ps
+     - -607 / -1302 ps
+   * - B falling ahead of A rising, B at 0.05 / 1.263 ns (R16)
+     - B, setup_rising on A
+     - -757 / -1124 ps
+     - -996 / -1488 ps
+   * - CLK high / low
+     - min_pulse_width_high / _low
+     - 124 / 233 ps
+     - 200 / 333 ps
+   * - A high
+     - min_pulse_width_high
+     - 316 ps
+     - 491 ps
+   * - B high
+     - min_pulse_width_high
+     - 544 ps
+     - 894 ps
+
+The tests are defined as follows:
+
+- A test whose output moves (SI and RESTORE setup, B after A and after CLK, the pulse widths) works when the output reaches its level, never moves back by a tenth of the swing, and comes no more than 1 % later than in the same deck at the bracket's working end, which runs first as a step of its own. A working end that does not work stops the characterisation.
+- SI's setup also needs the slave nodes s1 and s2 to be 30 % of the swing apart, the right way round, when A crosses. At the Q-based boundary (409 ps for SI falling at typ_1p20V_25C) the slave sits near its balance point after A falls, and a second simulation with another time step resolved it the other way 0.55 ns later.
+- A test whose output must stand (SI and RESTORE hold, B falling ahead of CLK and A) works when the output ends within 10 % of its level and never moves by half the swing, which is signoff's allowance for an output that should stand.
+- A pulse cannot be shorter than its two ramps, so a pulse width that works at every step is published as the shortest pulse tested. The CLK high pulse did so at both corners.
+- B rises after A falls at the end of a 0.5 ns A pulse, the bound of the write_margin rows, and after CLK falls at the end of a 0.5 ns CLK pulse.
+
+Negative separations mean that the second edge may come first. The negative figures for B falling ahead of CLK and A rising say that the latch survives a capture or a scan write that overlaps the end of the save, by the half-swing rule above. The controller's sequence keeps A and B apart and B low while CLK is high, as the architecture requires, and these figures are the margin behind it.
+
+These searches used 54 run-equivalents at typ_1p20V_25C and 65 at slow_1p08V_125C in the run of 23 December 2026 (table above).
+
+Checks of the constraints
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/arcs.toml simulates SI's setup and hold, RESTORE's hold and B's setup to CLK at 0.05 ns, and its run of 23 December 2026 passed all 104 items. It does not simulate non-sequential checks or pulse widths, nor B's checks against A and B after CLK, since the legal inputs never hold A and B high together. tests/timing.test is our own second simulation, with decks in tests/cases and the solver options of the characteriser. At both corners it runs SI's setup (SI falling), RESTORE's setup (a saved 1), B rising after A and B falling ahead of CLK (B at 0.05 ns) once at the published value, where the cell must work, and once 30 % short of it, where it must be disturbed. All eight pairs passed in the run of that day.
+
+tests/sta_chain.tcl runs OpenSTA on two ovr_srdff_1 in a scan chain with the typical Liberty and the controller's sequence of tests/cases/sta_chain.sdc, and tests/sta.test reads its report. The report shows the setup and hold of SI, the hold and setup of B against A and CLK, RESTORE's hold and non-sequential setup, and the worst pulse width (A high). With B rising 1 ns after A falls every check is met except RESTORE's non-sequential setup, which OpenSTA 3.1 sets against the A edge one period before RESTORE's launch, and with B rising 0.1 ns after A falls B's hold against A is violated.
 
 Rules for the parts not built yet
 ---------------------------------

@@ -5,7 +5,7 @@ The architecture was reviewed by reading before any design work, and its finding
 
 Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15.
 
-The state is that at the end of issue 9. The library holds ovr_srdff_1 alone, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays. The scan and retention constraints, the block, the latch fault and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
+The state is that at the end of issue 10. The library holds ovr_srdff_1 alone, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays. The Liberty files also carry the scan and retention constraints. The block, the latch fault and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The state is that at the end of issue 9. The library holds ovr_srdff_1 alone, as
      - Q lags the slave by about 1.3 ns into 0.3 pF at slow_1p08V_125C. A save from Q right after a minimum A pulse keeps the old bit or one chosen by mismatch.
      - serious
      - The latch write stacks are gated by the slave nodes s1 and s2. The minimum times from A falling and from CLK falling to B rising are characterised and published.
-     - The gating is in the schematic of ovr_srdff_1 (the stacks of B with s1 and with s2). The separations in Liberty and the datasheet, with a second simulation at the published value and 30 % short of it, are pending as ``plan:char:scan_retention_constraints`` and ``plan:char:second_simulation``.
+     - The gating is in the schematic of ovr_srdff_1 (the stacks of B with s1 and with s2). The times from A falling and from CLK falling to B rising are in both Liberty files as B's hold_falling on A and on CLK, from the characterisation of 23 December 2026 (350 and -182 ps at typ_1p20V_25C, 704 and 284 ps at slow_1p08V_125C). tests/timing.test ran B after A at both corners in a second simulation, which worked at the published value and was disturbed 30 % short of it, and tests/sta.test shows OpenSTA flagging a B that rises too soon after A. The datasheet is pending as ``plan:views:datasheet``.
    * - R9
      - The plan priced 1,600 runs at 1.5 s. One measured run took 2.4 s and a delay run holds seven instances, which gives about 72 minutes of CI on two cores.
      - serious
@@ -95,7 +95,7 @@ The state is that at the end of issue 9. The library holds ovr_srdff_1 alone, as
      - No minimum time from B falling to the next CLK or A rise is characterised, and B falling after CLK rises overwrites the saved bit.
      - serious
      - Both separations are characterised for both values at the slowest B slew and published in Liberty and the datasheet.
-     - The hazard holds for the corrected circuit. In benches/late_b.sp (``signoff sim signoff/ovrgen.toml late_b --schematic``) a B falling 0.5 ns after CLK rises overwrote a saved 1 at typ_1p20V_25C, while it survived at slow_1p08V_125C and with B crossing 50 % together with CLK. The separations are not characterised yet, pending as ``plan:char:scan_retention_constraints``.
+     - The hazard holds for the corrected circuit. In benches/late_b.sp (``signoff sim signoff/ovrgen.toml late_b --schematic``) a B falling 0.5 ns after CLK rises overwrote a saved 1 at typ_1p20V_25C, while it survived at slow_1p08V_125C and with B crossing 50 % together with CLK. Both separations are now in both Liberty files as B's setup_rising on CLK and on A, tables over B's slew at 0.05 and 1.263 ns with the larger of the two saved values, from the characterisation of 23 December 2026. signoff/arcs.toml simulated B against CLK at 0.05 ns at both corners in its run of that day, and tests/timing.test ran it at the published value and 30 % short of it.
    * - R17
      - A kit antenna diode on a net driven from VDDR that is high in sleep (SO with a saved 1, the buffered SLEEP) feeds the collapsed VDDV rail. The kit's CDL and SPICE netlists confirm it. sg13g2_antennanp holds a dantenna from VSS to A (0.78 by 0.78 um) and a dpantenna from A to VDD (1.05 by 1.34 um), whose P+ anode on A is forward biased into the VDDV well. It is the kit's only antenna cell.
      - serious

@@ -633,6 +633,67 @@ cq_2 q_2 0 0.01p}
         ::ovrgen::verilog::pin_capacitance [input char_cells.lib] sg13g2_inv_1 Y
     } -returnCodes error -match glob -result {*/tests/cases/char_cells.lib gives no capacitance for pin Y of sg13g2_inv_1}
 
+    # SCAN AND RETENTION CONSTRAINTS
+
+    test char-17.1 {interpolation inside a grid} -body {
+        ::ovrgen::char::srdff::interpolate {0.05 0.3 1.3} {1.0 2.0 4.0} 0.8
+    } -match near -result 3.0
+
+    test char-17.2 {interpolation outside a grid fails} -body {
+        ::ovrgen::char::srdff::interpolate {0.05 0.3} {1.0 2.0} 0.02
+    } -returnCodes error -result {0.02 lies outside the grid 0.05 0.3}
+
+    test char-17.3 {a standing output may move just under half its swing, not just over} -body {
+        list [::ovrgen::char::srdff::held {k_final 0.0 k_dip 0.599} k 0 $vdd] \
+            [::ovrgen::char::srdff::held {k_final 0.0 k_dip 0.601} k 0 $vdd] \
+            [::ovrgen::char::srdff::held {k_final 1.2 k_dip 0.601} k 1 $vdd] \
+            [::ovrgen::char::srdff::held {k_final 1.2 k_dip 0.599} k 1 $vdd]
+    } -result {1 0 1 0}
+
+    test char-17.4 {a standing output must end within 10 % of its level} -body {
+        list [::ovrgen::char::srdff::held {k_final 0.119 k_dip 0.2} k 0 $vdd] \
+            [::ovrgen::char::srdff::held {k_final 0.121 k_dip 0.2} k 0 $vdd]
+    } -result {1 0}
+
+    test char-17.5 {a missing final or dip is no pass} -body {
+        list [::ovrgen::char::srdff::held {k_dip 0.0} k 0 $vdd] \
+            [::ovrgen::char::srdff::held {k_final 0.0} k 0 $vdd]
+    } -result {0 0}
+
+    test char-17.6 {the slave nodes must be 30 % of the swing apart the right way round} -body {
+        list [::ovrgen::char::srdff::slave_done {t_slave 0.361} t 1 $vdd] \
+            [::ovrgen::char::srdff::slave_done {t_slave 0.359} t 1 $vdd] \
+            [::ovrgen::char::srdff::slave_done {t_slave -0.361} t 0 $vdd] \
+            [::ovrgen::char::srdff::slave_done {t_slave -0.359} t 0 $vdd] \
+            [::ovrgen::char::srdff::slave_done {t_slave 0.5} t 0 $vdd]
+    } -result {1 0 1 0 0}
+
+    proc scalar {figures reference} {
+        variable vdd
+        set tests {group,1 {x Q 1 0.2}}
+        ::ovrgen::char::srdff::scalar_worked $vdd $tests group,1 \
+            [dict create name step figures $figures] [dict create name step_0 figures $reference]
+    }
+
+    variable good {i0_x_q_delay 0.3e-9 i0_x_q_final 1.2 i0_x_q_dip 1.2}
+
+    test char-17.7 {a scalar test is judged against its own working end, in both orders} -body {
+        variable good
+        list [scalar [dict merge $good {i0_x_q_delay 0.3029e-9}] $good] \
+            [scalar [dict merge $good {i0_x_q_delay 0.3031e-9}] $good] \
+            [scalar $good [dict merge $good {i0_x_q_delay 0.2960e-9}]]
+    } -result {1 0 0}
+
+    test char-17.8 {a working end that does not work fails the search} -body {
+        variable good
+        scalar $good [dict merge $good {i0_x_q_final 0.0}]
+    } -returnCodes error -result {step_0: i0_x_q does not work at the bracket's working end}
+
+    test char-17.9 {the longer of a pulse's two widths, in both orders} -body {
+        list [::ovrgen::char::srdff::pulse {g {P1 0.3 P0 0.2}} g P] \
+            [::ovrgen::char::srdff::pulse {g {P1 0.2 P0 0.3}} g P]
+    } -result {0.3 0.3}
+
     cleanupTests
 }
 namespace delete ::char_test

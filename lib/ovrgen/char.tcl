@@ -382,7 +382,7 @@ proc ::ovrgen::char::summary {results} {
     set equivalents 0
     set ns 0.0
     set points 0
-    foreach kind {leakage clock scan constraints} {
+    foreach kind {leakage clock scan constraints scalars} {
         set count [expr {[dict exists $tally $kind,equivalents] ? [dict get $tally $kind,equivalents] : 0}]
         set simulated [expr {[dict exists $tally $kind,ns] ? [dict get $tally $kind,ns] : 0.0}]
         set decks [expr {[dict exists $tally $kind,decks] ? [dict get $tally $kind,decks] : 0}]

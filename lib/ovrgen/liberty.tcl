@@ -18,8 +18,15 @@ proc ::ovrgen::liberty::index {values} {
 }
 
 # rows is a list of rows, one per index_1 value, each with one value per
-# index_2 value
+# index_2 value; a table with no index_2 is one row over index_1
 proc ::ovrgen::liberty::table {indent name template index_1 index_2 rows} {
+    if {![llength $index_2]} {
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $index_1]} {
+            error "$name: a table over index_1 alone is one row of [llength $index_1] values"
+        }
+        set pad [string repeat " " $indent]
+        return "$pad$name ($template) \{\n$pad  index_1 ([index $index_1]);\n$pad  values ([index [lindex $rows 0]]);\n$pad\}"
+    }
     if {[llength $rows] != [llength $index_1]} {
         error "$name: [llength $rows] rows for [llength $index_1] index_1 values"
     }
@@ -30,7 +37,7 @@ proc ::ovrgen::liberty::table {indent name template index_1 index_2 rows} {
     }
     set texts {}
     foreach row $rows {
-        if {[llength $row] != max(1, [llength $index_2])} {
+        if {[llength $row] != [llength $index_2]} {
             error "$name: a row of [llength $row] values for [llength $index_2] index_2 values"
         }
         lappend texts [index $row]

@@ -1,0 +1,159 @@
+package require tcltest 2.5
+
+namespace eval ::timing_test {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases]
+    variable work [file join $root build tests timing]
+
+    lappend ::auto_path [file join $root lib]
+    package require ovrgen
+
+    file delete -force $work
+    file mkdir $work
+
+    variable corners {
+        typ_1p20V_25C {mos tt res typ cap typ temp 25 vdd 1.2}
+        slow_1p08V_125C {mos ss res wcs cap wcs temp 125 vdd 1.08}
+    }
+
+    # LIBERTY
+
+    # The values of one constraint group of a pin's timing group with the
+    # given related pin and timing type.
+    proc constraint {corner pin related type group} {
+        variable root
+        set text [::ovrgen::slurp [file join $root views lib ovrgen_$corner.lib]]
+        set start [string first "pin ($pin) \{" $text]
+        if {$start < 0} {
+            error "no pin $pin"
+        }
+        set end [string first "\n    \}" $text $start]
+        set block [string range $text $start $end]
+        foreach timing [lrange [split [string map [list "timing () \{" \x01] $block] \x01] 1 end] {
+            if {[string first "related_pin : \"$related\";" $timing] < 0
+                    || ![regexp "timing_type : $type;" $timing]} {
+                continue
+            }
+            set pattern [string map [list GROUP $group] {GROUP \([a-z0-9_]+\) \{[^\}]*?values \(([^)]*)\);}]
+            if {![regexp $pattern $timing -> values]} {
+                error "the $type check of $pin against $related has no $group"
+            }
+            return [lmap value [split [string map {\" ""} $values] ,] {string trim $value}]
+        }
+        error "pin $pin has no $type check against $related"
+    }
+
+    # SECOND SIMULATION
+
+    proc simulate {name corner source sep names optional} {
+        variable root
+        variable work
+        variable corners
+        set kit [::ovrgen::kit ihp-sg13g2]
+        set netlist [file join $root build extracted ovr_srdff_1.spice]
+        if {![file isfile $netlist]} {
+            error "no extracted netlist; make lib writes it"
+        }
+        set settings [dict get $corners $corner]
+        set models [file join $kit libs.tech ngspice models]
+        set text [::ovrgen::slurp $source]
+        set title [string range $text 0 [string first \n $text]]
+        set header [list \
+            ".lib [file join $models cornerMOSlv.lib] mos_[dict get $settings mos]" \
+            ".lib [file join $models cornerRES.lib] res_[dict get $settings res]" \
+            ".lib [file join $models cornerCAP.lib] cap_[dict get $settings cap]" \
+            ".temp [dict get $settings temp]" ".param vdd=[dict get $settings vdd]" \
+            ".param sep=[format %.6g $sep]n" ".include $netlist"]
+        set deck "$title[join $header \n]\n[string range $text [string length $title] end]"
+        set runs [::ovrgen::spice::pool $kit [file join $work $name] 1 \
+            [list [list $name $deck $names $optional]]]
+        return [dict get $runs $name]
+    }
+
+    # A delay test works when the output gets to its level no more than 1 %
+    # later than the reference instance and never moves back by a tenth of
+    # the swing. A standing output may move by half its swing.
+    proc moved {figures level vdd} {
+        if {![dict exists $figures test_ns]} {
+            return 0
+        }
+        set target [expr {$level ? $vdd : 0.0}]
+        foreach name {final extreme} {
+            if {abs([dict get $figures $name] - $target) > 0.1 * $vdd} {
+                return 0
+            }
+        }
+        return [expr {[dict get $figures test_ns] <= 1.01 * [dict get $figures ref_ns]}]
+    }
+
+    proc stood {figures vdd} {
+        expr {[dict get $figures final] < 0.1 * $vdd && [dict get $figures extreme] < 0.5 * $vdd
+            && [dict get $figures captured] > 0.9 * $vdd}
+    }
+
+    # The published value and 30 % short of it, which for a negative value
+    # lies further below zero.
+    proc short {value} {
+        expr {$value - 0.3 * abs($value)}
+    }
+
+    proc judge {name corner source value level kind} {
+        variable corners
+        variable cases
+        set vdd [dict get $corners $corner vdd]
+        set outcome {}
+        foreach sep [list $value [short $value]] {
+            if {$kind eq "moved"} {
+                set figures [simulate ${name}_[llength $outcome] $corner [file join $cases $source] $sep \
+                    {ref_ns final extreme} {test_ns}]
+                lappend outcome [moved $figures $level $vdd]
+            } else {
+                set figures [simulate ${name}_[llength $outcome] $corner [file join $cases $source] $sep \
+                    {captured final extreme} {}]
+                lappend outcome [stood $figures $vdd]
+            }
+        }
+        return $outcome
+    }
+
+    test timing-1.1 {the reader takes SI's setup against A falling} -body {
+        llength [constraint typ_1p20V_25C SI A setup_falling fall_constraint]
+    } -result 1
+
+    test timing-1.2 {the reader fails on a check that the Liberty lacks} -body {
+        constraint typ_1p20V_25C SI CLK setup_rising rise_constraint
+    } -returnCodes error -result {pin SI has no setup_rising check against CLK}
+
+    test timing-1.3 {30 % short of a negative separation lies further from zero} -body {
+        list [short 1.0] [short -1.0]
+    } -result {0.7 -1.3}
+
+    # Each check works at the published value (1) and is disturbed 30 %
+    # short of it (0).
+    foreach corner [dict keys $corners] number {2 3} {
+        test timing-$number.1 "SI setup to A falling at $corner" -body {
+            set value [constraint $corner SI A setup_falling fall_constraint]
+            judge si_setup_$corner $corner timing_si_setup.sp $value 0 moved
+        } -result {1 0}
+
+        test timing-$number.2 "RESTORE setup to A rising at $corner" -body {
+            set value [constraint $corner RESTORE A non_seq_setup_rising rise_constraint]
+            judge restore_setup_$corner $corner timing_restore_setup.sp $value 1 moved
+        } -result {1 0}
+
+        test timing-$number.3 "B rising after A falls at $corner" -body {
+            set value [constraint $corner B A hold_falling rise_constraint]
+            judge b_after_a_$corner $corner timing_b_after_a.sp $value 1 moved
+        } -result {1 0}
+
+        test timing-$number.4 "B falling ahead of CLK rising, B at 0.05 ns, at $corner" -body {
+            set value [lindex [constraint $corner B CLK setup_rising fall_constraint] 0]
+            judge b_fall_clk_$corner $corner timing_b_fall_clk.sp $value 0 stood
+        } -result {1 0}
+    }
+
+    cleanupTests
+}
+namespace delete ::timing_test
