@@ -141,28 +141,23 @@ proc ::ovrgen::char::srdff::scan_program {corner slew load so_load} {
     set_state program B 0 A 0 SI 0
     hold_for program $steady
 
-    measured program a_fall_scan A 1 $ramp {Q 0} $q
-    set_state program A 0 RESTORE 1
-    hold_for program $steady
-    measured program a_rise_restore A 1 $ramp {Q 1} $q
-    set_state program A 0 RESTORE 0 A 1
-    hold_for program $q
-    set_state program A 0
-    hold_for program $gap
-    measured program b_fall B 1 $ramp {SO 0} $so
-    set_state program B 0 SI 1
-    hold_for program $steady
-
-    measured program a_rise_scan A 1 $ramp {Q 1} $q
-    set_state program A 0 RESTORE 1
-    hold_for program $steady
-    measured program a_fall_restore A 1 $ramp {Q 0} $q
-    set_state program A 0 RESTORE 0 A 1
-    hold_for program $q
-    set_state program A 0
-    hold_for program $gap
-    measured program b_rise B 1 $ramp {SO 1} $so
-    set_state program B 0
+    foreach {level scan restore save} {0 fall rise fall 1 rise fall rise} {
+        measured program a_${scan}_scan A 1 $ramp [list Q $level] $q
+        set_state program A 0 RESTORE 1
+        hold_for program $steady
+        measured program a_${restore}_restore A 1 $ramp [list Q [expr {!$level}]] $q
+        set_state program A 0 RESTORE 0 A 1
+        hold_for program $q
+        set_state program A 0
+        hold_for program $gap
+        measured program b_$save B 1 $ramp [list SO $level] $so
+        if {$level} {
+            set_state program B 0
+        } else {
+            set_state program B 0 SI 1
+            hold_for program $steady
+        }
+    }
     return $program
 }
 
@@ -1233,45 +1228,26 @@ proc ::ovrgen::char::srdff::restore_hold_program {corner slew references trials}
     return $program
 }
 
-# B rising after A falls at the end of a short A pulse (R8): the save must
-# be as fast as that of a settled slave.
-proc ::ovrgen::char::srdff::b_after_a_program {corner slew references trials} {
+# B rising after A falls at the end of a short A pulse (pin A) or after CLK
+# falls at the end of a capture (pin CLK), both R8: the save must be as fast
+# as that of a settled slave.
+proc ::ovrgen::char::srdff::b_after_program {pin corner slew references trials} {
     variable pulse_a
-    set ramp [::ovrgen::char::ramp $slew]
-    set gap [pause $corner]
-    set program [begin $corner 0]
-    foreach {level edge} {1 rise 0 fall} {
-        set_state program SI $level
-        hold_for program [steady $corner]
-        set separation [dict get $trials $level]
-        set start [expr {[now $program] + $gap + max(0.0, -($separation + $pulse_a))}]
-        edge_at program A 1 $ramp $start
-        set crossing [expr {$start + $ramp / 2.0 + $pulse_a}]
-        edge_at program A 0 $ramp [expr {$crossing - $ramp / 2.0}]
-        trial program $corner b_after_a_$level B 1 $ramp SO $level [dict get $references b_$edge] \
-            [expr {$crossing + $separation - $ramp / 2.0}]
-        set_state program B 0
-        hold_for program $gap
-    }
-    return $program
-}
-
-# B rising after CLK falls at the end of a capture.
-proc ::ovrgen::char::srdff::b_after_clk_program {corner slew references trials} {
     variable pulse_clk
+    set pulse [expr {$pin eq "A" ? $pulse_a : $pulse_clk}]
     set ramp [::ovrgen::char::ramp $slew]
     set gap [pause $corner]
     set program [begin $corner 0]
     foreach {level edge} {1 rise 0 fall} {
-        set_state program D $level
+        set_state program [expr {$pin eq "A" ? "SI" : "D"}] $level
         hold_for program [steady $corner]
         set separation [dict get $trials $level]
-        set start [expr {[now $program] + $gap + max(0.0, -($separation + $pulse_clk))}]
-        edge_at program CLK 1 $ramp $start
-        set crossing [expr {$start + $ramp / 2.0 + $pulse_clk}]
-        edge_at program CLK 0 $ramp [expr {$crossing - $ramp / 2.0}]
-        trial program $corner b_after_clk_$level B 1 $ramp SO $level [dict get $references b_$edge] \
-            [expr {$crossing + $separation - $ramp / 2.0}]
+        set start [expr {[now $program] + $gap + max(0.0, -($separation + $pulse))}]
+        edge_at program $pin 1 $ramp $start
+        set crossing [expr {$start + $ramp / 2.0 + $pulse}]
+        edge_at program $pin 0 $ramp [expr {$crossing - $ramp / 2.0}]
+        trial program $corner b_after_[string tolower $pin]_$level B 1 $ramp SO $level \
+            [dict get $references b_$edge] [expr {$crossing + $separation - $ramp / 2.0}]
         set_state program B 0
         hold_for program $gap
     }
@@ -1471,10 +1447,10 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
         restore_hold [list restore_hold_program $corner $slew] [list \
             0 restore_hold_0 Q 0 {} [list [expr {-(2.0 * $a + 0.1)}] $a] \
             1 restore_hold_1 Q 1 {} [list [expr {-(2.0 * $a + 0.1)}] $a]] \
-        b_after_a [list b_after_a_program $corner $slew] [list \
+        b_after_a [list b_after_program A $corner $slew] [list \
             1 b_after_a_1 SO 1 [dict get $references b_rise] [list [expr {-$pulse_a}] [expr {$a + 0.3 * $f}]] \
             0 b_after_a_0 SO 0 [dict get $references b_fall] [list [expr {-$pulse_a}] [expr {$a + 0.3 * $f}]]] \
-        b_after_clk [list b_after_clk_program $corner $slew] [list \
+        b_after_clk [list b_after_program CLK $corner $slew] [list \
             1 b_after_clk_1 SO 1 [dict get $references b_rise] [list [expr {-($pulse_clk + $ramp)}] [expr {$q + 0.3 * $f}]] \
             0 b_after_clk_0 SO 0 [dict get $references b_fall] [list [expr {-($pulse_clk + $ramp)}] [expr {$q + 0.3 * $f}]]]]
 
