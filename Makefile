@@ -53,11 +53,13 @@ test:
 # The vector sequence in signoff/ovrgen.toml keeps signoff from simulating
 # constraints and some arcs, so a second configuration without it runs the
 # Liberty checks again.
-signoff: netlist layout lib
+signoff: netlist layout
 	signoff run signoff/arcs.toml --only liberty,arcs
 	signoff run signoff/ovrgen.toml
 
-check: netlist layout lib inputs rows test signoff
+# checks the Liberty and Verilog that make built last, so that CI, which
+# runs make first, characterises once
+check: netlist layout inputs rows test signoff
 
 clean:
 	rm -rf $(BUILD)

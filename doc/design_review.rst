@@ -60,7 +60,7 @@ The state is that at the end of issue 10. The library holds ovr_srdff_1 alone, a
      - The plan priced 1,600 runs at 1.5 s. One measured run took 2.4 s and a delay run holds seven instances, which gives about 72 minutes of CI on two cores.
      - serious
      - The budget is counted in run-equivalents, at most 280 per sequential cell and corner. One extracted run is timed first, and every ngspice run has step limits and a watchdog that fails it.
-     - ``bin/ovrgen char`` prints its run-equivalents by kind. Its run of 23 December 2026 used 192 at typ_1p20V_25C and 219 at slow_1p08V_125C, and one extracted transient was timed first (design notes, Characterisation and views). Every deck stops after 400,000 time points and then fails. With 2 workers both corners took about 5 minutes on this machine.
+     - ``bin/ovrgen char`` prints its run-equivalents by kind. Its run of 23 December 2026 used 192 at typ_1p20V_25C and 219 at slow_1p08V_125C, and one extracted transient was timed first (design notes, Characterisation and views). Every deck stops after 400,000 time points and then fails. On two cores (taskset) of this machine, .ci/run took 19 min 10 s on 23 December 2026 with the characterisation run twice, once by make and once by make check, which now checks what make built instead.
    * - R10
      - Four fault copies that each re-run the characteriser cost 40 to 64 minutes.
      - serious

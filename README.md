@@ -10,7 +10,7 @@ On a fresh machine, from the repository root:
 
 ```
 make          # netlists, lays out and characterises every cell into build/ (GDS, LEF, Liberty, Verilog)
-make check    # tests, structural checks and signoff run
+make check    # tests, structural checks and signoff run, on what make built
 make views    # copies the built Liberty and Verilog over the committed ones in views/
 make picture  # a PNG of each cell's layout in build/picture/, drawn by KLayout (not in make check)
 ```
