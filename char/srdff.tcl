@@ -324,12 +324,7 @@ proc ::ovrgen::char::srdff::leakage_job {name kit corner netlist cell main saved
     lappend lines ".nodeset v(x0.s1)=$s1 v(x0.s2)=$s2 v(x0.r)=$r v(x0.r_n)=$r_n"
     set vectors {leak_vdd i(vvdd_0) leak_vddr i(vvddr_0) level_q v(q_0) level_so v(so_0)}
     set deck [::ovrgen::char::operating_point "$name, $cell at $corner" $kit $corner $netlist \
-        $lines {}]
-    set control {}
-    foreach {variable vector} $vectors {
-        lappend control "let $variable = $vector" "print $variable"
-    }
-    set deck [string map [list "\nop\n" "\nop\n[join $control \n]\n"] $deck]
+        $lines $vectors]
     return [dict create job [list $name $deck [dict keys $vectors]] instances 0 stop 0]
 }
 

@@ -349,7 +349,7 @@ The Verilog model is topologies/srdff.v under the cell's name with a specify blo
 Results
 ~~~~~~~
 
-Setup and hold of D at 0.0186 ns on both D and CLK:
+Setup and hold of D at 0.0186 ns on both D and CLK, from the characterisation of 23 December 2026 (``make views``):
 
 .. list-table::
    :header-rows: 1
@@ -370,14 +370,14 @@ Setup and hold of D at 0.0186 ns on both D and CLK:
      - 27 ps
      - 68 ps
 
-VDDR current per bit in sleep, from the characteriser's operating points with SO unloaded: 44.7 pA (saved 1) and 48.6 pA (saved 0) at typ_1p20V_25C, and 192 and 164 pA at slow_1p08V_125C. The retention bench, which loads SO with a second cell's SI, gives 44.9 and 50.2 pA at typ_1p20V_25C. The cell leaks 588 pW with VDD up at typ_1p20V_25C (542 to 636 pW over the stored states), against 721 pW for sg13g2_sdfrbpq_1 in the kit's Liberty. Pin capacitance at typ_1p20V_25C is 3.25 fF on CLK, 1.89 fF on D, 1.19 fF on SI, 1.93 fF on A, 1.37 fF on B and 8.08 fF on RESTORE.
+VDDR current per bit in sleep, from the characteriser's operating points in the same run, with SO unloaded: 44.7 pA (saved 1) and 48.6 pA (saved 0) at typ_1p20V_25C, and 192 and 164 pA at slow_1p08V_125C. The retention bench, which loads SO with a second cell's SI, gives 44.9 and 50.2 pA at typ_1p20V_25C in ``signoff run signoff/ovrgen.toml`` of the same day. The cell leaks 588 pW with VDD up at typ_1p20V_25C (542 to 636 pW over the stored states) in that characterisation, against 721 pW for sg13g2_sdfrbpq_1 in the kit's Liberty. Pin capacitance at typ_1p20V_25C in the same run is 3.25 fF on CLK, 1.89 fF on D, 1.19 fF on SI, 1.93 fF on A, 1.37 fF on B and 8.08 fF on RESTORE.
 
 In ``signoff run signoff/ovrgen.toml`` of 23 December 2026, liberty and logic pass at both corners, logic on the vector sequence of the [[cell]] entry, which captures both values, shifts both through A and B, saves, loads the opposite value and restores both (R14). With that sequence signoff's arcs check simulates no constraints and leaves out the SI, RESTORE and CLK to SO arcs and the energy of CLK, A and B, so ``make check`` also runs signoff/arcs.toml, the same library without the sequence, with ``--only liberty,arcs``. Its run of the same day passed all 104 items, with the setup and hold of D working at their table values and disturbed 30 % short of them. tests/liberty.test checks the typical Liberty's clock to Q at 0.3294 ns and 64.8 fF against a second simulation with ngspice's default integration and a 2 ps step, in the functional side state: 447 and 476 ps in the table against 446 and 476 ps.
 
 Scan and retention constraints
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A controller runs the save, sleep and restore sequence, and these checks let timing analysis protect it. Each is a scalar at 0.05 ns on both pins, the slew that signoff assumes for a scalar constraint, with 1 fF on Q and SO. B's setup to CLK and to A rising is a table over B's slew at 0.05 and 1.263 ns, the grid's slowest (R16). Each deck tests both values, and the larger of the two is published, except for SI, whose Liberty groups carry both edges.
+A controller runs the save, sleep and restore sequence, and these checks let timing analysis protect it. Each is a scalar at 0.05 ns on both pins, the slew that signoff assumes for a scalar constraint, with 1 fF on Q and SO. B's setup to CLK and to A rising is a table over B's slew at 0.05 and 1.263 ns, the grid's slowest (R16). Each deck tests both values, and the larger of the two is published, except for SI, whose Liberty groups carry both edges. The table gives the figures of the characterisation of 23 December 2026 (``make views``).
 
 .. list-table::
    :header-rows: 1

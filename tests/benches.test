@@ -50,36 +50,8 @@ namespace eval ::benches_test {
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
-    # Measures that print a position after the value (at=, targ=, from=) keep
-    # it on the same line, so the rest of a line must be such pairs.
     proc figures {text names} {
-        variable number
-        set printed {}
-        foreach line [split $text \n] {
-            if {[regexp {Error|failed} $line]} {
-                error "ngspice reported \"[string trim $line]\""
-            }
-            if {[regexp {^\s*(\w+)\s*=(.*)$} $line -> name value]} {
-                dict lappend printed $name [string trim $value]
-            }
-        }
-
-        set found {}
-        foreach name $names {
-            if {![dict exists $printed $name]} {
-                error "$name was not printed"
-            }
-            set values [dict get $printed $name]
-            if {[llength $values] > 1} {
-                error "$name was printed [llength $values] times"
-            }
-            set value [lindex $values 0]
-            if {![regexp "^($number)((?:\\s+\[a-z\]+=\\s*$number)*)\$" $value -> figure]} {
-                error "$name = \"$value\" is not a number"
-            }
-            dict set found $name $figure
-        }
-        return $found
+        ::ovrgen::spice::figures $text $names
     }
 
     # RUNNING NGSPICE
@@ -220,7 +192,7 @@ namespace eval ::benches_test {
 
     test benches-1.1 {a clean log gives the figures asked for} -body {
         saved benches_clean.log {rise_ps fall_ps rise}
-    } -result {rise_ps 2.05169e+02 fall_ps 1.91579e+02 rise 2.051688e-10}
+    } -result {rise_ps 205.169 fall_ps 191.579 rise 2.051688e-10}
 
     test benches-1.2 {a failed measure fails the whole log} -body {
         saved benches_failed_measure.log rise_ps

@@ -198,13 +198,15 @@ proc ::ovrgen::char::deck {title kit corner netlist body stop step} {
 }
 
 # Operating points for leakage, one deck per state, with the storage nodes
-# set by nodeset.
-proc ::ovrgen::char::operating_point {title kit corner netlist body names} {
+# set by nodeset in the body.
+proc ::ovrgen::char::operating_point {title kit corner netlist body vectors} {
     set vdd [dict get [corner $corner] vdd]
     set lines [list "* $title" {*}[models $kit $corner] ".param vdd=$vdd" ".include $netlist" {*}$body]
     lappend lines ".control" "op"
-    foreach name $names {
-        lappend lines "print $name"
+
+    # vectors maps a name to what it prints, so that the name is a plain word
+    foreach {name vector} $vectors {
+        lappend lines "let $name = $vector" "print $name"
     }
     lappend lines "quit" ".endc" ".end"
     return "[join $lines \n]\n"

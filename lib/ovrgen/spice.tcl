@@ -87,7 +87,7 @@ proc ::ovrgen::spice::pool {kit folder workers jobs {ngspice ngspice}} {
             set free [lassign $free place]
             set rest [lassign [dict get $state waiting] job]
             dict set state waiting $rest
-            start $place $job $ngspice
+            start $kit $place $job $ngspice
         }
         if {![dict size [dict get $state running]]} {
             break
@@ -106,13 +106,14 @@ proc ::ovrgen::spice::pool {kit folder workers jobs {ngspice ngspice}} {
     return [dict get $state results]
 }
 
-proc ::ovrgen::spice::start {place job ngspice} {
+proc ::ovrgen::spice::start {kit place job ngspice} {
     variable state
     lassign $job name deck names optional
     set channel [open [file join $place $name.sp] w]
     puts -nonewline $channel $deck
     close $channel
-    set command [list env -C $place PDK=ihp-sg13g2 $ngspice -b $name.sp 2>@1]
+    # the kit's start-up file finds its models through $PDK_ROOT/$PDK
+    set command [list env -C $place PDK=[file tail $kit] $ngspice -b $name.sp 2>@1]
     set channel [open |$command r]
     set ::ovrgen::spice::output($channel) ""
     fconfigure $channel -blocking 0
