@@ -194,6 +194,20 @@ usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
         list {*}[ovrgen $copy netlist --build $build unbound_cell] [results $build]
     } -result {1 {ovrgen: netlist of topology unbound holds an unresolved value: "XMN_a Y G VSS VSS sg13_lv_nmos w=0.5u l=?"} {}}
 
+    test ovrgen-5.17 {a feed-through mark other than true or false fails} -body {
+        set copy [sandbox feedthrough_garbled {feedthrough_cell feedthrough_cell.sch} \
+            {feedthrough.sch topology_feedthrough.sch feedthrough.sym topology_feedthrough_garbled.sym}]
+        set build [file join $copy build]
+        list {*}[ovrgen $copy netlist --build $build feedthrough_cell] [results $build]
+    } -result {1 {ovrgen: topologies/feedthrough.sym: pin VDD has feedthrough=yes, not true or false} {}}
+
+    test ovrgen-5.18 {a feed-through input fails} -body {
+        set copy [sandbox feedthrough_input {feedthrough_cell feedthrough_cell.sch} \
+            {feedthrough.sch topology_feedthrough.sch feedthrough.sym topology_feedthrough_input.sym}]
+        set build [file join $copy build]
+        list {*}[ovrgen $copy netlist --build $build feedthrough_cell] [results $build]
+    } -result {1 {ovrgen: topologies/feedthrough.sym: feed-through pin A has dir=in, not inout} {}}
+
     test ovrgen-5.2 {a symbol that xschem cannot find fails} -body {
         set copy [sandbox missing_symbol {missing_symbol_cell missing_symbol_cell.sch} \
             {missing_symbol.sch topology_missing_symbol.sch missing_symbol.sym topology_missing_symbol.sym}]
@@ -209,7 +223,7 @@ usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
         list {*}[ovrgen $copy netlist --build $build good bad] [results $build]
     } -result {1 {ovrgen: cells/bad.sch lacks parameter wn_so of topology srdff} {}}
 
-    variable topology {name t pins {A Y VSS}}
+    variable topology {name t pins {A Y VSS} feedthroughs {}}
 
     proc check {text} {
         variable topology
@@ -258,6 +272,20 @@ usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
     test ovrgen-5.13 {a port that reaches no device fails} -body {
         check ".subckt t A Y VSS\nXM1 Y Y VSS VSS sg13_lv_nmos w=0.42u\n.ends\n"
     } -result {OVRGEN {netlist of topology t: pin A reaches no device}}
+
+    test ovrgen-5.15 {a feed-through pin that reaches no device passes} -body {
+        set topology {name t pins {A Y VDD VSS} feedthroughs VDD}
+        check ".subckt t A Y VDD VSS\nXM1 Y A VSS VSS sg13_lv_nmos w=0.42u\n.ends\n"
+    } -cleanup {
+        set topology {name t pins {A Y VSS} feedthroughs {}}
+    } -result {ok {{XM1 Y A VSS VSS sg13_lv_nmos w=0.42u}}}
+
+    test ovrgen-5.16 {a feed-through pin that reaches a device fails} -body {
+        set topology {name t pins {A Y VDD VSS} feedthroughs VDD}
+        check ".subckt t A Y VDD VSS\nXM1 Y A VSS VSS sg13_lv_nmos w=0.42u\nXM2 Y A VDD VDD sg13_lv_pmos w=0.42u\n.ends\n"
+    } -cleanup {
+        set topology {name t pins {A Y VSS} feedthroughs {}}
+    } -result {OVRGEN {netlist of topology t: feed-through pin VDD reaches a device}}
 
     test ovrgen-5.14 {two devices of one name fail} -body {
         check ".subckt t A Y VSS\nXM1 Y A VSS VSS sg13_lv_nmos w=0.42u\nXM1 Y A VSS VSS sg13_lv_nmos w=0.42u\n.ends\n"

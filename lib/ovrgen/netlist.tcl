@@ -183,8 +183,13 @@ proc ::ovrgen::netlister::devices {text topology} {
             dict set used $node 1
         }
     }
+    set feedthroughs [dict get $topology feedthroughs]
     foreach pin $pins {
-        if {![dict exists $used $pin]} {
+        if {$pin in $feedthroughs} {
+            if {[dict exists $used $pin]} {
+                ::ovrgen::fail "netlist of topology $name: feed-through pin $pin reaches a device"
+            }
+        } elseif {![dict exists $used $pin]} {
             ::ovrgen::fail "netlist of topology $name: pin $pin reaches no device"
         }
     }

@@ -58,8 +58,17 @@ proc ::ovrgen::topology {root name} {
         dict set directions $pin $direction
     }
 
+    if {[catch {xschem::feedthroughs $records} feedthroughs]} {
+        fail "$shown: $feedthroughs"
+    }
+    foreach pin $feedthroughs {
+        if {[dict get $directions $pin] ne "inout"} {
+            fail "$shown: feed-through pin $pin has dir=[dict get $directions $pin], not inout"
+        }
+    }
+
     return [dict create name $name symbol $symbol schematic $schematic pins $pins \
-        directions $directions params $params]
+        directions $directions feedthroughs $feedthroughs params $params]
 }
 
 # PARAMETER VALUES

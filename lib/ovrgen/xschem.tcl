@@ -158,3 +158,25 @@ proc ::ovrgen::xschem::pins {records} {
     }
     return $pins
 }
+
+# Pins marked feedthrough=true, such as a rail that crosses a cell whose
+# devices all run from another supply.
+proc ::ovrgen::xschem::feedthroughs {records} {
+    set pins {}
+    foreach record $records {
+        if {[lindex $record 0] eq "B" && [lindex $record 1] == 5} {
+            set attributes [attributes [lindex $record 6]]
+            if {![dict exists $attributes feedthrough]} {
+                continue
+            }
+            set value [dict get $attributes feedthrough]
+            if {$value ni {true false}} {
+                error "pin [dict get $attributes name] has feedthrough=$value, not true or false"
+            }
+            if {$value} {
+                lappend pins [dict get $attributes name]
+            }
+        }
+    }
+    return $pins
+}
