@@ -34,11 +34,11 @@ inputs: netlist
 	$(OVRGEN) check --build $(BUILD) $(CELLS)
 
 # the kit's DRC deck on two rows of each cell, abutted across VSS with
-# their VDDR tracks strapped (finding R1), and on the header over the
-# flip-flop
+# their VDDR tracks strapped (finding R1), and on the header and the
+# buffer over the flip-flop
 rows: layout
 	$(OVRGEN) rows --build $(BUILD) $(CELLS)
-	$(if $(filter ovr_srdff_1,$(CELLS)),$(if $(filter ovr_hdr_4,$(CELLS)),$(OVRGEN) rows --build $(BUILD) --below ovr_srdff_1 ovr_hdr_4))
+	$(if $(filter ovr_srdff_1,$(CELLS)),$(foreach upper,$(filter ovr_hdr_4 ovr_aonbuf_1,$(CELLS)),$(OVRGEN) rows --build $(BUILD) --below ovr_srdff_1 $(upper) &&) true)
 
 # one PNG per cell, drawn by KLayout with the kit's layer colours
 picture: layout
