@@ -16,11 +16,14 @@ ovr_srdff_1 save, sleep, wake and restore of both values
 * microseconds to settle, and the standby current with them.
 
 * SUPPLIES
-* The cell, its scan neighbour and the header each have their own VDDR
-* source, so that the cell's standby current is read alone.
+* The cell, its scan neighbour, the header and each always-on buffer have
+* their own VDDR source, so that the cell's standby current is read alone.
 vvddr vddr 0 {vdd}
 vvddr_next vddr_next 0 {vdd}
 vvddr_header vddr_header 0 {vdd}
+vvddr_buffer_b vddr_buffer_b 0 {vdd}
+vvddr_buffer_restore vddr_buffer_restore 0 {vdd}
+vvddr_buffer_sleep vddr_buffer_sleep 0 {vdd}
 
 * HEADER AND DOMAIN LOAD
 * The rest of the switched domain is the load that one ovr_hdr_4 is rated
@@ -30,7 +33,7 @@ cdomain vddv 0 1.8p
 rdomain vddv 0 98.6meg
 
 * INPUTS
-vsleep sleep 0 pwl(0 0
+vsleep sleep_in 0 pwl(0 0
 + {sleep_on} 0 {sleep_on+ramp} {vdd} {sleep_off} {vdd} {sleep_off+ramp} 0
 + {run2+sleep_on} 0 {run2+sleep_on+ramp} {vdd} {run2+sleep_off} {vdd} {run2+sleep_off+ramp} 0)
 vclk clk 0 pwl(0 0
@@ -41,7 +44,7 @@ vclk clk 0 pwl(0 0
 vd d 0 pwl(0 {vdd}
 + 4.5n {vdd} {4.5n+ramp} 0
 + {run2+4.5n} 0 {run2+4.5n+ramp} {vdd})
-vb b 0 pwl(0 0
+vb b_in 0 pwl(0 0
 + 3n 0 {3n+ramp} {vdd} 4n {vdd} {4n+ramp} 0
 + {run2+3n} 0 {run2+3n+ramp} {vdd} {run2+4n} {vdd} {run2+4n+ramp} 0)
 vsi si 0 pwl(0 0
@@ -51,9 +54,15 @@ va a 0 pwl(0 0
 + {wake+10n} 0 {wake+10n+ramp} {vdd} {wake+11n} {vdd} {wake+11n+ramp} 0
 + {run2+wake+2n} 0 {run2+wake+2n+ramp} {vdd} {run2+wake+3n} {vdd} {run2+wake+3n+ramp} 0
 + {run2+wake+10n} 0 {run2+wake+10n+ramp} {vdd} {run2+wake+11n} {vdd} {run2+wake+11n+ramp} 0)
-vrestore restore 0 pwl(0 0
+vrestore restore_in 0 pwl(0 0
 + {wake+8n} 0 {wake+8n+ramp} {vdd} {wake+13n} {vdd} {wake+13n+ramp} 0
 + {run2+wake+8n} 0 {run2+wake+8n+ramp} {vdd} {run2+wake+13n} {vdd} {run2+wake+13n+ramp} 0)
+
+* ALWAYS-ON BUFFERS
+* VDD of each buffer is the switched rail, as in a row of the gated block.
+xbuffer_b b_in b vddv vddr_buffer_b 0 ovr_aonbuf_1
+xbuffer_restore restore_in restore vddv vddr_buffer_restore 0 ovr_aonbuf_1
+xbuffer_sleep sleep_in sleep vddv vddr_buffer_sleep 0 ovr_aonbuf_1
 
 * CELL AND SCAN NEIGHBOUR
 * The neighbour's SI is the cell's SO and its VDD is the same switched rail.
@@ -94,6 +103,19 @@ cq q 0 8.6f   $ three sg13g2_inv_1 inputs
 * One header serves 16 bits.
 .meas tran standby_saved1_shared_pa param='standby_saved1_pa+header_off_saved1_pa/16'
 .meas tran standby_saved0_shared_pa param='standby_saved0_pa+header_off_saved0_pa/16'
+
+* The B and RESTORE buffers hold a low input through sleep and the SLEEP
+* buffer a high one.
+.meas tran buffer_b1 avg i(vvddr_buffer_b) from={sleep_off-1u} to={sleep_off-1n}
+.meas tran buffer_restore1 avg i(vvddr_buffer_restore) from={sleep_off-1u} to={sleep_off-1n}
+.meas tran buffer_sleep1 avg i(vvddr_buffer_sleep) from={sleep_off-1u} to={sleep_off-1n}
+.meas tran buffer_b0 avg i(vvddr_buffer_b) from={run2+sleep_off-1u} to={run2+sleep_off-1n}
+.meas tran buffer_restore0 avg i(vvddr_buffer_restore) from={run2+sleep_off-1u} to={run2+sleep_off-1n}
+.meas tran buffer_sleep0 avg i(vvddr_buffer_sleep) from={run2+sleep_off-1u} to={run2+sleep_off-1n}
+.meas tran buffer_low_pa param='-(buffer_b1+buffer_restore1)/2*1e12'
+.meas tran buffer_high_pa param='-buffer_sleep1*1e12'
+.meas tran buffer_low_pa param='-(buffer_b0+buffer_restore0)/2*1e12'
+.meas tran buffer_high_pa param='-buffer_sleep0*1e12'
 
 * WAKE, SCAN WRITE OF THE OPPOSITE VALUE, RESTORE
 .meas tran vddv_woken_frac find par('v(vddv)/vdd') at={wake}

@@ -61,7 +61,7 @@ namespace eval ::benches_test {
             variable root
             variable work
             set build [file join $work build]
-            set cells {ovr_srdff_1 ovr_hdr_4}
+            set cells {ovr_srdff_1 ovr_hdr_4 ovr_aonbuf_1}
             exec [file join $root bin ovrgen] netlist --build $build {*}$cells 2>@1
             lmap cell $cells {file join $build netlist $cell.spice}
         }
