@@ -3,9 +3,10 @@ ovr_aonbuf_1 and sg13g2_buf_1, each driving the B net of an eight-bit scan chain
 .param ramp=0.125n   $ rail to rail, 0.1 ns from 10 to 90 %
 
 * B NET OF THE CHAIN
-* 60 um of Metal2 at the ihp-sg13g2 platform values of OpenROAD-flow-scripts
-* (2.53519 ohm and 0.169121 fF per um), in eight segments of 7.5 um with one
-* B pin at the end of each. CLK, A and RESTORE are held low.
+* 60 um of Metal2 at the set_layer_rc values of the ihp-sg13g2 platform in
+* OpenROAD-flow-scripts (2.53519 ohm and 0.169121 fF per um), split into
+* eight segments of 7.5 um with one B pin at the end of each. CLK, A and
+* RESTORE are held low.
 .param segment_r={7.5*2.53519}
 .param segment_c={7.5*0.169121e-15}
 .subckt chain_b b vdd vss
