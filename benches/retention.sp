@@ -77,11 +77,14 @@ cq q 0 8.6f   $ three sg13g2_inv_1 inputs
 .tran 10p {2*run2} 0 10n
 
 * CAPTURE AND LOAD
+* SO is read 1 ns after the B source falls, because at slow_1p08V_125C a 0
+* saved over a 1 takes SO to 10 % of VDD only 1.2 ns after the buffered B
+* rises. The D edge at 4.5 ns does not reach the slave while CLK is low.
 .meas tran capture1_q_frac find par('v(q)/vdd') at=2.9n
-.meas tran save1_so_frac find par('v(so)/vdd') at=4.4n
+.meas tran save1_so_frac find par('v(so)/vdd') at=5n
 .meas tran load0_q_frac find par('abs(v(q))/vdd') at=9n
 .meas tran capture0_q_frac find par('abs(v(q))/vdd') at={run2+2.9n}
-.meas tran save0_so_frac find par('abs(v(so))/vdd') at={run2+4.4n}
+.meas tran save0_so_frac find par('abs(v(so))/vdd') at={run2+5n}
 .meas tran load1_q_frac find par('v(q)/vdd') at={run2+9n}
 
 * SLEEP
