@@ -57,20 +57,12 @@ proc ::ovrgen::char::hdr::transient_job {kit corner netlist cell} {
 # SLEEP high and the rail held at 0 V.
 proc ::ovrgen::char::hdr::leakage_job {kit corner netlist cell state} {
     variable ports
-    set vdd [dict get [::ovrgen::char::corner $corner] vdd]
     if {$state eq "on"} {
-        set timeline [::ovrgen::char::timeline {SLEEP 0}]
-        set rails {VDD open}
-        set vectors {leak_vddr i(vvddr_0) level_vdd v(vdd_0)}
-    } else {
-        set timeline [::ovrgen::char::timeline {SLEEP 1}]
-        set rails {VDD 0}
-        set vectors {leak_vddr i(vvddr_0) leak_vdd i(vvdd_0)}
+        return [::ovrgen::char::leakage_job leak_on $kit $corner $netlist $cell $ports {SLEEP 0} {} \
+            {VDD open} {} {leak_vddr i(vvddr_0) level_vdd v(vdd_0)}]
     }
-    set lines [::ovrgen::char::instance 0 $cell $ports $timeline {} $vdd $rails]
-    set deck [::ovrgen::char::operating_point "leak_$state, $cell at $corner" $kit $corner $netlist \
-        $lines $vectors]
-    return [dict create job [list leak_$state $deck [dict keys $vectors]] instances 0 stop 0]
+    return [::ovrgen::char::leakage_job leak_off $kit $corner $netlist $cell $ports {SLEEP 1} {} \
+        {VDD 0} {} {leak_vddr i(vvddr_0) leak_vdd i(vvdd_0)}]
 }
 
 proc ::ovrgen::char::hdr::characterise {root kit build cell corner workers} {
@@ -162,30 +154,22 @@ proc ::ovrgen::char::hdr::pin_figures {run vdd leakage} {
 # LIBERTY
 
 proc ::ovrgen::char::hdr::liberty {results area} {
-    set number ::ovrgen::liberty::number
     set leakage [dict get $results leakage]
     set pins [dict get $results pins]
-    set rise [dict get $pins rise_capacitance]
-    set fall [dict get $pins fall_capacitance]
-    set lines {}
-    lappend lines "  cell ([dict get $results cell]) \{" "    area : [$number $area];" \
-        "    switch_cell_type : coarse_grain;" \
-        "    cell_leakage_power : [$number [dict get $leakage mean_pw]];"
+    set lines [::ovrgen::liberty::cell_head [dict get $results cell] $area {{switch_cell_type : coarse_grain;}} \
+        [dict get $leakage mean_pw]]
     foreach {when state} {!SLEEP on SLEEP off} {
-        lappend lines "    leakage_power () \{" "      when : \"$when\";" \
-            "      value : [$number [dict get $leakage ${state}_pw]];" "    \}"
+        lappend lines {*}[::ovrgen::liberty::leakage_group $when [dict get $leakage ${state}_pw]]
     }
-    lappend lines "    pg_pin (VDDR) \{" "      voltage_name : VDDR;" "      pg_type : primary_power;" "    \}" \
-        "    pg_pin (VDD) \{" "      voltage_name : VDD;" "      pg_type : internal_power;" \
-        "      direction : output;" "      switch_function : \"SLEEP\";" "      pg_function : \"VDDR\";" "    \}" \
-        "    pg_pin (VSS) \{" "      voltage_name : VSS;" "      pg_type : primary_ground;" "    \}"
+    lappend lines {*}[::ovrgen::liberty::pg_pin VDDR primary_power] \
+        {*}[::ovrgen::liberty::pg_pin VDD internal_power \
+            {{direction : output;} {switch_function : "SLEEP";} {pg_function : "VDDR";}}] \
+        {*}[::ovrgen::liberty::pg_pin VSS primary_ground]
     lappend lines "    pin (SLEEP) \{" "      direction : input;" "      switch_pin : true;" \
         "      related_power_pin : \"VDDR\";" "      related_ground_pin : \"VSS\";" \
-        "      capacitance : [$number [expr {($rise + $fall) / 2.0}]];" \
-        "      rise_capacitance : [$number $rise];" "      fall_capacitance : [$number $fall];" \
-        "      internal_power () \{" "        related_pg_pin : \"VDDR\";" \
-        [::ovrgen::liberty::scalar 8 rise_power [dict get $pins rise_energy]] \
-        [::ovrgen::liberty::scalar 8 fall_power [dict get $pins fall_energy]] "      \}" "    \}" "  \}"
+        {*}[::ovrgen::liberty::capacitance [dict get $pins rise_capacitance] [dict get $pins fall_capacitance]] \
+        {*}[::ovrgen::liberty::input_power VDDR [dict get $pins rise_energy] [dict get $pins fall_energy]] \
+        "    \}" "  \}"
     return [list {} [join $lines \n]]
 }
 

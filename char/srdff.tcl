@@ -1,4 +1,6 @@
 namespace eval ::ovrgen::char::srdff {
+    namespace import ::ovrgen::program::*
+
     variable ports {CLK D SI A B RESTORE Q SO VDD VDDR VSS}
 
     # GRIDS (ns, pF)
@@ -13,13 +15,9 @@ namespace eval ::ovrgen::char::srdff {
     # SO drives a scan neighbour's SI and its wire, no more (R24)
     variable so_loads {0.001 0.0025 0.005 0.0075 0.01 0.015 0.02}
 
-    variable steps 4
-    variable pushout 0.01       ;# clock to Q push-out that counts as disturbed
+    variable steps 4            ;# bisection steps of every search
 
-    # WINDOWS
-    # An output settles within (base + per_pf * load) * stretch ns after its
-    # input edge; the slow corner takes longer.
-    variable fast 0.02
+    # WINDOWS (ns, ns/pF)
     variable stretch {typ_1p20V_25C 1.0 slow_1p08V_125C 1.7}
     variable clock_window {0.3 7.5}       ;# CLK to Q
     variable latch_window {1.1 40.0}      ;# CLK to SO through the open latch
@@ -27,76 +25,24 @@ namespace eval ::ovrgen::char::srdff {
     variable save_window {0.8 40.0}       ;# B to SO
 }
 
-proc ::ovrgen::char::srdff::factor {corner} {
-    variable stretch
-    if {![dict exists $stretch $corner]} {
-        error "no windows for corner $corner"
-    }
-    return [dict get $stretch $corner]
-}
-
 proc ::ovrgen::char::srdff::settle {corner which load} {
-    lassign [set ::ovrgen::char::srdff::${which}_window] base per_pf
-    return [expr {[factor $corner] * ($base + $per_pf * $load)}]
+    variable stretch
+    return [::ovrgen::char::settle $stretch $corner [set [namespace current]::${which}_window] $load]
 }
 
 proc ::ovrgen::char::srdff::pause {corner} {
-    return [expr {0.1 * [factor $corner]}]
+    variable stretch
+    return [::ovrgen::char::pause $stretch $corner]
 }
 
 # time for the local inverters of SI and RESTORE to settle before a
 # measured edge, so that every side input is static as in a timing model
 proc ::ovrgen::char::srdff::steady {corner} {
-    return [expr {0.4 * [factor $corner]}]
+    variable stretch
+    return [expr {0.4 * [::ovrgen::char::factor $stretch $corner]}]
 }
 
 # PROGRAMS
-
-# A program is a timeline with its measured events. An event is
-# {tag pin level out out_level start end}; out is empty where no output moves.
-proc ::ovrgen::char::srdff::program {levels} {
-    return [dict create timeline [::ovrgen::char::timeline $levels] events {} checks {}]
-}
-
-proc ::ovrgen::char::srdff::set_state {programVar args} {
-    upvar 1 $programVar program
-    variable fast
-    set timeline [dict get $program timeline]
-    foreach {pin level} $args {
-        ::ovrgen::char::edge timeline $pin $level $fast
-    }
-    dict set program timeline $timeline
-}
-
-proc ::ovrgen::char::srdff::hold_for {programVar ns} {
-    upvar 1 $programVar program
-    set timeline [dict get $program timeline]
-    ::ovrgen::char::wait timeline $ns
-    dict set program timeline $timeline
-}
-
-# One measured edge of pin, starting now or at start, with the outputs that
-# it moves ({out level ...}) and the window after the ramp.
-proc ::ovrgen::char::srdff::measured {programVar tag pin level ramp outs window {start ""}} {
-    upvar 1 $programVar program
-    set timeline [dict get $program timeline]
-    if {$start eq ""} {
-        set start [::ovrgen::char::now $timeline]
-    }
-    ::ovrgen::char::edge_at timeline $pin $level $ramp $start
-    set end [expr {$start + $ramp + $window}]
-    if {$end > [::ovrgen::char::now $timeline]} {
-        ::ovrgen::char::wait timeline [expr {$end - [::ovrgen::char::now $timeline]}]
-    }
-    dict set program timeline $timeline
-    if {![llength $outs]} {
-        dict lappend program events [list $tag $pin $level {} {} $start $end]
-    }
-    foreach {out out_level} $outs {
-        dict lappend program events [list ${tag}_[string tolower $out] $pin $level $out $out_level $start $end]
-    }
-    return $end
-}
 
 # Start-up common to every program: A high with SI low writes 0 into the
 # slave at the operating point and B copies it into the latch; B then falls
@@ -191,7 +137,7 @@ proc ::ovrgen::char::srdff::quiet_program {corner slew} {
     set ramp [::ovrgen::char::ramp $slew]
     set window [expr {3 * [pause $corner]}]
     set program [start $corner 0]
-    set from [::ovrgen::char::now [dict get $program timeline]]
+    set from [now $program]
     foreach {pin} {D CLK SI RESTORE B A} {
         set name [string tolower $pin]
         measured program ${name}_rise $pin 1 $ramp {} $window
@@ -201,7 +147,7 @@ proc ::ovrgen::char::srdff::quiet_program {corner slew} {
         }
         measured program ${name}_fall $pin 0 $ramp {} $window
     }
-    dict set program checks [list $from [::ovrgen::char::now [dict get $program timeline]]]
+    dict set program checks [list $from [now $program]]
     return $program
 }
 
@@ -240,7 +186,7 @@ proc ::ovrgen::char::srdff::constraint_program {corner kind d_slew clk_slew rise
                 hold_for program [expr {3 * $gap}]
             }
         }
-        set now [::ovrgen::char::now [dict get $program timeline]]
+        set now [now $program]
         if {$kind eq "setup"} {
             set crossing [expr {$now + $gap + max($separation + $d_ramp / 2.0, $clk_ramp / 2.0)}]
             set d_start [expr {$crossing - $separation - $d_ramp / 2.0}]
@@ -250,60 +196,12 @@ proc ::ovrgen::char::srdff::constraint_program {corner kind d_slew clk_slew rise
             set d_start [expr {$crossing + $separation - $d_ramp / 2.0}]
             set d_level [expr {!$level}]
         }
-        set timeline [dict get $program timeline]
-        ::ovrgen::char::edge_at timeline D $d_level $d_ramp $d_start
-        dict set program timeline $timeline
+        edge_at program D $d_level $d_ramp $d_start
         set window [expr {max($clk_ramp + $q, $d_start + $d_ramp + $q - ($crossing - $clk_ramp / 2.0))}]
         measured program $tag CLK 1 $clk_ramp [list Q $level] [expr {$window - $clk_ramp}] \
             [expr {$crossing - $clk_ramp / 2.0}]
     }
     return $program
-}
-
-# DECKS
-
-proc ::ovrgen::char::srdff::body {cell programs corner q_loads so_loads} {
-    variable ports
-    set vdd [dict get [::ovrgen::char::corner $corner] vdd]
-    set lines {}
-    set names {}
-    set windows {}
-    set stop 0.0
-    set index 0
-    foreach program $programs q_load $q_loads so_load $so_loads {
-        set timeline [dict get $program timeline]
-        lappend lines {*}[::ovrgen::char::instance $index $cell $ports $timeline \
-            [list Q $q_load SO $so_load] $vdd]
-        foreach event [dict get $program events] {
-            lassign $event tag pin level out out_level start end
-            set tag i${index}_$tag
-            lassign [::ovrgen::char::event $tag $index $pin $level $out $out_level $start $end $vdd] \
-                more found
-            lappend lines {*}$more
-            lappend names {*}$found
-            dict set windows $tag [list $start $end]
-        }
-        set stop [expr {max($stop, [::ovrgen::char::now $timeline])}]
-        incr index
-    }
-    return [list $lines $names [expr {$stop + 0.05}] $windows]
-}
-
-proc ::ovrgen::char::srdff::job {name kit corner netlist cell programs q_loads so_loads {extra {}}} {
-    lassign [body $cell $programs $corner $q_loads $so_loads] lines names stop windows
-    lassign $extra more more_names optional
-    lappend lines {*}$more
-    lappend names {*}$more_names
-    set required {}
-    foreach figure $names {
-        if {$figure ni $optional} {
-            lappend required $figure
-        }
-    }
-    set names $required
-    set deck [::ovrgen::char::deck "$name, $cell at $corner" $kit $corner $netlist $lines $stop 0.01]
-    return [dict create job [list $name $deck $names $optional] instances [llength $programs] \
-        stop $stop windows $windows]
 }
 
 # LEAKAGE
@@ -313,19 +211,12 @@ proc ::ovrgen::char::srdff::job {name kit corner netlist cell programs q_loads s
 proc ::ovrgen::char::srdff::leakage_job {name kit corner netlist cell main saved vdd_on} {
     variable ports
     set vdd [dict get [::ovrgen::char::corner $corner] vdd]
-    set timeline [::ovrgen::char::timeline {CLK 0 D 0 SI 0 A 0 B 0 RESTORE 0}]
-    set rails [list VDD [expr {$vdd_on ? $vdd : 0}]]
-    set lines [::ovrgen::char::instance 0 $cell $ports $timeline {Q 0.001 SO 0.001} $vdd $rails]
     set one [expr {$vdd_on ? $vdd : 0}]
-    set s1 [expr {$main ? $one : 0}]
-    set s2 [expr {$main ? 0 : $one}]
-    set r [expr {$saved ? $vdd : 0}]
-    set r_n [expr {$saved ? 0 : $vdd}]
-    lappend lines ".nodeset v(x0.s1)=$s1 v(x0.s2)=$s2 v(x0.r)=$r v(x0.r_n)=$r_n"
-    set vectors {leak_vdd i(vvdd_0) leak_vddr i(vvddr_0) level_q v(q_0) level_so v(so_0)}
-    set deck [::ovrgen::char::operating_point "$name, $cell at $corner" $kit $corner $netlist \
-        $lines $vectors]
-    return [dict create job [list $name $deck [dict keys $vectors]] instances 0 stop 0]
+    set nodes [list x0.s1 [expr {$main ? $one : 0}] x0.s2 [expr {$main ? 0 : $one}] \
+        x0.r [expr {$saved ? $vdd : 0}] x0.r_n [expr {$saved ? 0 : $vdd}]]
+    return [::ovrgen::char::leakage_job $name $kit $corner $netlist $cell $ports \
+        {CLK 0 D 0 SI 0 A 0 B 0 RESTORE 0} {Q 0.001 SO 0.001} [list VDD $one] $nodes \
+        {leak_vdd i(vvdd_0) leak_vddr i(vvddr_0) level_q v(q_0) level_so v(so_0)}]
 }
 
 # BISECTION
@@ -342,84 +233,11 @@ proc ::ovrgen::char::srdff::bracket {kind reference d_ramp clk_ramp} {
         [expr {$reference + 0.5 * $d_ramp}]]
 }
 
-# Four-step searches for many points at once: every step runs one deck per
-# group, which tests the middle of each of its keys' brackets. make builds
-# the deck from the step's name and the trial of each key, and judge tells
-# from the run whether the cell worked at a key's trial.
-proc ::ovrgen::char::srdff::search {kit folder workers groups tallyVar kind} {
-    upvar 1 $tallyVar tally
-    variable steps
-    set points {}
-    foreach group $groups {
-        set floor [expr {[dict exists $group floor] && [dict get $group floor]}]
-        dict for {key bracket} [dict get $group brackets] {
-            dict set points $key [dict create bracket $bracket outcomes {} floor $floor]
-        }
-    }
-
-    # A group that judges its delays against its own working ends runs
-    # them first, as step 0.
-    set references {}
-    set jobs {}
-    foreach group $groups {
-        if {[dict exists $group reference] && [dict get $group reference]} {
-            set trials {}
-            dict for {key bracket} [dict get $group brackets] {
-                dict set trials $key [lindex $bracket 1]
-            }
-            lappend jobs [{*}[dict get $group make] [dict get $group name]_0 $trials]
-        }
-    }
-    if {[llength $jobs]} {
-        set references [::ovrgen::char::batch $kit $folder $workers $jobs tally $kind]
-    }
-
-    for {set step 1} {$step <= $steps} {incr step} {
-        set jobs {}
-        foreach group $groups {
-            set trials {}
-            foreach key [dict keys [dict get $group brackets]] {
-                dict set trials $key [::ovrgen::char::middle [dict get $points $key bracket]]
-            }
-            lappend jobs [{*}[dict get $group make] [dict get $group name]_$step $trials]
-        }
-        set runs [::ovrgen::char::batch $kit $folder $workers $jobs tally $kind]
-
-        foreach group $groups {
-            set run [dict get $runs [dict get $group name]_$step]
-            set reference {}
-            if {[dict exists $references [dict get $group name]_0]} {
-                set reference [dict get $references [dict get $group name]_0]
-            }
-            foreach key [dict keys [dict get $group brackets]] {
-                set works [{*}[dict get $group judge] $key $run $reference]
-                set point [dict get $points $key]
-                dict set point bracket [::ovrgen::char::narrow [dict get $point bracket] $works]
-                dict lappend point outcomes $works
-                dict set points $key $point
-            }
-        }
-    }
-
-    # A pulse cannot be shorter than its two ramps, so a pulse width whose
-    # failing end is that floor may work at every step and is then the
-    # shortest pulse tested.
-    set values {}
-    dict for {key point} $points {
-        if {[dict get $point floor] && [lsearch -exact [dict get $point outcomes] 0] < 0} {
-            dict set values $key [lindex [dict get $point bracket] 1]
-            continue
-        }
-        dict set values $key [::ovrgen::char::settled [dict get $point bracket] \
-            [dict get $point outcomes] $key]
-    }
-    return $values
-}
-
 proc ::ovrgen::char::srdff::constraints {kit folder workers corner netlist cell clock vdd tallyVar} {
     upvar 1 $tallyVar tally
     variable slews
     variable constraint_slews
+    variable steps
 
     set groups {}
     foreach d_slew $constraint_slews d_index [::ovrgen::char::indices $constraint_slews] {
@@ -445,7 +263,7 @@ proc ::ovrgen::char::srdff::constraints {kit folder workers corner netlist cell 
             }
         }
     }
-    set values [search $kit $folder $workers $groups tally constraints]
+    set values [::ovrgen::char::search $kit $folder $workers $groups $steps tally constraints]
 
     set table {}
     dict for {key value} $values {
@@ -458,7 +276,7 @@ proc ::ovrgen::char::srdff::constraints {kit folder workers corner netlist cell 
 proc ::ovrgen::char::srdff::constraint_worked {kind vdd references key run reference_run} {
     set edge [lindex [split $key ,] 1]
     set edge [string trim $edge]
-    return [worked [dict get $run figures] i0_${kind}_${edge}_q [expr {$edge eq "rise"}] \
+    return [::ovrgen::char::worked [dict get $run figures] i0_${kind}_${edge}_q [expr {$edge eq "rise"}] \
         $vdd [dict get $references $edge delay]]
 }
 
@@ -466,6 +284,7 @@ proc ::ovrgen::char::srdff::constraint_worked {kind vdd references key run refer
 # fall bracket. The delay and slew may be missing when the cell is disturbed;
 # the dip measure reads the output after it should have settled.
 proc ::ovrgen::char::srdff::constraint_job {kit corner netlist cell kind d_slew clk_slew references name trials} {
+    variable ports
     set settle 0.0
     dict for {edge reference} $references {
         set settle [expr {max($settle, 2.0 * [dict get $reference delay] + 3.0 * [dict get $reference slew])}]
@@ -480,34 +299,12 @@ proc ::ovrgen::char::srdff::constraint_job {kit corner netlist cell kind d_slew 
         lassign $event tag pin level out out_level start end
         set reference [dict get $references $edge]
         set from [expr {$start + $clk_ramp / 2.0 + 1.5 * [dict get $reference delay] + 2.0 * [dict get $reference slew]}]
-        set extreme [expr {$out_level ? "min" : "max"}]
-        lappend lines ".meas tran i0_${tag}_dip $extreme v(q_0) from=[format %.6gn $from] to=[format %.6gn $end]"
+        lappend lines [::ovrgen::char::dip i0_${tag}_dip q_0 $out_level $from $end]
         lappend names i0_${tag}_dip
         lappend optional i0_${tag}_delay i0_${tag}_slew
     }
-    return [job $name $kit $corner $netlist $cell [list $program] {0.001} {0.001} \
-        [list $lines $names $optional]]
-}
-
-# Whether a constraint test worked: the output reached its level within the
-# window, never left it afterwards, and came no later than the reference
-# clock to Q delay (ns) allows.
-proc ::ovrgen::char::srdff::worked {figures tag level vdd reference {pushout ""}} {
-    if {$pushout eq ""} {
-        set pushout [set [namespace current]::pushout]
-    }
-    foreach suffix {delay final dip} {
-        if {![dict exists $figures ${tag}_$suffix]} {
-            return 0
-        }
-    }
-    set target [expr {$level ? $vdd : 0.0}]
-    foreach suffix {final dip} {
-        if {abs([dict get $figures ${tag}_$suffix] - $target) > 0.1 * $vdd} {
-            return 0
-        }
-    }
-    return [expr {[dict get $figures ${tag}_delay] * 1e9 <= $reference * (1.0 + $pushout)}]
+    return [::ovrgen::char::job $name $kit $corner $netlist $cell $ports [list $program] \
+        {{Q 0.001 SO 0.001}} [list $lines $names $optional]]
 }
 
 proc ::ovrgen::char::srdff::characterise {root kit build cell corner workers} {
@@ -539,26 +336,27 @@ proc ::ovrgen::char::srdff::characterise {root kit build cell corner workers} {
     set leakage [::ovrgen::char::batch $kit $folder $workers $jobs tally leakage]
 
     set jobs {}
+    set outputs [lmap load $loads so_load $so_loads {list Q $load SO $so_load}]
     foreach slew $slews index [::ovrgen::char::indices $slews] {
         set programs {}
         foreach load $loads so_load $so_loads {
             lappend programs [clock_program $corner $slew $load $so_load]
         }
-        lappend jobs [job clock_$index $kit $corner $netlist $cell $programs $loads $so_loads]
+        lappend jobs [::ovrgen::char::job clock_$index $kit $corner $netlist $cell $ports $programs $outputs]
     }
     set clock [::ovrgen::char::batch $kit $folder $workers $jobs tally clock]
 
     set jobs {}
     foreach slew $test_slews index [::ovrgen::char::indices $test_slews] {
         foreach load $loads so_load $so_loads load_index [::ovrgen::char::indices $loads] {
-            lappend jobs [job scan_${index}_$load_index $kit $corner $netlist $cell \
-                [list [scan_program $corner $slew $load $so_load]] [list $load] [list $so_load]]
+            lappend jobs [::ovrgen::char::job scan_${index}_$load_index $kit $corner $netlist $cell $ports \
+                [list [scan_program $corner $slew $load $so_load]] [list [list Q $load SO $so_load]]]
         }
     }
     foreach slew $transparent_slews index [::ovrgen::char::indices $transparent_slews] {
         foreach load $transparent_loads load_index [::ovrgen::char::indices $transparent_loads] {
-            lappend jobs [job transparent_${index}_$load_index $kit $corner $netlist $cell \
-                [list [transparent_program $corner $slew $load]] [list $load] {0.001}]
+            lappend jobs [::ovrgen::char::job transparent_${index}_$load_index $kit $corner $netlist $cell \
+                $ports [list [transparent_program $corner $slew $load]] [list [list Q $load SO 0.001]]]
         }
     }
     set quiet [quiet_program $corner $quiet_slew]
@@ -567,12 +365,14 @@ proc ::ovrgen::char::srdff::characterise {root kit build cell corner workers} {
     foreach output {q so} {
         lappend checks ".meas tran quiet_$output max v(${output}_0) from=[format %.6gn $from] to=[format %.6gn $to]"
     }
-    lappend jobs [job quiet $kit $corner $netlist $cell [list $quiet] {0.001} {0.001} \
-        [list $checks {quiet_q quiet_so}]]
+    lappend jobs [::ovrgen::char::job quiet $kit $corner $netlist $cell $ports [list $quiet] \
+        {{Q 0.001 SO 0.001}} [list $checks {quiet_q quiet_so}]]
     set scan [::ovrgen::char::batch $kit $folder $workers $jobs tally scan]
 
     dict set results leakage [leakage_figures $leakage $vdd]
-    dict set results clock [clock_figures $clock $corner $vdd [dict get $results leakage]]
+    dict set results clock [::ovrgen::char::grid_figures $clock clock $slews $outputs \
+        {q_rise clk_rise Q 1 vdd so_rise clk_rise SO 1 vddr q_fall clk_fall Q 0 vdd so_fall clk_fall SO 0 vddr} \
+        $vdd [dict get $results leakage]]
     dict set results scan [scan_figures $scan $corner $vdd [dict get $results leakage]]
     dict set results transparent [transparent_figures $scan $corner $vdd [dict get $results leakage]]
     dict set results pins [pin_figures [dict get $scan quiet] $vdd [dict get $results leakage]]
@@ -590,14 +390,6 @@ proc ::ovrgen::char::srdff::characterise {root kit build cell corner workers} {
     return $results
 }
 
-proc ::ovrgen::char::indices {list} {
-    set indices {}
-    for {set index 0} {$index < [llength $list]} {incr index} {
-        lappend indices $index
-    }
-    return $indices
-}
-
 # FIGURES
 # Delays and slews are kept in ns, energy in pJ, capacitance in pF, leakage
 # in pW and sleep current in pA.
@@ -613,60 +405,15 @@ proc ::ovrgen::char::srdff::leakage_figures {runs vdd} {
         if {abs($so - $saved * $vdd) > 0.1 * $vdd || ($vdd_on && abs($q - $main * $vdd) > 0.1 * $vdd)} {
             error "$name: the operating point holds Q at [format %.3f $q] V and SO at [format %.3f $so] V, not the state asked for"
         }
-        set vdd_pw [expr {-[dict get $figures leak_vdd] * ($vdd_on ? $vdd : 0.0) * 1e12}]
-        set vddr_pw [expr {-[dict get $figures leak_vddr] * $vdd * 1e12}]
+        set power [::ovrgen::char::leakage_power $figures $vdd [expr {$vdd_on ? $vdd : 0.0}]]
         if {$vdd_on} {
-            dict set states $main$saved [dict create vdd_pw $vdd_pw vddr_pw $vddr_pw \
-                total_pw [expr {$vdd_pw + $vddr_pw}]]
+            dict set states $main$saved $power
         } else {
             dict set sleep $saved [dict create vddr_pa [expr {-[dict get $figures leak_vddr] * 1e12}] \
-                vddr_pw $vddr_pw]
+                vddr_pw [dict get $power vddr_pw]]
         }
     }
-    set totals [lmap state [dict keys $states] {dict get $states $state total_pw}]
-    return [dict create states $states sleep $sleep \
-        mean_pw [::ovrgen::char::mean $totals leakage] \
-        mean_vdd_pw [::ovrgen::char::mean [lmap state [dict keys $states] {dict get $states $state vdd_pw}] leakage] \
-        mean_vddr_pw [::ovrgen::char::mean [lmap state [dict keys $states] {dict get $states $state vddr_pw}] leakage]]
-}
-
-# One measured edge: delay, slew and internal energy from the given supplies.
-proc ::ovrgen::char::srdff::edge_figures {run tag level vdd leakage supplies load} {
-    set figures [dict get $run figures]
-    if {[catch {::ovrgen::char::settled_output $figures $tag $level $vdd} message]} {
-        error "[dict get $run name]: $message"
-    }
-    lassign [dict get $run windows $tag] start end
-    set leak 0.0
-    foreach supply $supplies {
-        set leak [expr {$leak + [dict get $leakage mean_${supply}_pw]}]
-    }
-    set energy [::ovrgen::char::internal_energy $figures $tag $supplies $vdd $leak \
-        [expr {$end - $start}] $load $level]
-    return [dict create delay [expr {[dict get $figures ${tag}_delay] * 1e9}] \
-        slew [expr {[dict get $figures ${tag}_slew] * 1e9}] energy $energy]
-}
-
-proc ::ovrgen::char::srdff::clock_figures {runs corner vdd leakage} {
-    variable slews
-    variable loads
-    variable so_loads
-    set table {}
-    foreach slew_index [::ovrgen::char::indices $slews] {
-        set run [dict get $runs clock_$slew_index]
-        foreach load_index [::ovrgen::char::indices $loads] {
-            set load [lindex $loads $load_index]
-            set so_load [lindex $so_loads $load_index]
-            foreach {edge level} {rise 1 fall 0} {
-                set tag i${load_index}_clk_$edge
-                dict set table $slew_index $load_index q_$edge \
-                    [edge_figures $run ${tag}_q $level $vdd $leakage vdd $load]
-                dict set table $slew_index $load_index so_$edge \
-                    [edge_figures $run ${tag}_so $level $vdd $leakage vddr $so_load]
-            }
-        }
-    }
-    return $table
+    return [dict merge [dict create states $states sleep $sleep] [::ovrgen::char::mean_leakage $states]]
 }
 
 # A to Q is the slower of the scan and the restore path, for each edge.
@@ -684,13 +431,13 @@ proc ::ovrgen::char::srdff::scan_figures {runs corner vdd leakage} {
                 set level [string match *_rise $arc]
                 set found {}
                 foreach tag $tags {
-                    lappend found [edge_figures $run i0_$tag $level $vdd $leakage vdd $load]
+                    lappend found [::ovrgen::char::edge_figures $run i0_$tag $level $vdd $leakage vdd $load]
                 }
-                dict set table $slew_index $load_index $arc [worst $found $arc]
+                dict set table $slew_index $load_index $arc [::ovrgen::char::worst $found $arc]
             }
             foreach {arc level} {b_rise 1 b_fall 0} {
                 dict set table $slew_index $load_index $arc \
-                    [edge_figures $run i0_${arc}_so $level $vdd $leakage vddr $so_load]
+                    [::ovrgen::char::edge_figures $run i0_${arc}_so $level $vdd $leakage vddr $so_load]
             }
         }
     }
@@ -713,22 +460,13 @@ proc ::ovrgen::char::srdff::transparent_figures {runs corner vdd leakage} {
                 set level [string match *_rise $arc]
                 set found {}
                 foreach tag $tags {
-                    lappend found [edge_figures $run i0_$tag $level $vdd $leakage vdd $load]
+                    lappend found [::ovrgen::char::edge_figures $run i0_$tag $level $vdd $leakage vdd $load]
                 }
-                dict set table $slew_index $load_index $arc [worst $found $arc]
+                dict set table $slew_index $load_index $arc [::ovrgen::char::worst $found $arc]
             }
         }
     }
     return $table
-}
-
-# the greatest delay, slew and energy among the given edges
-proc ::ovrgen::char::srdff::worst {edges what} {
-    set worst {}
-    foreach key {delay slew energy} {
-        dict set worst $key [::ovrgen::char::slowest [lmap edge $edges {dict get $edge $key}] "$what $key"]
-    }
-    return $worst
 }
 
 proc ::ovrgen::char::srdff::pin_figures {run vdd leakage} {
@@ -790,40 +528,29 @@ proc ::ovrgen::char::srdff::liberty {results area} {
     set transparent_loads [dict get $results transparent_loads]
     set constraint_slews [dict get $results constraint_slews]
 
-    set delay {input_net_transition total_output_net_capacitance}
-    set power {input_transition_time total_output_net_capacitance}
-    set templates [list \
-        lu_table_template delay_7x7 $delay [list $slews $loads] \
-        power_lut_template energy_7x7 $power [list $slews $loads] \
-        lu_table_template delay_7x7_so $delay [list $slews $so_loads] \
-        power_lut_template energy_7x7_so $power [list $slews $so_loads] \
-        lu_table_template delay_3x7 $delay [list $test_slews $loads] \
-        power_lut_template energy_3x7 $power [list $test_slews $loads] \
-        lu_table_template delay_3x7_so $delay [list $test_slews $so_loads] \
-        power_lut_template energy_3x7_so $power [list $test_slews $so_loads] \
-        lu_table_template delay_2x3 $delay [list $transparent_slews $transparent_loads] \
-        power_lut_template energy_2x3 $power [list $transparent_slews $transparent_loads] \
-        lu_table_template constraint_3x3 {constrained_pin_transition related_pin_transition} \
+    set templates [concat \
+        [::ovrgen::liberty::lookup_templates 7x7 $slews $loads] \
+        [::ovrgen::liberty::lookup_templates 7x7_so $slews $so_loads] \
+        [::ovrgen::liberty::lookup_templates 3x7 $test_slews $loads] \
+        [::ovrgen::liberty::lookup_templates 3x7_so $test_slews $so_loads] \
+        [::ovrgen::liberty::lookup_templates 2x3 $transparent_slews $transparent_loads] \
+        [list lu_table_template constraint_3x3 {constrained_pin_transition related_pin_transition} \
             [list $constraint_slews $constraint_slews] \
-        lu_table_template constraint_b constrained_pin_transition [list [b_slews $test_slews]]]
+        lu_table_template constraint_b constrained_pin_transition [list [b_slews $test_slews]]]]
 
     set leakage [dict get $results leakage]
-    set lines {}
-    lappend lines "  cell ($cell) \{" "    area : [::ovrgen::liberty::number $area];" \
-        "    retention_cell : \"ovr_srdff\";" \
-        "    cell_leakage_power : [::ovrgen::liberty::number [dict get $leakage mean_pw]];"
+    set lines [::ovrgen::liberty::cell_head $cell $area {{retention_cell : "ovr_srdff";}} \
+        [dict get $leakage mean_pw]]
     dict for {state figures} [dict get $leakage states] {
         lassign [split $state {}] main saved
-        set when "!CLK & !D & !SI & !A & !B & !RESTORE & [expr {$main ? "" : "!"}]Q & [expr {$saved ? "" : "!"}]SO"
-        lappend lines "    leakage_power () \{" "      when : \"$when\";" \
-            "      value : [::ovrgen::liberty::number [dict get $figures total_pw]];" "    \}"
+        lappend lines {*}[::ovrgen::liberty::leakage_group \
+            "!CLK & !D & !SI & !A & !B & !RESTORE & [expr {$main ? "" : "!"}]Q & [expr {$saved ? "" : "!"}]SO" \
+            [dict get $figures total_pw]]
     }
     foreach {pin type} {VDD primary_power VDDR backup_power VSS primary_ground} {
-        lappend lines "    pg_pin ($pin) \{" "      voltage_name : $pin;" "      pg_type : $type;" "    \}"
+        lappend lines {*}[::ovrgen::liberty::pg_pin $pin $type]
     }
-    lappend lines "    statetable (\"CLK D SI A RESTORE B\", \"IQ IS\") \{"
-    set rows [lmap row $statetable {join $row " "}]
-    lappend lines "      table : \"[join $rows ", \\\n               "]\";" "    \}"
+    lappend lines {*}[::ovrgen::liberty::statetable "CLK D SI A RESTORE B" "IQ IS" $statetable]
 
     # INPUTS
     set pins [dict get $results pins]
@@ -836,21 +563,10 @@ proc ::ovrgen::char::srdff::liberty {results area} {
         RESTORE VDD {"retention_pin (restore, \"1\");"}
     } {
         set figures [dict get $pins $pin]
-        set rise [dict get $figures rise_capacitance]
-        set fall [dict get $figures fall_capacitance]
-        set limit [expr {$pin eq "CLK" ? [lindex $slews end] : [lindex $test_slews end]}]
-        lappend lines "    pin ($pin) \{" "      direction : input;" \
-            "      related_power_pin : \"$power\";" "      related_ground_pin : \"VSS\";"
-        foreach line $extra {
-            lappend lines "      $line"
-        }
-        lappend lines "      max_transition : [::ovrgen::liberty::number $limit];" \
-            "      capacitance : [::ovrgen::liberty::number [expr {($rise + $fall) / 2.0}]];" \
-            "      rise_capacitance : [::ovrgen::liberty::number $rise];" \
-            "      fall_capacitance : [::ovrgen::liberty::number $fall];"
+        set groups {}
         if {$pin eq "D"} {
             foreach kind {setup hold} {
-                lappend lines "      timing () \{" "        related_pin : \"CLK\";" \
+                lappend groups "      timing () \{" "        related_pin : \"CLK\";" \
                     "        timing_type : ${kind}_rising;"
                 foreach {edge group} {rise rise_constraint fall fall_constraint} {
                     set rows {}
@@ -861,26 +577,24 @@ proc ::ovrgen::char::srdff::liberty {results area} {
                         }
                         lappend rows $row
                     }
-                    lappend lines [::ovrgen::liberty::table 8 $group constraint_3x3 \
+                    lappend groups [::ovrgen::liberty::table 8 $group constraint_3x3 \
                         $constraint_slews $constraint_slews $rows]
                 }
-                lappend lines "      \}"
+                lappend groups "      \}"
             }
         }
-        lappend lines {*}[scalar_lines $pin [dict get $results scalars] [b_slews $test_slews]]
-        set groups [list {} {}]
+        lappend groups {*}[scalar_lines $pin [dict get $results scalars] [b_slews $test_slews]]
+        set energies [list {} {}]
         if {$pin eq "D"} {
-            set groups [list "!CLK" {} CLK _clock]
+            set energies [list "!CLK" {} CLK _clock]
         }
-        foreach {when suffix} $groups {
-            lappend lines "      internal_power () \{" "        related_pg_pin : \"$power\";"
-            if {$when ne ""} {
-                lappend lines "        when : \"$when\";"
-            }
-            lappend lines [::ovrgen::liberty::scalar 8 rise_power [dict get $figures rise_energy$suffix]] \
-                [::ovrgen::liberty::scalar 8 fall_power [dict get $figures fall_energy$suffix]] "      \}"
+        foreach {when suffix} $energies {
+            lappend groups {*}[::ovrgen::liberty::input_power $power [dict get $figures rise_energy$suffix] \
+                [dict get $figures fall_energy$suffix] $when]
         }
-        lappend lines "    \}"
+        set limit [expr {$pin eq "CLK" ? [lindex $slews end] : [lindex $test_slews end]}]
+        lappend lines {*}[::ovrgen::liberty::input_pin $pin $power $limit [dict get $figures rise_capacitance] \
+            [dict get $figures fall_capacitance] $extra $groups]
     }
 
     # OUTPUTS
@@ -899,50 +613,11 @@ proc ::ovrgen::char::srdff::liberty {results area} {
         CLK rising_edge non_unate B $clock so delay_7x7_so energy_7x7_so $slews $so_loads]
     foreach {pin power state limit arcs} [list Q VDD IQ [lindex $loads end] $q_arcs \
             SO VDDR IS [lindex $so_loads end] $so_arcs] {
-        lappend lines "    pin ($pin) \{" "      direction : output;" \
-            "      related_power_pin : \"$power\";" "      related_ground_pin : \"VSS\";" \
-            "      power_down_function : \"!$power + VSS\";" "      state_function : \"$state\";" \
-            "      max_capacitance : [::ovrgen::liberty::number $limit];"
-        foreach {related type sense when table arc delay_template energy_template index_1 index_2} $arcs {
-            lappend lines "      timing () \{" "        related_pin : \"$related\";" \
-                "        timing_type : $type;" "        timing_sense : $sense;"
-            if {$when ne ""} {
-                lappend lines "        when : \"$when\";" "        sdf_cond : \"[sdf $when]\";"
-            }
-            foreach {group edge figure} {cell_rise rise delay rise_transition rise slew \
-                    cell_fall fall delay fall_transition fall slew} {
-                lappend lines [::ovrgen::liberty::table 8 $group $delay_template $index_1 $index_2 \
-                    [::ovrgen::liberty::grid $table ${arc}_$edge $figure $index_1 $index_2]]
-            }
-            lappend lines "      \}"
-            lappend lines "      internal_power () \{" "        related_pin : \"$related\";" \
-                "        related_pg_pin : \"$power\";"
-            if {$when ne ""} {
-                lappend lines "        when : \"$when\";"
-            }
-            foreach {group edge} {rise_power rise fall_power fall} {
-                lappend lines [::ovrgen::liberty::table 8 $group $energy_template $index_1 $index_2 \
-                    [::ovrgen::liberty::grid $table ${arc}_$edge energy $index_1 $index_2]]
-            }
-            lappend lines "      \}"
-        }
-        lappend lines "    \}"
+        lappend lines {*}[::ovrgen::liberty::output_pin $pin $power \
+            [list "power_down_function : \"!$power + VSS\";" "state_function : \"$state\";"] $limit $arcs]
     }
     lappend lines "  \}"
     return [list $templates [join $lines \n]]
-}
-
-# a when condition as an SDF condition
-proc ::ovrgen::char::srdff::sdf {when} {
-    set parts {}
-    foreach term [split [string map {" " ""} $when] &] {
-        if {[string index $term 0] eq "!"} {
-            lappend parts "[string range $term 1 end] == 1'b0"
-        } else {
-            lappend parts "$term == 1'b1"
-        }
-    }
-    return [join $parts " && "]
 }
 
 # VERILOG
@@ -988,59 +663,6 @@ namespace eval ::ovrgen::char::srdff {
     variable pulse_a 0.5        ;# A pulse ahead of a save (the write_margin rows' bound)
     variable pulse_clk 0.5      ;# CLK high pulse ahead of a save
     variable scalar_slew 0.05   ;# the slew that a scalar constraint stands for in signoff
-    variable glitch 0.5         ;# share of the swing that a standing output may move
-}
-
-# linear interpolation in a grid, for a value inside it
-proc ::ovrgen::char::srdff::interpolate {grid values x} {
-    for {set index 1} {$index < [llength $grid]} {incr index} {
-        set low [lindex $grid $index-1]
-        set high [lindex $grid $index]
-        if {$x >= $low && $x <= $high} {
-            set share [expr {($x - $low) / ($high - $low)}]
-            return [expr {[lindex $values $index-1] + $share * ([lindex $values $index] - [lindex $values $index-1])}]
-        }
-    }
-    error "$x lies outside the grid $grid"
-}
-
-# A trial edge whose delay to out is judged against reference ns. The dip
-# check reads out from one and a half reference delays after the input's
-# threshold.
-proc ::ovrgen::char::srdff::trial {programVar corner tag pin level ramp out out_level reference start {until ""}} {
-    upvar 1 $programVar program
-    set crossing [expr {$start + $ramp / 2.0}]
-    set end [expr {$crossing + 2.0 * $reference + [pause $corner]}]
-    if {$until ne "" && $until > $end} {
-        set end $until
-    }
-    measured program $tag $pin $level $ramp [list $out $out_level] [expr {$end - $start - $ramp}] $start
-    set tag ${tag}_[string tolower $out]
-    dict lappend program dips [list $tag $out $out_level [expr {$crossing + 1.5 * $reference}] $end]
-    dict lappend program optional $tag
-}
-
-# A check that out stays at level from one time to another.
-proc ::ovrgen::char::srdff::kept {programVar tag out level from to} {
-    upvar 1 $programVar program
-    dict lappend program dips [list $tag $out $level $from $to]
-    dict lappend program finals [list $tag $out $to]
-    set timeline [dict get $program timeline]
-    if {$to > [::ovrgen::char::now $timeline]} {
-        ::ovrgen::char::wait timeline [expr {$to - [::ovrgen::char::now $timeline]}]
-    }
-    dict set program timeline $timeline
-}
-
-proc ::ovrgen::char::srdff::edge_at {programVar pin level ramp start} {
-    upvar 1 $programVar program
-    set timeline [dict get $program timeline]
-    ::ovrgen::char::edge_at timeline $pin $level $ramp $start
-    dict set program timeline $timeline
-}
-
-proc ::ovrgen::char::srdff::now {program} {
-    return [::ovrgen::char::now [dict get $program timeline]]
 }
 
 # Start-up for the constraint tests: SI's level is written into the slave
@@ -1088,7 +710,7 @@ proc ::ovrgen::char::srdff::si_setup_program {corner slew references trials} {
         # balance point and can resolve either way, whatever Q showed, so its
         # two nodes must be 30 % of the swing apart, the right way round, when
         # A crosses.
-        trial program $corner si_setup_$edge SI $level $ramp Q $level [dict get $references si_$edge] \
+        trial program si_setup_$edge SI $level $ramp Q $level [dict get $references si_$edge] $gap \
             [expr {$crossing - $setup - $ramp / 2.0}] \
             [expr {$crossing + 1.5 * [dict get $references si_$edge] + [pause $corner]}]
         dict lappend program slaves [list si_setup_${edge}_q s1 $level $crossing]
@@ -1137,8 +759,8 @@ proc ::ovrgen::char::srdff::restore_setup_program {corner slew references trials
         set setup [dict get $trials $saved]
         set crossing [expr {[now $program] + $gap + $ramp / 2.0 + max($setup, 0.0)}]
         edge_at program RESTORE 1 $ramp [expr {$crossing - $setup - $ramp / 2.0}]
-        trial program $corner restore_setup_$saved A 1 $ramp Q $level \
-            [dict get $references a_[expr {$level ? "rise" : "fall"}]] [expr {$crossing - $ramp / 2.0}]
+        trial program restore_setup_$saved A 1 $ramp Q $level \
+            [dict get $references a_[expr {$level ? "rise" : "fall"}]] $gap [expr {$crossing - $ramp / 2.0}]
         set_state program A 0 RESTORE 0
         hold_for program $gap
         if {!$saved} {
@@ -1193,8 +815,8 @@ proc ::ovrgen::char::srdff::b_after_program {pin corner slew references trials} 
         edge_at program $pin 1 $ramp $start
         set crossing [expr {$start + $ramp / 2.0 + $pulse}]
         edge_at program $pin 0 $ramp [expr {$crossing - $ramp / 2.0}]
-        trial program $corner b_after_[string tolower $pin]_$level B 1 $ramp SO $level \
-            [dict get $references b_$edge] [expr {$crossing + $separation - $ramp / 2.0}]
+        trial program b_after_[string tolower $pin]_$level B 1 $ramp SO $level \
+            [dict get $references b_$edge] $gap [expr {$crossing + $separation - $ramp / 2.0}]
         set_state program B 0
         hold_for program $gap
     }
@@ -1260,12 +882,12 @@ proc ::ovrgen::char::srdff::pulse_program {pulses corner slew references trials}
             set out [expr {$pin eq "B" ? "SO" : "Q"}]
             set reference [dict get $references [dict get {CLK q A a B b} $pin]_$edge]
             if {$polarity eq "high"} {
-                trial program $corner $tag $pin 1 $ramp $out $level $reference $start \
+                trial program $tag $pin 1 $ramp $out $level $reference $gap $start \
                     [expr {$start + $width + $ramp}]
                 edge_at program $pin 0 $ramp [expr {$start + $width}]
             } else {
                 edge_at program CLK 0 $ramp $start
-                trial program $corner $tag CLK 1 $ramp $out $level $reference [expr {$start + $width}]
+                trial program $tag CLK 1 $ramp $out $level $reference $gap [expr {$start + $width}]
             }
             hold_for program $gap
         }
@@ -1276,48 +898,16 @@ proc ::ovrgen::char::srdff::pulse_program {pulses corner slew references trials}
 # A deck of one instance, with a dip measure for every trial and check and
 # a final value for every check. A trial's delay may be missing.
 proc ::ovrgen::char::srdff::scalar_job {kit corner netlist cell build references name trials} {
+    variable ports
     set program [{*}$build $references $trials]
-    set lines {}
-    set names {}
-    set optional {}
-    foreach dip [expr {[dict exists $program dips] ? [dict get $program dips] : {}}] {
-        lassign $dip tag out level from to
-        set extreme [expr {$level ? "min" : "max"}]
-        set node [string tolower $out]_0
-        lappend lines ".meas tran i0_${tag}_dip $extreme v($node) from=[format %.6gn $from] to=[format %.6gn $to]"
-        lappend names i0_${tag}_dip
-    }
-    foreach final [expr {[dict exists $program finals] ? [dict get $program finals] : {}}] {
-        lassign $final tag out at
-        lappend lines ".meas tran i0_${tag}_final find v([string tolower $out]_0) at=[format %.6gn $at]"
-        lappend names i0_${tag}_final
-    }
-    foreach tag [expr {[dict exists $program optional] ? [dict get $program optional] : {}}] {
-        lappend optional i0_${tag}_delay i0_${tag}_slew
-    }
-    foreach slave [expr {[dict exists $program slaves] ? [dict get $program slaves] : {}}] {
+    lassign [::ovrgen::char::trial_measures $program] lines names optional
+    foreach slave [::ovrgen::char::part $program slaves] {
         lassign $slave tag node level at
         lappend lines ".meas tran i0_${tag}_slave find par('v(x0.s1)-v(x0.s2)') at=[format %.6gn $at]"
         lappend names i0_${tag}_slave
     }
-    return [job $name $kit $corner $netlist $cell [list $program] {0.001} {0.001} \
-        [list $lines $names $optional]]
-}
-
-# Whether a check held: the output within 10 % of its level at the end and
-# never further than the glitch allowance from it.
-proc ::ovrgen::char::srdff::held {figures tag level vdd} {
-    variable glitch
-    set target [expr {$level ? $vdd : 0.0}]
-    foreach {suffix share} [list final 0.1 dip $glitch] {
-        if {![dict exists $figures ${tag}_$suffix]} {
-            return 0
-        }
-        if {abs([dict get $figures ${tag}_$suffix] - $target) > $share * $vdd} {
-            return 0
-        }
-    }
-    return 1
+    return [::ovrgen::char::job $name $kit $corner $netlist $cell $ports [list $program] \
+        {{Q 0.001 SO 0.001}} [list $lines $names $optional]]
 }
 
 # A key of a scalar search is {tag out level delay}; delay is empty for a
@@ -1328,17 +918,17 @@ proc ::ovrgen::char::srdff::scalar_worked {vdd tests key run reference_run} {
     set figures [dict get $run figures]
     set tag i0_${tag}
     if {$delay eq ""} {
-        return [held $figures $tag $level $vdd]
+        return [::ovrgen::char::held $figures $tag $level $vdd]
     }
     set tag ${tag}_[string tolower $out]
     set reference [dict get $reference_run figures]
-    if {![worked $reference $tag $level $vdd Inf] || ![slave_done $reference $tag $level $vdd]} {
+    if {![::ovrgen::char::worked $reference $tag $level $vdd Inf] || ![slave_done $reference $tag $level $vdd]} {
         error "[dict get $reference_run name]: $tag does not work at the bracket's working end"
     }
     if {![slave_done $figures $tag $level $vdd]} {
         return 0
     }
-    return [worked $figures $tag $level $vdd [expr {[dict get $reference ${tag}_delay] * 1e9}]]
+    return [::ovrgen::char::worked $figures $tag $level $vdd [expr {[dict get $reference ${tag}_delay] * 1e9}]]
 }
 
 # where a test reads the slave, s1 less s2 must be at least 30 % of the swing
@@ -1357,9 +947,11 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
     variable scalar_slew
     variable pulse_a
     variable pulse_clk
+    variable stretch
+    variable steps
     set slew $scalar_slew
     set ramp [::ovrgen::char::ramp $slew]
-    set f [factor $corner]
+    set f [::ovrgen::char::factor $stretch $corner]
 
     # delays at the scalar slew and 1 fF, as the Liberty tables give them
     set references {}
@@ -1372,7 +964,7 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
         foreach index [::ovrgen::char::indices $slews] {
             lappend values [dict get $results $table $index 0 $arc delay]
         }
-        dict set references $name [interpolate $slews $values $slew]
+        dict set references $name [::ovrgen::char::interpolate $slews $values $slew]
     }
     set si [expr {max([dict get $references si_rise], [dict get $references si_fall])}]
     set a [expr {max([dict get $references a_rise], [dict get $references a_fall])}]
@@ -1442,7 +1034,7 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
                 [list [namespace current]::scalar_trials $build] $references] \
             judge [list [namespace current]::scalar_worked $vdd $tests]]
     }
-    set values [search $kit $folder $workers $groups tally scalars]
+    set values [::ovrgen::char::search $kit $folder $workers $groups $steps tally scalars]
 
     set table {}
     dict for {key value} $values {

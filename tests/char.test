@@ -415,7 +415,7 @@ cq_2 q_2 0 0.01p}
     proc worked {changes {level 1}} {
         variable vdd
         set figures [dict merge {s_q_delay 0.2e-9 s_q_final 1.2 s_q_dip 1.19} $changes]
-        ::ovrgen::char::srdff::worked $figures s_q $level $vdd 0.2
+        ::ovrgen::char::worked $figures s_q $level $vdd 0.2
     }
 
     test char-9.1 {a capture at the reference delay worked} -body {
@@ -455,21 +455,21 @@ cq_2 q_2 0 0.01p}
     } -result {1 0}
 
     test char-9.10 {a missing delay is disturbed} -body {
-        ::ovrgen::char::srdff::worked {s_q_final 1.2 s_q_dip 1.19} s_q 1 $vdd 0.2
+        ::ovrgen::char::worked {s_q_final 1.2 s_q_dip 1.19} s_q 1 $vdd 0.2
     } -result 0
 
     test char-9.11 {a missing dip is disturbed} -body {
-        ::ovrgen::char::srdff::worked {s_q_delay 0.2e-9 s_q_final 1.2} s_q 1 $vdd 0.2
+        ::ovrgen::char::worked {s_q_delay 0.2e-9 s_q_final 1.2} s_q 1 $vdd 0.2
     } -result 0
 
     # WORST OF EDGES
 
     test char-10.1 {the worst edge takes each figure's greatest, greater delay first} -body {
-        ::ovrgen::char::srdff::worst {{delay 0.3 slew 0.1 energy 0.02} {delay 0.2 slew 0.15 energy 0.03}} a_rise
+        ::ovrgen::char::worst {{delay 0.3 slew 0.1 energy 0.02} {delay 0.2 slew 0.15 energy 0.03}} a_rise
     } -result {delay 0.3 slew 0.15 energy 0.03}
 
     test char-10.2 {the worst edge takes each figure's greatest, greater delay last} -body {
-        ::ovrgen::char::srdff::worst {{delay 0.2 slew 0.15 energy 0.03} {delay 0.3 slew 0.1 energy 0.02}} a_rise
+        ::ovrgen::char::worst {{delay 0.2 slew 0.15 energy 0.03} {delay 0.3 slew 0.1 energy 0.02}} a_rise
     } -result {delay 0.3 slew 0.15 energy 0.03}
 
     # BRACKETS
@@ -528,11 +528,11 @@ cq_2 q_2 0 0.01p}
     # SDF CONDITIONS
 
     test char-13.1 {a condition with a negated term} -body {
-        ::ovrgen::char::srdff::sdf "A & !RESTORE"
+        ::ovrgen::liberty::sdf "A & !RESTORE"
     } -result {A == 1'b1 && RESTORE == 1'b0}
 
     test char-13.2 {a condition of one pin} -body {
-        ::ovrgen::char::srdff::sdf B
+        ::ovrgen::liberty::sdf B
     } -result {B == 1'b1}
 
     # GENERATED FIGURES
@@ -636,28 +636,28 @@ cq_2 q_2 0 0.01p}
     # SCAN AND RETENTION CONSTRAINTS
 
     test char-17.1 {interpolation inside a grid} -body {
-        ::ovrgen::char::srdff::interpolate {0.05 0.3 1.3} {1.0 2.0 4.0} 0.8
+        ::ovrgen::char::interpolate {0.05 0.3 1.3} {1.0 2.0 4.0} 0.8
     } -match near -result 3.0
 
     test char-17.2 {interpolation outside a grid fails} -body {
-        ::ovrgen::char::srdff::interpolate {0.05 0.3} {1.0 2.0} 0.02
+        ::ovrgen::char::interpolate {0.05 0.3} {1.0 2.0} 0.02
     } -returnCodes error -result {0.02 lies outside the grid 0.05 0.3}
 
     test char-17.3 {a standing output may move just under half its swing, not just over} -body {
-        list [::ovrgen::char::srdff::held {k_final 0.0 k_dip 0.599} k 0 $vdd] \
-            [::ovrgen::char::srdff::held {k_final 0.0 k_dip 0.601} k 0 $vdd] \
-            [::ovrgen::char::srdff::held {k_final 1.2 k_dip 0.601} k 1 $vdd] \
-            [::ovrgen::char::srdff::held {k_final 1.2 k_dip 0.599} k 1 $vdd]
+        list [::ovrgen::char::held {k_final 0.0 k_dip 0.599} k 0 $vdd] \
+            [::ovrgen::char::held {k_final 0.0 k_dip 0.601} k 0 $vdd] \
+            [::ovrgen::char::held {k_final 1.2 k_dip 0.601} k 1 $vdd] \
+            [::ovrgen::char::held {k_final 1.2 k_dip 0.599} k 1 $vdd]
     } -result {1 0 1 0}
 
     test char-17.4 {a standing output must end within 10 % of its level} -body {
-        list [::ovrgen::char::srdff::held {k_final 0.119 k_dip 0.2} k 0 $vdd] \
-            [::ovrgen::char::srdff::held {k_final 0.121 k_dip 0.2} k 0 $vdd]
+        list [::ovrgen::char::held {k_final 0.119 k_dip 0.2} k 0 $vdd] \
+            [::ovrgen::char::held {k_final 0.121 k_dip 0.2} k 0 $vdd]
     } -result {1 0}
 
     test char-17.5 {a missing final or dip is no pass} -body {
-        list [::ovrgen::char::srdff::held {k_dip 0.0} k 0 $vdd] \
-            [::ovrgen::char::srdff::held {k_final 0.0} k 0 $vdd]
+        list [::ovrgen::char::held {k_dip 0.0} k 0 $vdd] \
+            [::ovrgen::char::held {k_final 0.0} k 0 $vdd]
     } -result {0 0}
 
     test char-17.6 {the slave nodes must be 30 % of the swing apart the right way round} -body {

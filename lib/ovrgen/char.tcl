@@ -10,6 +10,10 @@ namespace eval ::ovrgen::char {
     # accepted time points before a run is stopped as one that does not end
     variable max_steps 400000
 
+    variable pushout 0.01       ;# push-out of a delay that counts as disturbed
+    variable glitch 0.5         ;# share of the swing that a standing output may move
+    variable ngspice ngspice    ;# the simulator that batches run
+
     variable corners {
         typ_1p20V_25C {process tt vdd 1.2 temp 25 res typ cap typ}
         slow_1p08V_125C {process ss vdd 1.08 temp 125 res wcs cap wcs}
@@ -117,6 +121,37 @@ proc ::ovrgen::char::ramp {slew} {
     return [expr {$slew / ($slew_high - $slew_low)}]
 }
 
+# WINDOWS
+# A cell's windows are stretched by its factor for the corner (stretch maps
+# a corner to its factor), because the slow corner takes longer.
+
+proc ::ovrgen::char::factor {stretch corner} {
+    if {![dict exists $stretch $corner]} {
+        error "no windows for corner $corner"
+    }
+    set factor [dict get $stretch $corner]
+    if {![string is double -strict $factor] || $factor <= 0} {
+        error "the windows of corner $corner stretch by \"$factor\", not by a positive number"
+    }
+    return $factor
+}
+
+# An output settles within (base + per_pf * load) * factor ns of the end of
+# its input's ramp, where window is {base per_pf}.
+proc ::ovrgen::char::settle {stretch corner window load} {
+    if {[llength $window] != 2 || ![string is double -strict [lindex $window 0]]
+            || ![string is double -strict [lindex $window 1]]} {
+        error "a window is {base per_pf} in ns and ns/pF, not \"$window\""
+    }
+    lassign $window base per_pf
+    return [expr {[factor $stretch $corner] * ($base + $per_pf * $load)}]
+}
+
+# a gap between unmeasured edges
+proc ::ovrgen::char::pause {stretch corner} {
+    return [expr {0.1 * [factor $stretch $corner]}]
+}
+
 # DECKS
 
 # An instance has its own inputs, supplies and loads, so that its charge and
@@ -216,6 +251,104 @@ proc ::ovrgen::char::operating_point {title kit corner netlist body vectors} {
     return "[join $lines \n]\n"
 }
 
+# The instances of a deck, one per program, with loads giving each its own
+# dict of output loads (pF), and the measures of every event. Returns
+# {lines names stop windows}, windows mapping an event to {start end}.
+proc ::ovrgen::char::body {cell ports programs corner loads} {
+    if {[llength $loads] != [llength $programs]} {
+        error "[llength $loads] sets of loads for [llength $programs] programs"
+    }
+    set vdd [dict get [corner $corner] vdd]
+    set lines {}
+    set names {}
+    set windows {}
+    set stop 0.0
+    set index 0
+    foreach program $programs load $loads {
+        set timeline [dict get $program timeline]
+        lappend lines {*}[instance $index $cell $ports $timeline $load $vdd]
+        foreach item [dict get $program events] {
+            lassign $item tag pin level out out_level start end
+            set tag i${index}_$tag
+            lassign [event $tag $index $pin $level $out $out_level $start $end $vdd] more found
+            lappend lines {*}$more
+            lappend names {*}$found
+            dict set windows $tag [list $start $end]
+        }
+        set stop [expr {max($stop, [now $timeline])}]
+        incr index
+    }
+    return [list $lines $names [expr {$stop + 0.05}] $windows]
+}
+
+# A transient job of programs for a batch. extra is {lines names optional}:
+# more measures, their names, and the names that may fail.
+proc ::ovrgen::char::job {name kit corner netlist cell ports programs loads {extra {}}} {
+    lassign [body $cell $ports $programs $corner $loads] lines names stop windows
+    lassign $extra more more_names optional
+    lappend lines {*}$more
+    lappend names {*}$more_names
+    set required {}
+    foreach figure $names {
+        if {$figure ni $optional} {
+            lappend required $figure
+        }
+    }
+    set deck [deck "$name, $cell at $corner" $kit $corner $netlist $lines $stop 0.01]
+    return [dict create job [list $name $deck $required $optional] instances [llength $programs] \
+        stop $stop windows $windows]
+}
+
+# An operating point of one instance with its inputs at levels, rails as for
+# instance, storage nodes set by nodeset (nodes maps a node such as x0.s1 to
+# its volts) and vectors printed by name.
+proc ::ovrgen::char::leakage_job {name kit corner netlist cell ports levels loads rails nodes vectors} {
+    set vdd [dict get [corner $corner] vdd]
+    set lines [instance 0 $cell $ports [timeline $levels] $loads $vdd $rails]
+    if {[dict size $nodes]} {
+        lappend lines ".nodeset [join [lmap {node value} $nodes {string cat v($node)=$value}]]"
+    }
+    set deck [operating_point "$name, $cell at $corner" $kit $corner $netlist $lines $vectors]
+    return [dict create job [list $name $deck [dict keys $vectors]] instances 0 stop 0]
+}
+
+# the least (level high) or greatest (level low) voltage of node over a window
+proc ::ovrgen::char::dip {name node level from to} {
+    set extreme [expr {$level ? "min" : "max"}]
+    return ".meas tran $name $extreme v($node) from=[format %.6gn $from] to=[format %.6gn $to]"
+}
+
+# The measures of the trials and checks of a program run as instance 0: a
+# dip for each, and a final value for each check. Returns {lines names
+# optional}, where optional holds the trials' delays and slews.
+proc ::ovrgen::char::trial_measures {program} {
+    set lines {}
+    set names {}
+    set optional {}
+    foreach item [part $program dips] {
+        lassign $item tag out level from to
+        lappend lines [dip i0_${tag}_dip [string tolower $out]_0 $level $from $to]
+        lappend names i0_${tag}_dip
+    }
+    foreach item [part $program finals] {
+        lassign $item tag out at
+        lappend lines ".meas tran i0_${tag}_final find v([string tolower $out]_0) at=[format %.6gn $at]"
+        lappend names i0_${tag}_final
+    }
+    foreach tag [part $program optional] {
+        lappend optional i0_${tag}_delay i0_${tag}_slew
+    }
+    return [list $lines $names $optional]
+}
+
+# a list kept in a program, empty where the program has none
+proc ::ovrgen::char::part {program key} {
+    if {[dict exists $program $key]} {
+        return [dict get $program $key]
+    }
+    return {}
+}
+
 # RUN-EQUIVALENTS
 
 proc ::ovrgen::char::equivalents {instances stop} {
@@ -245,18 +378,127 @@ proc ::ovrgen::char::narrow {bracket works} {
 
 # After the steps the working end is the published value. A bracket whose
 # working end was never simulated (every step failed), or whose failing end
-# never failed (every step worked), did not hold the boundary.
-proc ::ovrgen::char::settled {bracket outcomes what} {
+# never failed (every step worked), did not hold the boundary. Where the
+# failing end is a floor that no test can pass below (a pulse cannot be
+# shorter than its two ramps), working at every step gives the shortest
+# value tested.
+proc ::ovrgen::char::settled {bracket outcomes what {floor 0}} {
     if {![llength $outcomes]} {
         error "$what: no bisection step was run"
     }
     if {[lsearch -exact $outcomes 1] < 0} {
         error "$what: the cell failed at every step, so the bracket's working end [lindex $bracket 1] ns was never shown to work"
     }
-    if {[lsearch -exact $outcomes 0] < 0} {
+    if {[lsearch -exact $outcomes 0] < 0 && !$floor} {
         error "$what: the cell worked at every step, so the bracket's failing end [lindex $bracket 0] ns was never shown to fail"
     }
     return [lindex $bracket 1]
+}
+
+# Searches for many points at once, steps deep: every step runs one deck per
+# group, which tests the middle of each of its keys' brackets. A group is a
+# dict of its name, brackets (key to bracket), make, a command prefix that
+# takes the step's name and the trial of each key and returns a job, and
+# judge, one that takes a key, the step's run and the reference run and
+# tells whether the cell worked at the key's trial. A group with floor set
+# has brackets whose failing end is a floor. A group with reference set
+# judges its delays against a run of its working ends, as step 0.
+proc ::ovrgen::char::search {kit folder workers groups steps tallyVar kind} {
+    upvar 1 $tallyVar tally
+    set points {}
+    foreach group $groups {
+        set floor [expr {[dict exists $group floor] && [dict get $group floor]}]
+        dict for {key bracket} [dict get $group brackets] {
+            dict set points $key [dict create bracket $bracket outcomes {} floor $floor]
+        }
+    }
+
+    set references {}
+    set jobs {}
+    foreach group $groups {
+        if {[dict exists $group reference] && [dict get $group reference]} {
+            set trials {}
+            dict for {key bracket} [dict get $group brackets] {
+                dict set trials $key [lindex $bracket 1]
+            }
+            lappend jobs [{*}[dict get $group make] [dict get $group name]_0 $trials]
+        }
+    }
+    if {[llength $jobs]} {
+        set references [batch $kit $folder $workers $jobs tally $kind]
+    }
+
+    for {set step 1} {$step <= $steps} {incr step} {
+        set jobs {}
+        foreach group $groups {
+            set trials {}
+            foreach key [dict keys [dict get $group brackets]] {
+                dict set trials $key [middle [dict get $points $key bracket]]
+            }
+            lappend jobs [{*}[dict get $group make] [dict get $group name]_$step $trials]
+        }
+        set runs [batch $kit $folder $workers $jobs tally $kind]
+
+        foreach group $groups {
+            set run [dict get $runs [dict get $group name]_$step]
+            set reference {}
+            if {[dict exists $references [dict get $group name]_0]} {
+                set reference [dict get $references [dict get $group name]_0]
+            }
+            foreach key [dict keys [dict get $group brackets]] {
+                set works [{*}[dict get $group judge] $key $run $reference]
+                set point [dict get $points $key]
+                dict set point bracket [narrow [dict get $point bracket] $works]
+                dict lappend point outcomes $works
+                dict set points $key $point
+            }
+        }
+    }
+
+    set values {}
+    dict for {key point} $points {
+        dict set values $key [settled [dict get $point bracket] [dict get $point outcomes] $key \
+            [dict get $point floor]]
+    }
+    return $values
+}
+
+# Whether a timed test worked: the output reached its level within the
+# window, never left it afterwards, and came no later than the reference
+# delay (ns) and the push-out allow. A run without the delay, final value or
+# dip was disturbed.
+proc ::ovrgen::char::worked {figures tag level vdd reference {pushout ""}} {
+    if {$pushout eq ""} {
+        set pushout $::ovrgen::char::pushout
+    }
+    foreach suffix {delay final dip} {
+        if {![dict exists $figures ${tag}_$suffix]} {
+            return 0
+        }
+    }
+    set target [expr {$level ? $vdd : 0.0}]
+    foreach suffix {final dip} {
+        if {abs([figure $figures ${tag}_$suffix] - $target) > 0.1 * $vdd} {
+            return 0
+        }
+    }
+    return [expr {[figure $figures ${tag}_delay] * 1e9 <= $reference * (1.0 + $pushout)}]
+}
+
+# Whether a check held: the output within 10 % of its level at the end and
+# never further than the glitch allowance from it.
+proc ::ovrgen::char::held {figures tag level vdd} {
+    variable glitch
+    set target [expr {$level ? $vdd : 0.0}]
+    foreach {suffix share} [list final 0.1 dip $glitch] {
+        if {![dict exists $figures ${tag}_$suffix]} {
+            return 0
+        }
+        if {abs([figure $figures ${tag}_$suffix] - $target) > $share * $vdd} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # WORST AND MEAN
@@ -291,13 +533,60 @@ proc ::ovrgen::char::mean {values what} {
     return [expr {$sum / [llength $values]}]
 }
 
+# the greatest delay, slew and energy among the given edges
+proc ::ovrgen::char::worst {edges what} {
+    set worst {}
+    foreach key {delay slew energy} {
+        dict set worst $key [slowest [lmap edge $edges {dict get $edge $key}] "$what $key"]
+    }
+    return $worst
+}
+
+# linear interpolation in a grid, for a value inside it
+proc ::ovrgen::char::interpolate {grid values x} {
+    if {[llength $values] != [llength $grid]} {
+        error "[llength $values] values for a grid of [llength $grid] points"
+    }
+    foreach value [concat $grid $values [list $x]] {
+        if {![string is double -strict $value]} {
+            error "interpolation: \"$value\" is not a number"
+        }
+    }
+    for {set index 1} {$index < [llength $grid]} {incr index} {
+        set low [lindex $grid $index-1]
+        set high [lindex $grid $index]
+        if {$x >= $low && $x <= $high} {
+            set share [expr {($x - $low) / ($high - $low)}]
+            return [expr {[lindex $values $index-1] + $share * ([lindex $values $index] - [lindex $values $index-1])}]
+        }
+    }
+    error "$x lies outside the grid $grid"
+}
+
+proc ::ovrgen::char::indices {list} {
+    set indices {}
+    for {set index 0} {$index < [llength $list]} {incr index} {
+        lappend indices $index
+    }
+    return $indices
+}
+
 # MEASURED EVENTS
+
+# a figure of a run, which must be a number
+proc ::ovrgen::char::figure {figures name} {
+    set value [dict get $figures $name]
+    if {![string is double -strict $value]} {
+        error "$name = \"$value\" is not a number"
+    }
+    return $value
+}
 
 # An output must have reached its rail, within 10 % of the swing, by the end
 # of its window; otherwise the window was too short and the delay, slew and
 # energy are not those of a finished edge.
 proc ::ovrgen::char::settled_output {figures tag level vdd} {
-    set final [dict get $figures ${tag}_final]
+    set final [figure $figures ${tag}_final]
     set target [expr {$level ? $vdd : 0.0}]
     if {abs($final - $target) > 0.1 * $vdd} {
         error "$tag: the output is at [format %.3f $final] V at the end of its window, not at [format %.3f $target] V"
@@ -311,19 +600,114 @@ proc ::ovrgen::char::settled_output {figures tag level vdd} {
 proc ::ovrgen::char::internal_energy {figures tag supplies vdd leakage_pw window_ns load_pf rises} {
     set charge 0.0
     foreach supply $supplies {
-        set charge [expr {$charge - [dict get $figures ${tag}_$supply]}]
+        set charge [expr {$charge - [figure $figures ${tag}_$supply]}]
     }
     set energy [expr {$charge * $vdd * 1e12 - $leakage_pw * 1e-12 * $window_ns * 1e-9 * 1e12}]
     if {$rises} {
-        set energy [expr {$energy - $load_pf * $vdd * [dict get $figures ${tag}_final]}]
+        set energy [expr {$energy - $load_pf * $vdd * [figure $figures ${tag}_final]}]
     }
     return $energy
 }
 
 # Charge taken from the pin's source over its edge, over the swing, in pF.
 proc ::ovrgen::char::pin_capacitance {figures tag vdd} {
-    set charge [dict get $figures ${tag}_pin]
+    set charge [figure $figures ${tag}_pin]
     return [expr {abs($charge) / $vdd * 1e12}]
+}
+
+# One measured edge: delay and slew in ns, and the internal energy in pJ
+# drawn from the given supplies (vdd, vddr), less their mean leakage
+# (mean_SUPPLY_pw of leakage) over the window.
+proc ::ovrgen::char::edge_figures {run tag level vdd leakage supplies load} {
+    set figures [dict get $run figures]
+    if {[catch {settled_output $figures $tag $level $vdd} message]} {
+        error "[dict get $run name]: $message"
+    }
+    lassign [dict get $run windows $tag] start end
+    set leak 0.0
+    foreach supply $supplies {
+        set leak [expr {$leak + [dict get $leakage mean_${supply}_pw]}]
+    }
+    set energy [internal_energy $figures $tag $supplies $vdd $leak [expr {$end - $start}] $load $level]
+    return [dict create delay [expr {[figure $figures ${tag}_delay] * 1e9}] \
+        slew [expr {[figure $figures ${tag}_slew] * 1e9}] energy $energy]
+}
+
+# A table of edge figures over slews and loads, indexed by slew, load and
+# arc, from runs named NAME_INDEX, one per slew, with one instance per load.
+# loads gives each instance's dict of output loads, as for job. arcs is
+# {arc tag out level supply ...}: the table's entry, the program's tag of
+# the edge, the output, its new level and the supply of its energy.
+proc ::ovrgen::char::grid_figures {runs name slews loads arcs vdd leakage} {
+    if {![llength $arcs] || [llength $arcs] % 5} {
+        error "an arc is {arc tag out level supply}, not \"$arcs\""
+    }
+    set table {}
+    foreach slew_index [indices $slews] {
+        set run [dict get $runs ${name}_$slew_index]
+        foreach load_index [indices $loads] {
+            set load [lindex $loads $load_index]
+            foreach {arc tag out level supply} $arcs {
+                dict set table $slew_index $load_index $arc \
+                    [edge_figures $run i${load_index}_${tag}_[string tolower $out] $level $vdd $leakage \
+                        $supply [dict get $load $out]]
+            }
+        }
+    }
+    return $table
+}
+
+# LEAKAGE
+# Leakage is kept in pW.
+
+# The leakage of an operating point from its currents leak_vdd and
+# leak_vddr, with VDDR at vdd and VDD at rail (0 V in sleep).
+proc ::ovrgen::char::leakage_power {figures vdd {rail ""}} {
+    if {$rail eq ""} {
+        set rail $vdd
+    }
+    set vdd_pw [expr {-[figure $figures leak_vdd] * $rail * 1e12}]
+    set vddr_pw [expr {-[figure $figures leak_vddr] * $vdd * 1e12}]
+    return [dict create vdd_pw $vdd_pw vddr_pw $vddr_pw total_pw [expr {$vdd_pw + $vddr_pw}]]
+}
+
+# the mean total, VDD and VDDR leakage of states, a dict of leakage_power's
+# results
+proc ::ovrgen::char::mean_leakage {states} {
+    set means {}
+    foreach {key part} {mean_pw total_pw mean_vdd_pw vdd_pw mean_vddr_pw vddr_pw} {
+        dict set means $key [mean [lmap state [dict keys $states] {dict get $states $state $part}] leakage]
+    }
+    return $means
+}
+
+# Each printed vector of levels (level_x 1) must lie within 10 % of the
+# swing of its logic level, or the operating point is not the state asked
+# for.
+proc ::ovrgen::char::check_levels {name figures levels vdd} {
+    dict for {vector level} $levels {
+        if {![dict exists $figures $vector]} {
+            error "$name: $vector was not read"
+        }
+        set value [figure $figures $vector]
+        set target [expr {$level * $vdd}]
+        if {abs($value - $target) > 0.1 * $vdd} {
+            error "$name: $vector is at [format %.3f $value] V, not at [format %.3f $target] V"
+        }
+    }
+}
+
+# The leakage of a cell with VDD up in every state: states maps a state to
+# {run levels}, the operating point's name and the levels it must hold.
+proc ::ovrgen::char::leakage_figures {runs states vdd} {
+    set found {}
+    dict for {state plan} $states {
+        lassign $plan name levels
+        set figures [dict get $runs $name figures]
+        check_levels $name $figures $levels $vdd
+        dict set found $state [leakage_power $figures $vdd]
+    }
+    return [dict merge [dict create states $found] [mean_leakage $found]]
 }
 
 # BATCHES
@@ -355,6 +739,7 @@ proc ::ovrgen::char::check_ports {netlist cell ports} {
 # Runs a batch of jobs and adds their counts to the tally.
 proc ::ovrgen::char::batch {kit folder workers jobs tallyVar kind} {
     upvar 1 $tallyVar tally
+    variable ngspice
     set list {}
     set windows {}
     foreach job $jobs {
@@ -372,7 +757,7 @@ proc ::ovrgen::char::batch {kit folder workers jobs tallyVar kind} {
             dict incr tally $kind,points
         }
     }
-    set found [::ovrgen::spice::pool $kit $folder $workers $list]
+    set found [::ovrgen::spice::pool $kit $folder $workers $list $ngspice]
     set results {}
     dict for {name figures} $found {
         set known [expr {[dict exists $windows $name] ? [dict get $windows $name] : {}}]

@@ -65,6 +65,144 @@ proc ::ovrgen::liberty::grid {table arc figure slews loads} {
     return $rows
 }
 
+# CELL GROUPS
+# Each procedure returns the lines of its group, indented for a cell.
+
+proc ::ovrgen::liberty::lookup_templates {name slews loads} {
+    return [list \
+        lu_table_template delay_$name {input_net_transition total_output_net_capacitance} \
+            [list $slews $loads] \
+        power_lut_template energy_$name {input_transition_time total_output_net_capacitance} \
+            [list $slews $loads]]
+}
+
+# attributes are whole lines such as "retention_cell : \"name\";"
+proc ::ovrgen::liberty::cell_head {cell area attributes leakage} {
+    set lines [list "  cell ($cell) \{" "    area : [number $area];"]
+    foreach line $attributes {
+        lappend lines "    $line"
+    }
+    lappend lines "    cell_leakage_power : [number $leakage];"
+    return $lines
+}
+
+proc ::ovrgen::liberty::leakage_group {when value} {
+    return [list "    leakage_power () \{" "      when : \"$when\";" "      value : [number $value];" "    \}"]
+}
+
+proc ::ovrgen::liberty::pg_pin {pin type {attributes {}}} {
+    set lines [list "    pg_pin ($pin) \{" "      voltage_name : $pin;" "      pg_type : $type;"]
+    foreach line $attributes {
+        lappend lines "      $line"
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+# rows is a list of rows, each a list of its entries
+proc ::ovrgen::liberty::statetable {inputs outputs rows} {
+    set texts [lmap row $rows {join $row " "}]
+    return [list "    statetable (\"$inputs\", \"$outputs\") \{" \
+        "      table : \"[join $texts ", \\\n               "]\";" "    \}"]
+}
+
+# the capacitance of an input pin is the mean of its rise and fall
+# capacitance
+proc ::ovrgen::liberty::capacitance {rise fall} {
+    return [list "      capacitance : [number [expr {($rise + $fall) / 2.0}]];" \
+        "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];"]
+}
+
+# The energy of an input's edges with no output moving, from power, under
+# the condition when if it is given.
+proc ::ovrgen::liberty::input_power {power rise fall {when ""}} {
+    set lines [list "      internal_power () \{" "        related_pg_pin : \"$power\";"]
+    if {$when ne ""} {
+        lappend lines "        when : \"$when\";"
+    }
+    lappend lines [scalar 8 rise_power $rise] [scalar 8 fall_power $fall] "      \}"
+    return $lines
+}
+
+# An input pin related to power and VSS. attributes are whole lines that
+# follow the related pins, and groups the lines of its timing and
+# internal_power groups.
+proc ::ovrgen::liberty::input_pin {pin power limit rise fall {attributes {}} {groups {}}} {
+    set lines [list "    pin ($pin) \{" "      direction : input;" \
+        "      related_power_pin : \"$power\";" "      related_ground_pin : \"VSS\";"]
+    foreach line $attributes {
+        lappend lines "      $line"
+    }
+    lappend lines "      max_transition : [number $limit];" {*}[capacitance $rise $fall] {*}$groups "    \}"
+    return $lines
+}
+
+# An output pin related to power and VSS, whose attributes (whole lines)
+# precede its max_capacitance. arcs is a list of {related type sense when
+# table arc delay_template energy_template index_1 index_2}, as for
+# arc_groups.
+proc ::ovrgen::liberty::output_pin {pin power attributes limit arcs} {
+    set lines [list "    pin ($pin) \{" "      direction : output;" \
+        "      related_power_pin : \"$power\";" "      related_ground_pin : \"VSS\";"]
+    foreach line $attributes {
+        lappend lines "      $line"
+    }
+    lappend lines "      max_capacitance : [number $limit];"
+    if {[llength $arcs] % 10} {
+        error "$pin: an arc has ten fields, not \"$arcs\""
+    }
+    foreach {related type sense when table arc delay_template energy_template index_1 index_2} $arcs {
+        lappend lines {*}[arc_groups $power $related $type $sense $when $table $arc \
+            $delay_template $energy_template $index_1 $index_2]
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+# The timing and internal_power groups of one arc from related. table is a
+# results table indexed by slew, load and arc, whose ARC_rise and ARC_fall
+# entries give the delay, slew and energy of each point. A when condition
+# gets its SDF condition too.
+proc ::ovrgen::liberty::arc_groups {power related type sense when table arc delay_template energy_template index_1 index_2} {
+    set lines [list "      timing () \{" "        related_pin : \"$related\";" \
+        "        timing_type : $type;" "        timing_sense : $sense;"]
+    if {$when ne ""} {
+        lappend lines "        when : \"$when\";" "        sdf_cond : \"[sdf $when]\";"
+    }
+    foreach {group edge figure} {cell_rise rise delay rise_transition rise slew \
+            cell_fall fall delay fall_transition fall slew} {
+        lappend lines [table 8 $group $delay_template $index_1 $index_2 \
+            [grid $table ${arc}_$edge $figure $index_1 $index_2]]
+    }
+    lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$related\";" \
+        "        related_pg_pin : \"$power\";"
+    if {$when ne ""} {
+        lappend lines "        when : \"$when\";"
+    }
+    foreach {group edge} {rise_power rise fall_power fall} {
+        lappend lines [table 8 $group $energy_template $index_1 $index_2 \
+            [grid $table ${arc}_$edge energy $index_1 $index_2]]
+    }
+    lappend lines "      \}"
+    return $lines
+}
+
+# a when condition as an SDF condition
+proc ::ovrgen::liberty::sdf {when} {
+    set parts {}
+    foreach term [split [string map {" " ""} $when] &] {
+        if {![regexp {^!?[A-Za-z_][A-Za-z0-9_]*$} $term]} {
+            error "\"$when\" is not a product of pins and negated pins"
+        }
+        if {[string index $term 0] eq "!"} {
+            lappend parts "[string range $term 1 end] == 1'b0"
+        } else {
+            lappend parts "$term == 1'b1"
+        }
+    }
+    return [join $parts " && "]
+}
+
 # LIBRARY
 
 proc ::ovrgen::liberty::header {name vdd temp templates} {
