@@ -712,7 +712,7 @@ proc ::ovrgen::char::srdff::si_setup_program {corner slew references trials} {
         # A crosses.
         trial program si_setup_$edge SI $level $ramp Q $level [dict get $references si_$edge] $gap \
             [expr {$crossing - $setup - $ramp / 2.0}] \
-            [expr {$crossing + 1.5 * [dict get $references si_$edge] + [pause $corner]}]
+            [expr {$crossing + 1.5 * [dict get $references si_$edge] + $gap}]
         dict lappend program slaves [list si_setup_${edge}_q s1 $level $crossing]
         set_state program A 1
         hold_for program [settle $corner scan 0.001]

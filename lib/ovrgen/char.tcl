@@ -409,6 +409,9 @@ proc ::ovrgen::char::search {kit folder workers groups steps tallyVar kind} {
     foreach group $groups {
         set floor [expr {[dict exists $group floor] && [dict get $group floor]}]
         dict for {key bracket} [dict get $group brackets] {
+            if {[dict exists $points $key]} {
+                error "the key $key is in two groups"
+            }
             dict set points $key [dict create bracket $bracket outcomes {} floor $floor]
         }
     }
