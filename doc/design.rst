@@ -312,7 +312,7 @@ SO, whose driver still runs from VDDR, reads the decayed latch and fails so_held
 Characterisation and views
 --------------------------
 
-``make lib`` characterises each cell on the netlist that ``signoff extract`` writes, at both locked corners, and writes build/lib/ovrgen_CORNER.lib and build/verilog/CELL.v. ``make views`` copies them to views/, where signoff's rebuilt check compares them with the next build. The generic code is in lib/ovrgen (spice.tcl runs the decks, char.tcl builds them, liberty.tcl and verilog.tcl write the views), and the measurement programs of the srdff topology are in char/srdff.tcl.
+``make lib`` characterises each cell on the netlist that ``signoff extract`` writes, at both locked corners, and writes build/lib/ovrgen_CORNER.lib and build/verilog/CELL.v. ``make views`` copies them to views/, where signoff's rebuilt check compares them with the next build. The generic code is in lib/ovrgen. spice.tcl runs the decks, program.tcl builds the input waveforms with their measured edges and checks, char.tcl turns them into decks, runs the batches and searches and reduces the runs to edge, pin and leakage figures, and liberty.tcl and verilog.tcl write the views. A topology's file in char/ (char/srdff.tcl, char/hdr.tcl) holds only its programs, its plan of points and its Liberty function.
 
 Runs
 ~~~~
