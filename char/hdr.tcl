@@ -144,9 +144,8 @@ proc ::ovrgen::char::hdr::pin_figures {run vdd leakage} {
     dict set pins fall_capacitance [::ovrgen::char::pin_capacitance $figures i1_sleep_fall $vdd]
     dict set pins fall_capacitance_up [::ovrgen::char::pin_capacitance $figures i0_sleep_fall $vdd]
     foreach edge {rise fall} {
-        lassign [dict get $run windows i0_sleep_$edge] start end
-        dict set pins ${edge}_energy [::ovrgen::char::internal_energy $figures i0_sleep_$edge vddr $vdd \
-            [dict get $leakage mean_pw] [expr {$end - $start}] 0 0]
+        dict set pins ${edge}_energy [dict get [::ovrgen::char::input_edge $run i0_sleep_$edge vddr $vdd \
+            [dict get $leakage mean_pw]] energy]
     }
     return $pins
 }

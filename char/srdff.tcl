@@ -373,8 +373,19 @@ proc ::ovrgen::char::srdff::characterise {root kit build cell corner workers} {
     dict set results clock [::ovrgen::char::grid_figures $clock clock $slews $outputs \
         {q_rise clk_rise Q 1 vdd so_rise clk_rise SO 1 vddr q_fall clk_fall Q 0 vdd so_fall clk_fall SO 0 vddr} \
         $vdd [dict get $results leakage]]
-    dict set results scan [scan_figures $scan $corner $vdd [dict get $results leakage]]
-    dict set results transparent [transparent_figures $scan $corner $vdd [dict get $results leakage]]
+
+    # A to Q is the slower of the scan and the restore path, and RESTORE to
+    # Q the slower of RESTORE's two edges, for each edge of Q
+    dict set results scan [::ovrgen::char::point_figures $scan scan $test_slews $outputs \
+        {a_rise {a_rise_scan a_rise_restore} Q 1 vdd a_fall {a_fall_scan a_fall_restore} Q 0 vdd
+            b_rise b_rise SO 1 vddr b_fall b_fall SO 0 vddr} \
+        $vdd [dict get $results leakage]]
+    dict set results transparent [::ovrgen::char::point_figures $scan transparent $transparent_slews \
+        [lmap load $transparent_loads {list Q $load SO 0.001}] \
+        {si_rise si_rise Q 1 vdd si_fall si_fall Q 0 vdd
+            restore_rise {restore_rise_load1 restore_fall_load1} Q 1 vdd
+            restore_fall {restore_rise_load0 restore_fall_load0} Q 0 vdd} \
+        $vdd [dict get $results leakage]]
     dict set results pins [pin_figures [dict get $scan quiet] $vdd [dict get $results leakage]]
 
     # SETUP AND HOLD OF D
@@ -416,59 +427,6 @@ proc ::ovrgen::char::srdff::leakage_figures {runs vdd} {
     return [dict merge [dict create states $states sleep $sleep] [::ovrgen::char::mean_leakage $states]]
 }
 
-# A to Q is the slower of the scan and the restore path, for each edge.
-proc ::ovrgen::char::srdff::scan_figures {runs corner vdd leakage} {
-    variable test_slews
-    variable loads
-    variable so_loads
-    set table {}
-    foreach slew_index [::ovrgen::char::indices $test_slews] {
-        foreach load_index [::ovrgen::char::indices $loads] {
-            set run [dict get $runs scan_${slew_index}_$load_index]
-            set load [lindex $loads $load_index]
-            set so_load [lindex $so_loads $load_index]
-            dict for {arc tags} {a_rise {a_rise_scan_q a_rise_restore_q} a_fall {a_fall_scan_q a_fall_restore_q}} {
-                set level [string match *_rise $arc]
-                set found {}
-                foreach tag $tags {
-                    lappend found [::ovrgen::char::edge_figures $run i0_$tag $level $vdd $leakage vdd $load]
-                }
-                dict set table $slew_index $load_index $arc [::ovrgen::char::worst $found $arc]
-            }
-            foreach {arc level} {b_rise 1 b_fall 0} {
-                dict set table $slew_index $load_index $arc \
-                    [::ovrgen::char::edge_figures $run i0_${arc}_so $level $vdd $leakage vddr $so_load]
-            }
-        }
-    }
-    return $table
-}
-
-# RESTORE to Q is the slower of RESTORE's two edges, for each edge of Q.
-proc ::ovrgen::char::srdff::transparent_figures {runs corner vdd leakage} {
-    variable transparent_slews
-    variable transparent_loads
-    set table {}
-    foreach slew_index [::ovrgen::char::indices $transparent_slews] {
-        foreach load_index [::ovrgen::char::indices $transparent_loads] {
-            set run [dict get $runs transparent_${slew_index}_$load_index]
-            set load [lindex $transparent_loads $load_index]
-            set arcs [dict create si_rise {si_rise_q} si_fall {si_fall_q} \
-                restore_rise {restore_rise_load1_q restore_fall_load1_q} \
-                restore_fall {restore_rise_load0_q restore_fall_load0_q}]
-            dict for {arc tags} $arcs {
-                set level [string match *_rise $arc]
-                set found {}
-                foreach tag $tags {
-                    lappend found [::ovrgen::char::edge_figures $run i0_$tag $level $vdd $leakage vdd $load]
-                }
-                dict set table $slew_index $load_index $arc [::ovrgen::char::worst $found $arc]
-            }
-        }
-    }
-    return $table
-}
-
 proc ::ovrgen::char::srdff::pin_figures {run vdd leakage} {
     set figures [dict get $run figures]
     foreach output {q so} {
@@ -482,16 +440,12 @@ proc ::ovrgen::char::srdff::pin_figures {run vdd leakage} {
     set pins {}
     foreach {pin name suffix} {D d "" D d _clock CLK clk "" SI si "" RESTORE restore "" B b "" A a ""} {
         foreach edge {rise fall} {
-            set tag i0_${name}_$edge$suffix
-            lassign [dict get $run windows $tag] start end
-            set energy [::ovrgen::char::internal_energy $figures $tag {vdd vddr} $vdd \
-                [dict get $leakage mean_pw] [expr {$end - $start}] 0 0]
+            set found [::ovrgen::char::input_edge $run i0_${name}_$edge$suffix {vdd vddr} $vdd \
+                [dict get $leakage mean_pw]]
             if {$suffix eq ""} {
-                dict set pins $pin ${edge}_capacitance [::ovrgen::char::pin_capacitance $figures $tag $vdd]
-                dict set pins $pin ${edge}_energy $energy
-            } else {
-                dict set pins $pin ${edge}_energy$suffix $energy
+                dict set pins $pin ${edge}_capacitance [dict get $found capacitance]
             }
+            dict set pins $pin ${edge}_energy$suffix [dict get $found energy]
         }
     }
     return $pins
@@ -623,25 +577,19 @@ proc ::ovrgen::char::srdff::liberty {results area} {
 # VERILOG
 
 proc ::ovrgen::char::srdff::specify {results slew load} {
-    foreach {name grid value} [list clock slews $slew test test_slews $slew \
-            transparent transparent_slews $slew constraint constraint_slews $slew \
-            q loads $load so so_loads $load tq transparent_loads $load] {
-        set $name [::ovrgen::verilog::nearest [dict get $results $grid] $value]
-    }
-
     set lines {}
-    foreach {path table slew_index load_index arc} [list \
-        "(posedge CLK => (Q +: D))" clock $clock $q q \
-        "(posedge A => (Q +: SI))" scan $test $q a \
-        "if (A && !RESTORE) (SI => Q)" transparent $transparent $tq si \
-        "if (A) (RESTORE => Q)" transparent $transparent $tq restore \
-        "(posedge B => (SO +: Q))" scan $test $so b \
-        "if (B) (posedge CLK => (SO +: D))" clock $clock $so so] {
-        set figures [dict get $results $table $slew_index $load_index]
-        set rise [dict get $figures ${arc}_rise delay]
-        set fall [dict get $figures ${arc}_fall delay]
-        lappend lines [format "%s = (%.3f, %.3f);" $path $rise $fall]
+    foreach {path table slews loads arc} {
+        "(posedge CLK => (Q +: D))" clock slews loads q
+        "(posedge A => (Q +: SI))" scan test_slews loads a
+        "if (A && !RESTORE) (SI => Q)" transparent transparent_slews transparent_loads si
+        "if (A) (RESTORE => Q)" transparent transparent_slews transparent_loads restore
+        "(posedge B => (SO +: Q))" scan test_slews so_loads b
+        "if (B) (posedge CLK => (SO +: D))" clock slews so_loads so
+    } {
+        lappend lines [::ovrgen::verilog::path_delay $path [dict get $results $table] [dict get $results $slews] \
+            [dict get $results $loads] $arc $slew $load]
     }
+    set constraint [::ovrgen::verilog::nearest [dict get $results constraint_slews] $slew]
     set limits {}
     foreach kind {setup hold} {
         set values {}

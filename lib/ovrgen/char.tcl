@@ -636,25 +636,58 @@ proc ::ovrgen::char::edge_figures {run tag level vdd leakage supplies load} {
         slew [expr {[figure $figures ${tag}_slew] * 1e9}] energy $energy]
 }
 
-# A table of edge figures over slews and loads, indexed by slew, load and
-# arc, from runs named NAME_INDEX, one per slew, with one instance per load.
-# loads gives each instance's dict of output loads, as for job. arcs is
-# {arc tag out level supply ...}: the table's entry, the program's tag of
-# the edge, the output, its new level and the supply of its energy.
-proc ::ovrgen::char::grid_figures {runs name slews loads arcs vdd leakage} {
+# The capacitance (pF) and internal energy (pJ) of an input edge that moves
+# no output, drawn from the given supplies less leakage_pw over its window.
+proc ::ovrgen::char::input_edge {run tag supplies vdd leakage_pw} {
+    set figures [dict get $run figures]
+    lassign [dict get $run windows $tag] start end
+    return [dict create capacitance [pin_capacitance $figures $tag $vdd] \
+        energy [internal_energy $figures $tag $supplies $vdd $leakage_pw [expr {$end - $start}] 0 0]]
+}
+
+# The figures of the arcs of one instance. arcs is {arc tags out level
+# supply ...}: the table's entry, the program's tags of its edges, the
+# output, its new level and the supply of its energy. An arc of several
+# edges takes the worst of each figure. load is the instance's dict of
+# output loads, as for job.
+proc ::ovrgen::char::arc_figures {run index load arcs vdd leakage} {
     if {![llength $arcs] || [llength $arcs] % 5} {
-        error "an arc is {arc tag out level supply}, not \"$arcs\""
+        error "an arc is {arc tags out level supply}, not \"$arcs\""
     }
+    set found {}
+    foreach {arc tags out level supply} $arcs {
+        set edges {}
+        foreach tag $tags {
+            lappend edges [edge_figures $run i${index}_${tag}_[string tolower $out] $level $vdd $leakage \
+                $supply [dict get $load $out]]
+        }
+        dict set found $arc [worst $edges $arc]
+    }
+    return $found
+}
+
+# A table indexed by slew, load and arc from runs named NAME_SLEW, one per
+# slew, with one instance per load. loads gives each instance's dict of
+# output loads.
+proc ::ovrgen::char::grid_figures {runs name slews loads arcs vdd leakage} {
     set table {}
     foreach slew_index [indices $slews] {
         set run [dict get $runs ${name}_$slew_index]
         foreach load_index [indices $loads] {
-            set load [lindex $loads $load_index]
-            foreach {arc tag out level supply} $arcs {
-                dict set table $slew_index $load_index $arc \
-                    [edge_figures $run i${load_index}_${tag}_[string tolower $out] $level $vdd $leakage \
-                        $supply [dict get $load $out]]
-            }
+            dict set table $slew_index $load_index \
+                [arc_figures $run $load_index [lindex $loads $load_index] $arcs $vdd $leakage]
+        }
+    }
+    return $table
+}
+
+# The same from runs named NAME_SLEW_LOAD, one instance each.
+proc ::ovrgen::char::point_figures {runs name slews loads arcs vdd leakage} {
+    set table {}
+    foreach slew_index [indices $slews] {
+        foreach load_index [indices $loads] {
+            dict set table $slew_index $load_index [arc_figures [dict get $runs ${name}_${slew_index}_$load_index] \
+                0 [lindex $loads $load_index] $arcs $vdd $leakage]
         }
     }
     return $table

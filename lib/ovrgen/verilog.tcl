@@ -20,6 +20,14 @@ proc ::ovrgen::verilog::nearest {grid value} {
     return $best
 }
 
+# A specify path with the rise and fall delay of arc at the grid point
+# nearest slew and load, from a results table indexed by slew, load and arc.
+proc ::ovrgen::verilog::path_delay {path table slews loads arc slew load} {
+    set figures [dict get $table [nearest $slews $slew] [nearest $loads $load]]
+    return [format "%s = (%.3f, %.3f);" $path [dict get $figures ${arc}_rise delay] \
+        [dict get $figures ${arc}_fall delay]]
+}
+
 # A pin's capacitance in a kit Liberty file, in pF.
 proc ::ovrgen::verilog::pin_capacitance {lib cell pin} {
     set text [::ovrgen::slurp $lib]
