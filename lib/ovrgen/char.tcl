@@ -468,8 +468,8 @@ proc ::ovrgen::char::search {kit folder workers groups steps tallyVar kind} {
 
 # Whether a timed test worked: the output reached its level within the
 # window, never left it afterwards, and came no later than the reference
-# delay (ns) and the push-out allow. A run without the delay, final value or
-# dip was disturbed.
+# delay (ns) with its push-out allowance. A run without the delay, final
+# value or dip was disturbed.
 proc ::ovrgen::char::worked {figures tag level vdd reference {pushout ""}} {
     if {$pushout eq ""} {
         set pushout $::ovrgen::char::pushout
