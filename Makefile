@@ -1,4 +1,4 @@
-CELLS ?= ovr_srdff_1 ovr_hdr_4
+CELLS ?= ovr_srdff_1 ovr_hdr_4 ovr_aonbuf_1
 BUILD ?= build
 OVRGEN = bin/ovrgen
 
