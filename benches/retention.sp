@@ -72,8 +72,10 @@ cq q 0 8.6f   $ three sg13g2_inv_1 inputs
 
 * With the default reltol the steps across the VDDV ramp at wake-up grow to
 * 0.8 ns, and the retention latch flips within one of them. A run with a
-* 20 ps step limit keeps the latch, as does this reltol.
-.option reltol=1e-4
+* 20 ps step limit keeps the latch, as does this reltol. With the buffers in
+* the sequence, trapezoidal integration stopped on a time step too small at
+* the second wake-up at mos_sf and -40 C, and Gear integration does not.
+.option reltol=1e-4 method=gear
 .tran 10p {2*run2} 0 10n
 
 * CAPTURE AND LOAD

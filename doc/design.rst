@@ -193,7 +193,7 @@ With mismatch, 30 samples at typ_1p20V_25C (``signoff sim signoff/ovrgen.toml wr
 Retention and standby
 ~~~~~~~~~~~~~~~~~~~~~
 
-The retention bench (benches/retention.sp) runs two sequences, one per saved value. Each captures the value, saves it with B, loads the opposite value with CLK, turns the header off, lets VDDV fall, wakes, writes the opposite value by a scan A pulse and then restores. The wake-up write makes the restore a real write of either polarity, whatever state the slave powers up in (R14). D stays at 1 through the second sleep (R18). The header is ovr_hdr_4, instantiated by name, and the rest of the switched domain is its rated load, 1.8 pF and 98.6 Mohm on VDDV (ovr_hdr_4 header, Rated domain). B, RESTORE and SLEEP come from ideal sources in place of ovr_aonbuf_1. SO drives the SI of a second ovr_srdff_1 on the same collapsed rail (R22). The deck runs at a reltol of 1e-4, because with the default the steps across the 4 ns VDDV ramp at wake-up grew to 0.8 ns and the retention latch flipped within one of them, with nodes driven past the rails. A run with a 20 ps step limit kept the saved bit, as does the tighter tolerance.
+The retention bench (benches/retention.sp) runs two sequences, one per saved value. Each captures the value, saves it with B, loads the opposite value with CLK, turns the header off, lets VDDV fall, wakes, writes the opposite value by a scan A pulse and then restores. The wake-up write makes the restore a real write of either polarity, whatever state the slave powers up in (R14). D stays at 1 through the second sleep (R18). The header is ovr_hdr_4, instantiated by name, and the rest of the switched domain is its rated load, 1.8 pF and 98.6 Mohm on VDDV (ovr_hdr_4 header, Rated domain). B, RESTORE and SLEEP each come through an ovr_aonbuf_1 from an ideal source at its input, with the buffer's rail pin on VDDV as in a row of the gated block and its VDDR on a source of its own (ovr_aonbuf_1 always-on buffer). SO drives the SI of a second ovr_srdff_1 on the same collapsed rail (R22). The deck runs at a reltol of 1e-4, because with the default the steps across the 4 ns VDDV ramp at wake-up grew to 0.8 ns and the retention latch flipped within one of them, with nodes driven past the rails. A run with a 20 ps step limit kept the saved bit, as does the tighter tolerance. With the buffers in the sequence, trapezoidal integration stopped on a time step too small at the second wake-up at mos_sf, -40 C, so the deck uses Gear integration, as the characteriser does.
 
 The locked rows (restored_one, restored_zero, vddv_collapsed, so_held_one, so_held_zero) and our own rows (loaded_zero, loaded_one, wake_write_zero, wake_write_one) pass on the schematic at both locked corners and at mos_sf, -40 and 125 C, in ``signoff sim signoff/skewed.toml retention --schematic``. With the bare 4 um PMOS and 200 fF and 200 kohm that stood in for the header before, VDDV fell to 0.44 % of VDD at mos_sf, 125 C. With ovr_hdr_4 and its discharge device it stayed under 0.06 % at every corner in the same command of 23 December 2026.
 
@@ -312,7 +312,7 @@ SO, whose driver still runs from VDDR, reads the decayed latch and fails so_held
 Characterisation and views
 --------------------------
 
-``make lib`` characterises each cell on the netlist that ``signoff extract`` writes, at both locked corners, and writes build/lib/ovrgen_CORNER.lib and build/verilog/CELL.v. ``make views`` copies them to views/, where signoff's rebuilt check compares them with the next build. The generic code is in lib/ovrgen. spice.tcl runs the decks, program.tcl builds the input waveforms with their measured edges and checks, char.tcl turns them into decks, runs the batches and searches and reduces the runs to edge, pin and leakage figures, and liberty.tcl and verilog.tcl write the views. A topology's file in char/ (char/srdff.tcl, char/hdr.tcl) holds only its programs, its plan of points and its Liberty function.
+``make lib`` characterises each cell on the netlist that ``signoff extract`` writes, at both locked corners, and writes build/lib/ovrgen_CORNER.lib and build/verilog/CELL.v. ``make views`` copies them to views/, where signoff's rebuilt check compares them with the next build. The generic code is in lib/ovrgen. spice.tcl runs the decks, program.tcl builds the input waveforms with their measured edges and checks, char.tcl turns them into decks, runs the batches and searches and reduces the runs to edge, pin and leakage figures, and liberty.tcl and verilog.tcl write the views. A topology's file in char/ (char/srdff.tcl, char/hdr.tcl, char/aonbuf.tcl) holds only its programs, its plan of points and its Liberty function. With the shared code moved out of it, char/srdff.tcl went from 1,531 to 1,071 lines and char/hdr.tcl from 197 to 180, and the Tcl of lib/ovrgen from 2,427 to 3,127 lines, counted with ``wc -l`` at commits 468a2a3 and 7eba8bd. The characterisation of ovr_srdff_1 and ovr_hdr_4 on the moved code gave the same figures files (apart from the run time), the same Liberty and Verilog and the same decks as before, all compared with ``diff`` on the same extracted netlists.
 
 Runs
 ~~~~
@@ -802,3 +802,141 @@ Header insertion by pdngen
 pdngen keeps only a switch that spans at least two rows (``inst_rows.size() < 2`` in src/pdn/src/power_cells.cpp of OpenROAD), as its own test cell does, which is two rows high on a site of its own. With a double-height abstract of the same pins on a 0.48 by 7.56 site, the trial put one header at each VDDR stripe in every double row, so every VDDV rail line had two. pdngen also makes vias only between its own shapes and the switches' pins, so it never reaches the Metal2 VDDR track of ovr_srdff_1 from a Metal3 rail. The option of the installed OpenROAD is ``-power_switchable``, not ``-switched_power``.
 
 The block therefore follows the second plan of the architecture (The block): VDDV gets stripes of its own that tie all rail lines, a placement script of ours puts ovr_hdr_4 on every rail line, and the Via2 into each VDDR cell's track is our own step. A double-height header would let pdngen insert it, at the cost of a second template for the cell.
+
+ovr_aonbuf_1 always-on buffer
+-----------------------------
+
+ovr_aonbuf_1 drives B, RESTORE and SLEEP in a gated block, where they must stay driven from VDDR all the way from their ports through sleep (R6). It is two inverters in series, and every device runs from VDDR, with both PMOS in a VDDR island. The rail VDD crosses the cell on its Metal1 rail and reaches no device. The topology is topologies/aonbuf.sch and the sizes are in cells/ovr_aonbuf_1.sch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Parameter
+     - W (um)
+     - L (um)
+   * - input inverter NMOS, PMOS
+     - wn_in, wp_in
+     - 0.30, 0.42
+     - 0.13
+   * - output inverter NMOS, PMOS
+     - wn_out, wp_out
+     - 0.42, 0.58
+     - 0.13
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - A
+     - input
+     - from a port of the block, reaching MOS gates only
+   * - X
+     - output
+     - driven from VDDR
+   * - VDD
+     - inout
+     - the row rail (VDDV in a gated block), passing through
+   * - VDDR
+     - inout
+     - the always-on supply, on the Metal2 track
+   * - VSS
+     - inout
+     - ground
+
+The symbol marks VDD with ``feedthrough=true``. ``ovrgen netlist`` fails when such a pin reaches a device, and when any other pin reaches none, so a device on the rail cannot creep into the cell. ``ovrgen check`` confirms that A reaches gates only.
+
+Sizing
+~~~~~~
+
+The load is the B net of the block's eight-bit scan chain: eight B pins of ovr_srdff_1 (1.37 fF each in the typical Liberty) and 60 um of Metal2, which is 152 ohm and 10.1 fF with the Metal2 values of set_layer_rc in the ihp-sg13g2 platform of OpenROAD-flow-scripts, about 21 fF in all. Its output slew must stay under 0.5 ns at slow_1p08V_125C. In schematic probes into 21 fF (not kept in the repository), an output PMOS of one 0.58 um finger, the most that the island takes in one finger, gave a 20 to 80 % rise of 265 ps at slow_1p08V_125C, and two fingers of 0.56 um, as in sg13g2_buf_1, gave 142 ps. The single finger meets the slew with room, keeps the island short and leaks less, so it was kept. The input inverter's size moved the delay by under 10 ps.
+
+Layout
+~~~~~~
+
+layout/aonbuf.tcl draws the cell on the template of every VDDR cell. The island starts at the 2.10 um edge clearance and holds both PMOS in one strip with their shared VDDR source in the middle, which takes a Via1 to the VDDR track, and the N+ tap at its right end. Each NMOS sits in the clearance on its own side, near the VSS rail. A and A_N reach the PMOS gates along poly just above the island's diffusion, and X and A_N run in Metal1 above it. The cell has no rail PMOS, so its VDDV NWell is only the strip under the VDD rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Devices
+     - Extracted wiring
+   * - ovr_aonbuf_1
+     - 14 sites (6.72 um, 25.40 um2)
+     - 4
+     - 3.1 fF
+   * - sg13g2_buf_1
+     - 4 sites (1.92 um, 7.26 um2)
+     - 4
+     - 1.5 fF
+
+The two edge clearances take 4.20 um of the width, and the island 2.38 um. The wiring is the sum of the coupling capacitors of each cell's extracted netlist in ``signoff run signoff/ovrgen.toml --only pex,spec`` of 23 December 2026, in which the buffer bench extracted sg13g2_buf_1 as well. ``signoff run signoff/ovrgen.toml --only drc,abutment,lvs,pex,lef,original`` of the same day passed all six checks with the cell, abutment included with ovr_srdff_1, ovr_hdr_4 and the five named kit neighbours. LVS matches VDD as a pin with no device on both sides. ``ovrgen rows ovr_aonbuf_1`` and ``ovrgen rows --below ovr_srdff_1 ovr_aonbuf_1`` were clean in the kit's deck in flat mode, and both are in ``make check``.
+
+Characterisation and views
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+char/aonbuf.tcl (104 lines) measures A to X on the kit's 7 by 7 grid from one deck per input slew, with the seven loads as separate instances, and reads A's capacitance at 0.0966 ns and 1 fF. Leakage comes from one operating point per input state. An edge's window is 0.3 ns plus 16 ns per pF (1.7 times as long at slow_1p08V_125C), because a 0.58 um PMOS takes over 2 ns to slew into 0.3 pF. A corner takes 70 run-equivalents at typ_1p20V_25C and 105 at slow_1p08V_125C and 2 operating points, about 2 s with 6 workers on this machine and 3 to 4 s with 2 workers in the two-core .ci/run at commit 7eba8bd.
+
+The Liberty cell has ``always_on : true``, pg_pin groups VDD (primary_power), VDDR (backup_power) and VSS (primary_ground), VDDR as related_power_pin of A and X, the function A and ``!VDDR + VSS`` as X's power_down_function. signoff's liberty check, which has OpenSTA and Yosys read both files, passed with no warning, and its arcs check passed every delay, slew, capacitance, leakage and energy item of the cell at both corners in ``signoff run signoff/arcs.toml --only liberty,arcs`` of 23 December 2026. Our leakage is the power of VDD and VDDR only. signoff also counts the gate current that A's source delivers, so with A high it gives 47.7 pW where the Liberty has 41.4 pW at typ_1p20V_25C, within its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A capacitance
+     - Leakage, A low
+     - Leakage, A high
+   * - typ_1p20V_25C
+     - 1.81 fF
+     - 54.6 pW
+     - 41.4 pW
+   * - slow_1p08V_125C
+     - 1.76 fF
+     - 281 pW
+     - 227 pW
+
+The Verilog model (topologies/aonbuf.v) passes A to X while VDDR is 1 and VSS is 0, and gives X otherwise, whatever the rail does. Its specify delay is the typical Liberty's at the grid point nearest 0.1 ns and three sg13g2_inv_1. tests/aonbuf_model.test runs it in Icarus, and tests/aonbuf.test checks the program, the leakage states, the Liberty group and the specify line.
+
+Results of ovr_aonbuf_1
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The buffer bench (benches/buffer.sp) drives ovr_aonbuf_1 and sg13g2_buf_1 in the same deck at 0.1 ns input slew, each into the B pins of eight ovr_srdff_1 and 60 um of Metal2 in eight RC segments, and measures at the buffer's output pin. The slew rows bind at 0.5 ns and the delay rows are stretch rows. From ``signoff run signoff/ovrgen.toml --only pex,spec`` of 23 December 2026, on the extracted netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ovr_aonbuf_1 delay, rise and fall
+     - sg13g2_buf_1 delay, rise and fall
+     - ovr_aonbuf_1 slew, rise and fall
+   * - typ_1p20V_25C
+     - 186, 172 ps
+     - 126, 121 ps
+     - 173, 127 ps
+   * - slow_1p08V_125C
+     - 278, 264 ps
+     - 183, 179 ps
+     - 269, 210 ps
+
+Our buffer is 60 to 95 ps slower than the kit's, which has twice the output PMOS. In a sleep sequence that is paced in nanoseconds this costs nothing, and the slew meets its row at both corners.
+
+The retention bench reads each buffer's VDDR current over the last microsecond of each sleep. The B and RESTORE buffers hold a low input and the SLEEP buffer a high one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input low (B, RESTORE)
+     - Input high (SLEEP)
+   * - typ_1p20V_25C
+     - 45.5 pA
+     - 96.2 pA
+   * - slow_1p08V_125C
+     - 260 pA
+     - 227 pA
+
+The SLEEP figure includes the gate current of the header's SLEEP pin. Unloaded, the buffer with A high drew 34.5 pA at typ_1p20V_25C in a probe of the extracted netlist, in line with the Liberty's 41.4 pW. Every retention row, locked and our own, holds at both corners with the buffers in the sequence, with margins as before. In ``signoff run signoff/ovrgen.toml --only spec`` of 23 December 2026, with Gear integration, restored_one read 1.00003 and 0.99981 of VDD, restored_zero 2.7e-7 and 1.2e-6, and vddv_collapsed at most 3.0e-6 and 3.9e-5 at typ_1p20V_25C and slow_1p08V_125C. The standby figures of the bit moved by under 0.1 pA. The saved SO is now read 5 ns into the sequence, because a saved 0 reached 10 % of VDD only 1.2 ns after the buffered B rose at slow_1p08V_125C. ``signoff sim signoff/skewed.toml retention --schematic`` of the same day gave restored values within 1.2e-5 of the rail and vddv_min_frac at most 5.7e-4 at all four corners, mos_sf at -40 and 125 C included. With trapezoidal integration the same command had stopped at mos_sf, -40 C on a time step too small on VDDV at 40.07 us, the second wake-up.

@@ -5,7 +5,7 @@ The architecture was reviewed by reading before any design work, and its finding
 
 Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15.
 
-The state is that at the end of issue 19. The library holds ovr_srdff_1, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays, and the header ovr_hdr_4 with its layout, LEF, Liberty, model and header bench. The Liberty files also carry the scan and retention constraints. The block and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
+The state is that at the end of issue 20. The library holds ovr_srdff_1, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays, the header ovr_hdr_4 with its layout, LEF, Liberty, model and header bench, and the always-on buffer ovr_aonbuf_1 with its layout, LEF, Liberty, model and buffer bench. The Liberty files also carry the scan and retention constraints. The block and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +44,8 @@ The state is that at the end of issue 19. The library holds ovr_srdff_1, as the 
    * - R6
      - The flow puts a kit buffer on the SLEEP port net. Its output follows the decaying VDDV and turns the headers back on, so VDDV oscillates between about 0.6 and 1.2 V.
      - serious
-     - Both nets of every always-on signal, and every ovr_aonbuf_1 and ovr_hdr_4 instance, are dont_touch before floorplan.
-     - Our structural check of the routed netlist, with its own tests, pending as ``plan:block:always_on_nets``.
+     - Both nets of every always-on signal, and every ovr_aonbuf_1 and ovr_hdr_4 instance, are dont_touch before floorplan. ovr_aonbuf_1 runs every device from VDDR.
+     - The cell's share: ``ovrgen netlist`` fails when the rail VDD of ovr_aonbuf_1, a feed-through pin, reaches a device (tests/ovrgen.test), ``ovrgen check`` in ``make check`` passes A as reaching gates only, and the retention bench of ``signoff run signoff/ovrgen.toml`` (23 December 2026) holds every row at both corners with B, RESTORE and SLEEP driven through three ovr_aonbuf_1 whose rail pins sit on the collapsing VDDV. What the flow does to the two nets of each signal is still to be checked on the routed block by our structural check, pending as ``plan:block:always_on_nets``.
    * - R7
      - Counter state held in kit flip-flops survives sleep in simulation, so a restore driven from B still passes the block test.
      - serious
@@ -60,7 +60,7 @@ The state is that at the end of issue 19. The library holds ovr_srdff_1, as the 
      - The plan priced 1,600 runs at 1.5 s. One measured run took 2.4 s and a delay run holds seven instances, which gives about 72 minutes of CI on two cores.
      - serious
      - The budget is counted in run-equivalents, at most 280 per sequential cell and corner. One extracted run is timed first, and every ngspice run has step limits and a watchdog that fails it.
-     - ``bin/ovrgen char`` prints its run-equivalents by kind. Its run of 23 December 2026 used 192 at typ_1p20V_25C and 219 at slow_1p08V_125C, and one extracted transient was timed first (design notes, Characterisation and views). Every deck stops after 400,000 time points and then fails. On two cores (taskset) of this machine, .ci/run took 19 min 10 s on 23 December 2026 with the characterisation run twice, once by make and once by make check, which now checks what make built instead. With ovr_hdr_4, its header bench and a fourth fault, a clean clone at commit f51bf16 took 22 min 27 s on two cores the same day.
+     - ``bin/ovrgen char`` prints its run-equivalents by kind. Its run of 23 December 2026 used 192 at typ_1p20V_25C and 219 at slow_1p08V_125C, and one extracted transient was timed first (design notes, Characterisation and views). Every deck stops after 400,000 time points and then fails. On two cores (taskset) of this machine, .ci/run took 19 min 10 s on 23 December 2026 with the characterisation run twice, once by make and once by make check, which now checks what make built instead. With ovr_hdr_4, its header bench and a fourth fault, a clean clone at commit f51bf16 took 22 min 27 s on two cores the same day. With ovr_aonbuf_1, the shared characteriser and the buffer bench, a clean clone at commit 7eba8bd took 14 min 3 s on two cores the same day, of which the characterisation of ovr_aonbuf_1 took 3 s at typ_1p20V_25C and 4 s at slow_1p08V_125C.
    * - R10
      - Four fault copies that each re-run the characteriser cost 40 to 64 minutes.
      - serious

@@ -2,7 +2,7 @@
 
 ovrgen generates scan and state-retention flip-flops for IHP SG13G2, together with the header switch, always-on buffer and isolation cell that a power-gated block needs around them. The cells sit in ordinary sg13g2_stdcell rows. The retention flip-flop keeps its bit in the LSSD scan latch, which runs from the always-on supply VDDR while the rest of the cell runs from the switched rail.
 
-Release 0.1 is in progress. Two cells exist so far: ovr_srdff_1, the retention flip-flop, and ovr_hdr_4, the header switch. Each has a schematic, a layout with its LEF abstract, Liberty files at typ_1p20V_25C and slow_1p08V_125C and a Verilog model, which for ovr_srdff_1 has specify delays. The other cells are listed in signoff/pending.
+Release 0.1 is in progress. Three cells exist so far: ovr_srdff_1, the retention flip-flop, ovr_hdr_4, the header switch, and ovr_aonbuf_1, the always-on buffer for B, RESTORE and SLEEP. Each has a schematic, a layout with its LEF abstract, Liberty files at typ_1p20V_25C and slow_1p08V_125C and a Verilog model, which for ovr_srdff_1 and ovr_aonbuf_1 has specify delays. The other cells are listed in signoff/pending.
 
 ## Building
 
@@ -35,12 +35,12 @@ While designing, `signoff sim signoff/ovrgen.toml BENCH --schematic` runs one be
 | folder | contents |
 |---|---|
 | bin/ | the ovrgen command (netlist, layout, build, check, rows) |
-| lib/ovrgen/ | Tcl package: parameters, netlisting, input check, layout driver, ngspice runs, Liberty and Verilog writers |
+| lib/ovrgen/ | Tcl package: parameters, netlisting, input check, layout driver, the characteriser that every cell shares, ngspice runs, Liberty and Verilog writers |
 | topologies/ | xschem schematics and symbols, and the Verilog model, one set per topology |
 | cells/ | one xschem schematic per cell, holding its sizes |
 | layout/ | Magic Tcl layout procedures, the physical template and the KLayout picture script |
 | benches/ | ngspice benches that signoff runs |
-| char/ | characterisation procedures, one file per topology |
+| char/ | each topology's characterisation programs, plan of points and Liberty function |
 | block/ | OpenROAD scripts for the power-gated block, so far the pdngen trial |
 | views/ | committed LEF, Liberty and Verilog, all generated |
 | doc/ | design notes and the design review table |
