@@ -139,22 +139,31 @@ proc ::ovrgen::xschem::attributes {text} {
 
 # SYMBOL PINS
 
-# xschem orders the .subckt line by the symbol's pin boxes in file order.
-# Pins come back as name and direction pairs, with "" for a pin without dir.
-proc ::ovrgen::xschem::pins {records} {
-    set pins {}
+# the attributes of every pin box of a symbol, in file order
+proc ::ovrgen::xschem::pin_attributes {records} {
+    set found {}
     foreach record $records {
         if {[lindex $record 0] eq "B" && [lindex $record 1] == 5} {
             set attributes [attributes [lindex $record 6]]
             if {![dict exists $attributes name]} {
                 error "a pin has no name"
             }
-            set direction ""
-            if {[dict exists $attributes dir]} {
-                set direction [dict get $attributes dir]
-            }
-            lappend pins [dict get $attributes name] $direction
+            lappend found $attributes
         }
+    }
+    return $found
+}
+
+# xschem orders the .subckt line by the symbol's pin boxes in file order.
+# Pins come back as name and direction pairs, with "" for a pin without dir.
+proc ::ovrgen::xschem::pins {records} {
+    set pins {}
+    foreach attributes [pin_attributes $records] {
+        set direction ""
+        if {[dict exists $attributes dir]} {
+            set direction [dict get $attributes dir]
+        }
+        lappend pins [dict get $attributes name] $direction
     }
     return $pins
 }
@@ -163,19 +172,16 @@ proc ::ovrgen::xschem::pins {records} {
 # devices all run from another supply.
 proc ::ovrgen::xschem::feedthroughs {records} {
     set pins {}
-    foreach record $records {
-        if {[lindex $record 0] eq "B" && [lindex $record 1] == 5} {
-            set attributes [attributes [lindex $record 6]]
-            if {![dict exists $attributes feedthrough]} {
-                continue
-            }
-            set value [dict get $attributes feedthrough]
-            if {$value ni {true false}} {
-                error "pin [dict get $attributes name] has feedthrough=$value, not true or false"
-            }
-            if {$value} {
-                lappend pins [dict get $attributes name]
-            }
+    foreach attributes [pin_attributes $records] {
+        if {![dict exists $attributes feedthrough]} {
+            continue
+        }
+        set value [dict get $attributes feedthrough]
+        if {$value ni {true false}} {
+            error "pin [dict get $attributes name] has feedthrough=$value, not true or false"
+        }
+        if {$value} {
+            lappend pins [dict get $attributes name]
         }
     }
     return $pins
