@@ -35,7 +35,6 @@ proc ::ovrgen::char::aonbuf::characterise {root kit build cell corner workers} {
     variable pin_slew
     lassign [::ovrgen::char::prepare $root $build $cell $corner $ports] netlist folder
     set vdd [dict get [::ovrgen::char::corner $corner] vdd]
-    set began [clock milliseconds]
     set tally {}
     set results [dict create cell $cell corner $corner vdd $vdd slews $slews loads $loads]
 
@@ -67,7 +66,6 @@ proc ::ovrgen::char::aonbuf::characterise {root kit build cell corner workers} {
         fall_capacitance [::ovrgen::char::pin_capacitance $figures i0_a_fall_x $vdd]]
 
     dict set results tally $tally
-    dict set results seconds [expr {([clock milliseconds] - $began) / 1000.0}]
     return $results
 }
 

@@ -70,7 +70,6 @@ proc ::ovrgen::char::hdr::characterise {root kit build cell corner workers} {
     variable slew
     lassign [::ovrgen::char::prepare $root $build $cell $corner $ports] netlist folder
     set vdd [dict get [::ovrgen::char::corner $corner] vdd]
-    set began [clock milliseconds]
     set tally {}
 
     set jobs [list [leakage_job $kit $corner $netlist $cell on] [leakage_job $kit $corner $netlist $cell off]]
@@ -82,7 +81,6 @@ proc ::ovrgen::char::hdr::characterise {root kit build cell corner workers} {
     dict set results leakage [leakage_figures $leakage $vdd]
     dict set results pins [pin_figures [dict get $sleep sleep] $vdd [dict get $results leakage]]
     dict set results tally $tally
-    dict set results seconds [expr {([clock milliseconds] - $began) / 1000.0}]
     return $results
 }
 

@@ -321,7 +321,6 @@ proc ::ovrgen::char::srdff::characterise {root kit build cell corner workers} {
 
     lassign [::ovrgen::char::prepare $root $build $cell $corner $ports] netlist folder
     set vdd [dict get [::ovrgen::char::corner $corner] vdd]
-    set began [clock milliseconds]
     set tally {}
     set results [dict create cell $cell corner $corner vdd $vdd slews $slews loads $loads \
         test_slews $test_slews so_loads $so_loads constraint_slews $constraint_slews \
@@ -395,9 +394,7 @@ proc ::ovrgen::char::srdff::characterise {root kit build cell corner workers} {
     # SCAN AND RETENTION CONSTRAINTS
     dict set results scalars [scalars $kit $folder $workers $corner $netlist $cell $results $vdd tally]
 
-    set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
     dict set results tally $tally
-    dict set results seconds $seconds
     return $results
 }
 
