@@ -879,7 +879,7 @@ The two edge clearances take 4.20 um of the width, and the island 2.38 um. The w
 Characterisation and views
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-char/aonbuf.tcl (104 lines) measures A to X on the kit's 7 by 7 grid from one deck per input slew, with the seven loads as separate instances, and reads A's capacitance at 0.0966 ns and 1 fF. Leakage comes from one operating point per input state. An edge's window is 0.3 ns plus 16 ns per pF (1.7 times as long at slow_1p08V_125C), because a 0.58 um PMOS takes over 2 ns to slew into 0.3 pF. A corner takes 70 run-equivalents at typ_1p20V_25C and 105 at slow_1p08V_125C and 2 operating points, about 2 s with 6 workers on this machine and 3 to 4 s with 2 workers in the two-core .ci/run at commit 7eba8bd.
+char/aonbuf.tcl (102 lines) measures A to X on the kit's 7 by 7 grid from one deck per input slew, with the seven loads as separate instances, and reads A's capacitance at 0.0966 ns and 1 fF. Leakage comes from one operating point per input state. An edge's window is 0.3 ns plus 16 ns per pF (1.7 times as long at slow_1p08V_125C), because a 0.58 um PMOS takes over 2 ns to slew into 0.3 pF. A corner takes 70 run-equivalents at typ_1p20V_25C and 105 at slow_1p08V_125C and 2 operating points, about 2 s with 6 workers on this machine and 3 to 4 s with 2 workers in the two-core .ci/run at commit 7eba8bd.
 
 The Liberty cell has ``always_on : true``, pg_pin groups VDD (primary_power), VDDR (backup_power) and VSS (primary_ground), VDDR as related_power_pin of A and X, the function A and ``!VDDR + VSS`` as X's power_down_function. signoff's liberty check, which has OpenSTA and Yosys read both files, passed with no warning, and its arcs check passed every delay, slew, capacitance, leakage and energy item of the cell at both corners in ``signoff run signoff/arcs.toml --only liberty,arcs`` of 23 December 2026. Our leakage is the power of VDD and VDDR only. signoff also counts the gate current that A's source delivers, so with A high it gives 47.7 pW where the Liberty has 41.4 pW at typ_1p20V_25C, within its bound.
 
