@@ -1,8 +1,10 @@
 CELLS ?= ovr_srdff_1 ovr_hdr_4 ovr_aonbuf_1
 BUILD ?= build
 OVRGEN = bin/ovrgen
+BLOCK = $(BUILD)/block
+BLOCK_RESULTS = $(BLOCK)/results/ihp-sg13g2/gated_counter/base
 
-.PHONY: all netlist layout extract char lib views inputs rows picture pdn_trial test signoff check clean
+.PHONY: all netlist layout extract char lib views inputs rows block picture pdn_trial test signoff check clean
 
 all: netlist layout lib
 
@@ -40,14 +42,28 @@ rows: layout
 	$(OVRGEN) rows --build $(BUILD) $(CELLS)
 	$(if $(filter ovr_srdff_1,$(CELLS)),$(foreach upper,$(filter ovr_hdr_4 ovr_aonbuf_1,$(CELLS)),$(OVRGEN) rows --build $(BUILD) --below ovr_srdff_1 $(upper) &&) true)
 
-# one PNG per cell, drawn by KLayout with the kit's layer colours
-picture: layout
+# the power-gated counter, placed and routed by OpenROAD-flow-scripts from
+# scratch, with the built LEF and GDS and the committed Liberty
+block: layout
+	@test -n "$(FLOW_HOME)" || { echo "make block: FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(abspath $(BLOCK)) \
+		OVRGEN_ROOT=$(CURDIR) OVRGEN_BUILD=$(abspath $(BUILD)) > $(BLOCK)/flow.log 2>&1 \
+		|| { tail -40 $(BLOCK)/flow.log; echo "make block: the flow failed, see $(BLOCK)/flow.log" >&2; exit 1; }
+	grep -h "^headers:\|^vddr_vias:\|^placement:" $(BLOCK)/flow.log
+
+# one PNG per cell and one of the routed block, drawn by KLayout with the
+# kit's layer colours
+picture: layout block
 	@test -n "$(PYTHON_EXE)" || { echo "make picture: PYTHON_EXE is not set" >&2; exit 1; }
 	mkdir -p $(BUILD)/picture
 	for cell in $(CELLS); do \
 		$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/$$cell.gds $(BUILD)/picture/$$cell.png \
 			--layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; \
 	done
+	$(PYTHON_EXE) layout/picture.py $(BLOCK_RESULTS)/6_final.gds $(BUILD)/picture/gated_counter.png \
+		--layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # pdngen's power-switch insertion of ovr_hdr_4 on six rows, which fails
 # while the header is one row high (design notes, "Header insertion by
