@@ -15,12 +15,13 @@ export ADDITIONAL_LIBS = $(OVRGEN_ROOT)/views/lib/ovrgen_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(OVRGEN_ROOT)/views/lib/ovrgen_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(OVRGEN_ROOT)/views/lib/ovrgen_slow_1p08V_125C.lib
 
-# Only the RTL and the header script place ovrgen cells. The fillers carry
-# no Metal1 besides the rails, because fill goes in after detailed routing
-# and a decap's Metal1 then sits 0.145 from a router pad on its neighbour
-# (M1.b in the kit deck).
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# Only the RTL and the header script place ovrgen cells.
 export DONT_USE_CELLS = $(OVRGEN_CELLS)
+
+# The fillers carry no Metal1 besides the rails, because fill goes in after
+# detailed routing, and a decap's Metal1 then sat 0.145 from a router pad on
+# its neighbour (M1.b in the kit deck).
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # FLOORPLAN
 # Eight rows of 190 sites; the VDD rail lines lie between rows 0-1, 2-3, 4-5 and 6-7.
