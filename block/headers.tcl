@@ -29,11 +29,13 @@ for {set index 0} {$index < [llength $rows]} {incr index} {
     error "headers: row [$row getName] is [$row getOrient] where R0 was expected"
   }
   set upper [lindex $rows [expr {$index + 1}]]
-  if {$upper ne "" && [$upper getOrient] eq "MX"} {
+  if {$upper eq ""} {
+    lappend lines [list $row]
+  } elseif {[$upper getOrient] eq "MX"} {
     lappend lines [list $row $upper]
     incr index
   } else {
-    lappend lines [list $row]
+    error "headers: row [$upper getName] is [$upper getOrient] where MX was expected"
   }
 }
 
