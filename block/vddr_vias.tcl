@@ -13,6 +13,24 @@ if {$vddr eq "NULL"} {
   error "vddr_vias: no VDDR net"
 }
 
+# PIN NETS
+# A cut onto a VDDR pin that global_connect left off the net would short
+# that pin's net to VDDR.
+set strays {}
+foreach inst [$block getInsts] {
+  set iterm [$inst findITerm VDDR]
+  if {$iterm eq "NULL"} {
+    continue
+  }
+  set net [$iterm getNet]
+  if {$net ne $vddr} {
+    lappend strays "[$inst getName] ([expr {$net eq "NULL" ? "no net" : [$net getName]}])"
+  }
+}
+if {[llength $strays]} {
+  error "vddr_vias: the VDDR pin is not on VDDR in [join $strays {, }]"
+}
+
 # VIA
 # one 0.19 um cut, with 0.05 um of Metal2 and Metal3 around it
 set cut [expr {round(0.095 * $dbu)}]
