@@ -4,6 +4,7 @@
 # nets are driven from VDDR by SO and stay unbuffered for the same reason.
 set block [ord::get_db_block]
 set buffers 0
+set inputs {}
 foreach inst [$block getInsts] {
   set master [[$inst getMaster] getName]
   if {$master eq "ovr_aonbuf_1"} {
@@ -15,6 +16,9 @@ foreach inst [$block getInsts] {
         error "dont_touch: [$inst getName] has no net on $pin"
       }
       $net setDoNotTouch 1
+      if {$pin eq "A"} {
+        lappend inputs [$net getName]
+      }
     }
   } elseif {$master eq "ovr_srdff_1"} {
     set net [[$inst findITerm SO] getNet]
@@ -25,4 +29,7 @@ foreach inst [$block getInsts] {
 }
 if {$buffers != 3} {
   error "dont_touch: expected ovr_aonbuf_1 on B, RESTORE and SLEEP, found $buffers"
+}
+if {[lsort $inputs] ne {B RESTORE SLEEP}} {
+  error "dont_touch: the ovr_aonbuf_1 inputs are [join [lsort $inputs] {, }], not B, RESTORE and SLEEP"
 }

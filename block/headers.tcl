@@ -13,6 +13,9 @@ set sleep_buffer [$block findInst u_sleep_buf]
 if {$sleep_buffer eq "NULL"} {
   error "headers: no u_sleep_buf in the netlist"
 }
+if {[[$sleep_buffer getMaster] getName] ne "ovr_aonbuf_1"} {
+  error "headers: u_sleep_buf is [[$sleep_buffer getMaster] getName], not ovr_aonbuf_1"
+}
 set sleep_net [[$sleep_buffer findITerm X] getNet]
 if {$sleep_net eq "NULL"} {
   error "headers: u_sleep_buf drives no net"

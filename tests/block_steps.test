@@ -106,6 +106,10 @@ namespace eval ::block_steps_test {
         verdict [step headers_no_buffer "read_cells\nmake_rows 8\ncell u_other_buf ovr_aonbuf_1 A SLEEP X sleep_buffered" headers.tcl headers]
     } -result {error {headers: no u_sleep_buf in the netlist}}
 
+    test block_steps-2.9 {a u_sleep_buf that is a kit buffer fails} -body {
+        verdict [step headers_kit_buffer "read_cells\nmake_rows 8\ncell u_sleep_buf sg13g2_buf_1 A SLEEP X sleep_buffered" headers.tcl headers]
+    } -result {error {headers: u_sleep_buf is sg13g2_buf_1, not ovr_aonbuf_1}}
+
     test block_steps-2.2 {a u_sleep_buf whose X has no net fails} -body {
         verdict [step headers_no_net "read_cells\nmake_rows 8\ncell u_sleep_buf ovr_aonbuf_1 A SLEEP" headers.tcl headers]
     } -result {error {headers: u_sleep_buf drives no net}}
@@ -309,6 +313,11 @@ namespace eval ::block_steps_test {
         set run [step dont_touch_three [buffers 3] dont_touch.tcl marks]
         list [verdict $run] [dict get $run probes]
     } -result {{ok {}} {{B 1} {RESTORE 1} {SLEEP 1} {b_buffered 1} {clk 0} {q0 0} {q1 0} {restore_buffered 1} {scan_0 1} {scan_in 0} {sleep_buffered 1} {u_b_buf 1} {u_ff0 0} {u_ff1 0} {u_restore_buf 1} {u_sleep_buf 1}}}
+
+    test block_steps-7.7 {three buffers with one on another net than SLEEP fail} -body {
+        set setup [string map {"A SLEEP" "A CLEAR"} [buffers 3]]
+        verdict [step dont_touch_clear $setup dont_touch.tcl marks]
+    } -result {error {dont_touch: the ovr_aonbuf_1 inputs are B, CLEAR, RESTORE, not B, RESTORE and SLEEP}}
 
     test block_steps-7.2 {two buffers fail} -body {
         verdict [step dont_touch_two [buffers 2] dont_touch.tcl marks]
