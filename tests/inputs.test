@@ -157,6 +157,7 @@ namespace eval ::inputs_test {
 usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
        ovrgen check [--build DIR] CELL ...
        ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] [--below CELL] CELL ...
+       ovrgen pins [--build DIR] [--workers N] CELL ...
        ovrgen char [--build DIR] [--workers N] [--corner CORNER] CELL ...
        ovrgen liberty|verilog [--build DIR] CELL ...}}
 

@@ -164,6 +164,7 @@ namespace eval ::ovrgen_test {
 usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
        ovrgen check [--build DIR] CELL ...
        ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] [--below CELL] CELL ...
+       ovrgen pins [--build DIR] [--workers N] CELL ...
        ovrgen char [--build DIR] [--workers N] [--corner CORNER] CELL ...
        ovrgen liberty|verilog [--build DIR] CELL ...}}
 
@@ -173,6 +174,7 @@ usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
 usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
        ovrgen check [--build DIR] CELL ...
        ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] [--below CELL] CELL ...
+       ovrgen pins [--build DIR] [--workers N] CELL ...
        ovrgen char [--build DIR] [--workers N] [--corner CORNER] CELL ...
        ovrgen liberty|verilog [--build DIR] CELL ...}}
 
@@ -182,6 +184,7 @@ usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
 usage: ovrgen netlist|layout|build [--kit KIT] [--build DIR] CELL ...
        ovrgen check [--build DIR] CELL ...
        ovrgen rows [--kit KIT] [--build DIR] [--unstrapped] [--below CELL] CELL ...
+       ovrgen pins [--build DIR] [--workers N] CELL ...
        ovrgen char [--build DIR] [--workers N] [--corner CORNER] CELL ...
        ovrgen liberty|verilog [--build DIR] CELL ...}}
 

@@ -81,7 +81,7 @@ proc ::ovrgen::kit {kit} {
     return $folder
 }
 
-foreach file {xschem.tcl params.tcl results.tcl netlist.tcl layout.tcl inputs.tcl rows.tcl spice.tcl char.tcl program.tcl liberty.tcl verilog.tcl} {
+foreach file {xschem.tcl params.tcl results.tcl netlist.tcl layout.tcl inputs.tcl rows.tcl pins.tcl spice.tcl char.tcl program.tcl liberty.tcl verilog.tcl} {
     source [file join $::ovrgen::library $file]
 }
 unset file
