@@ -4,7 +4,7 @@ OVRGEN = bin/ovrgen
 BLOCK = $(BUILD)/block
 BLOCK_RESULTS = $(BLOCK)/results/ihp-sg13g2/gated_counter/base
 
-.PHONY: all netlist layout extract char lib views inputs rows block picture pdn_trial test signoff check clean
+.PHONY: all netlist layout extract char lib views inputs rows pins block picture pdn_trial test signoff check clean
 
 all: netlist layout lib
 
@@ -41,6 +41,12 @@ inputs: netlist
 rows: layout
 	$(OVRGEN) rows --build $(BUILD) $(CELLS)
 	$(if $(filter ovr_srdff_1,$(CELLS)),$(foreach upper,$(filter ovr_hdr_4 ovr_aonbuf_1,$(CELLS)),$(OVRGEN) rows --build $(BUILD) --below ovr_srdff_1 $(upper) &&) true)
+
+# DRT's pin access on every signal pin, each cell placed in both
+# orientations of both row types at every Metal2 track phase; not in make
+# check while ovr_srdff_1 fails it
+pins: layout
+	$(OVRGEN) pins --build $(BUILD) $(CELLS)
 
 # the power-gated counter, placed and routed by OpenROAD-flow-scripts from
 # scratch, with the built LEF and GDS and the committed Liberty

@@ -12,6 +12,7 @@ On a fresh machine, from the repository root:
 make          # netlists, lays out and characterises every cell into build/ (GDS, LEF, Liberty, Verilog)
 make check    # tests, structural checks and signoff run, on what make built
 make views    # copies the built Liberty and Verilog over the committed ones in views/
+make pins     # OpenROAD's detailed-router pin access on every signal pin of each cell (not in make check)
 make picture  # a PNG of each cell's layout in build/picture/, drawn by KLayout (not in make check)
 make pdn_trial  # pdngen's power-switch insertion of ovr_hdr_4 on a few rows (not in make check)
 ```
@@ -20,7 +21,7 @@ Characterisation runs one ngspice per core and prints its run-equivalents (one i
 
 `make CELLS=name` builds one cell. A new variant is a copy of a cell schematic in cells/ with other values.
 
-The build needs these tools on PATH: tclsh (8.6, with tcllib), xschem, magic, netgen, klayout, ngspice, openroad, sta, yosys, iverilog and signoff, `PDK_ROOT` must hold ihp-sg13g2, and `PYTHON_EXE` must name a Python with the klayout module, which runs the kit's DRC deck for `ovrgen rows`. `.ci/run` checks for each of them, installs the Debian packages it uses, and runs both commands with an empty home folder.
+The build needs these tools on PATH: tclsh (8.6, with tcllib), xschem, magic, netgen, klayout, ngspice, openroad, sta, yosys, iverilog and signoff, `PDK_ROOT` must hold ihp-sg13g2, `FLOW_HOME` must name the flow folder of OpenROAD-flow-scripts, whose ihp-sg13g2 platform `ovrgen pins` reads, and `PYTHON_EXE` must name a Python with the klayout module, which runs the kit's DRC deck for `ovrgen rows`. `.ci/run` checks for each of them, installs the Debian packages it uses, and runs both commands with an empty home folder.
 
 ## Sign-off
 
@@ -34,7 +35,7 @@ While designing, `signoff sim signoff/ovrgen.toml BENCH --schematic` runs one be
 
 | folder | contents |
 |---|---|
-| bin/ | the ovrgen command (netlist, layout, build, check, rows) |
+| bin/ | the ovrgen command (netlist, layout, build, check, rows, pins) |
 | lib/ovrgen/ | Tcl package: parameters, netlisting, input check, layout driver, the characteriser that every cell shares, ngspice runs, Liberty and Verilog writers |
 | topologies/ | xschem schematics and symbols, and the Verilog model, one set per topology |
 | cells/ | one xschem schematic per cell, holding its sizes |
