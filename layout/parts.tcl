@@ -38,6 +38,16 @@ proc ::ovrgen::Pad {net x y0 y1} {
     ::ovrgen::metal::record m1 $net {*}$box
 }
 
+# Metal1 of a pin as large as the Metal1 pad of the kit's Via1_XX (0.29 by
+# 0.21), centred at x y. The router tries a via at the centre of every pin
+# rectangle, whatever the track phase of the row, so the pad is placed
+# where that via and a short Metal2 stub beside it keep their spacing.
+proc ::ovrgen::Landing {net x y} {
+    set box [list [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]]
+    ::ovrgen::draw::rect m1 {*}$box
+    ::ovrgen::metal::record m1 $net {*}$box
+}
+
 # Via1 with its Metal1 pad upright and its Metal2 pad along dir (h or v).
 proc ::ovrgen::Via {net x y {dir h}} {
     ::ovrgen::draw::via1 $net $x $y v $dir

@@ -220,6 +220,12 @@ proc ::ovrgen::srdff {cell params} {
     foreach x [list $x0 $x1] {Via si_n $x $t3}
     wire m2 si_n $x0 $t3 $x2 $t3
 
+    # SI lands on t2, between restore_n and si_n. The fill cannot grow its
+    # pad past the corner of the si_n via, so the contact runs down instead.
+    set x0 [X si_n g.SI]
+    wire m1 SI $x0 [expr {$t2 - 0.35}] $x0 $t2
+    Landing SI $x0 $t2
+
     set x0 [X si_n c.si_p]
     set x1 [X scan g.si_p]
     Contact si_p [lindex [Get $scan g.si_p] 0] $lane0
@@ -312,8 +318,11 @@ proc ::ovrgen::srdff {cell params} {
     wire m2 s2 $x0 $t4 $x2 $y
 
     # A takes its contact on the shared column, between the lower row's
-    # vias, and carries the pin there.
+    # vias, and climbs between the upper row's columns to land on t3, which
+    # is free east of the r_n via.
     Contact A [lindex [Get $lower g.A] 0] $ch
+    wire m1 A $xa $ch $xa $t3
+    Landing A $xa $t3
 
     # B joins its two gates high over the save stacks, clear of the s2 via
     # on t4 between them.
@@ -321,6 +330,11 @@ proc ::ovrgen::srdff {cell params} {
     set xs [lmap g [Get $save g.B] {Middle $g}]
     foreach g [Get $save g.B] {Contact B $g $high h}
     wire m1 B [lindex $xs 0] $high [lindex $xs end] $high
+    # It drops to land on t4 west of s2, whose via pad begins 0.145 left of
+    # its riser.
+    set xb [expr {[X save g.s2] - 0.145 - 0.21 - 0.145}]
+    wire m1 B $xb $t4 $xb $high
+    Landing B $xb $t4
 
     ::ovrgen::metal::fill_area 0.09
     set failed {}

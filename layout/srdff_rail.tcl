@@ -102,6 +102,11 @@ proc ::ovrgen::srdff_rail {x params} {
     }
 
     # Q DRIVER AND SLAVE
+    # Q lands over s2, where track 5 is free, with its pad flush with the
+    # top of the column.
+    set x1 [X nmos c.Q]
+    Landing Q $x1 [expr {[lindex [Get $pmos c.Q] 0 2] - 0.125}]
+
     # s1 joins the two gates that it drives in poly, under the q_n and s2
     # columns. Metal2 from the left ends on the first gate, and Metal1 runs
     # from the second to the s1 column, between the clock contacts of the
