@@ -61,28 +61,30 @@ proc ::ovrgen::srdff {cell params} {
         {c w2} [list g restore_n $wn_write2] [list s $stack] [list g si_p $wn_write2] {c VSS w} \
         [list g si_n $wn_write1] [list s $stack] [list g restore_n $wn_write1] {c w1 w}]]
 
-    # RETENTION LATCH AND SO
+    # SO DRIVER AND RETENTION LATCH
     # The latch inverters and the SO driver have their PMOS in the island
     # below them. The island keeps NW.b1 from the band of the scan inputs.
+    # The SO driver sits at the left end with its output outermost, so that
+    # r and r_n start to its right and leave t2 and t3 free over the SO pin.
     set xl [expr {max($nw + $well_clearance + $well_gap, [dict get $scan right] + $act_gap)}]
-    set latch [strip n $xl $yu b [list \
+    set son [strip n $xl $yu b [list {c SO w} [list g r_n $wn_so $l_so] {c VSS w}]]
+    set island_pb [strip p $xl $yi b [list {c SO w} [list g r_n $wp_so $l_so] {c VDDR w}]]
+    set xs [expr {[dict get $son right] + $tap_gap}]
+    set latch [strip n $xs $yu b [list \
         {c r w} [list g r_n $wn_ret $l_ret] {c VSS w} [list g r $wn_ret $l_ret] {c r_n w}]]
-    set island_pa [strip p $xl $yi b [list \
+    set island_pa [strip p $xs $yi b [list \
         {c r w} [list g r_n $wp_ret $l_ret] {c VDDR w} [list g r $wp_ret $l_ret] {c r_n w}]]
-    set xs [expr {[dict get $latch right] + $tap_gap}]
-    set son [strip n $xs $yu b [list {c VSS w} [list g r_n $wn_so $l_so] {c SO w}]]
-    set island_pb [strip p $xs $yi b [list {c VDDR w} [list g r_n $wp_so $l_so] {c SO w}]]
     set island_x0 [expr {$xl - $well_gap}]
-    set island_x1 [expr {[dict get $son right] + $well_gap}]
+    set island_x1 [expr {[dict get $latch right] + $well_gap}]
     rect nwell $island_x0 [lindex $::ovrgen::template::island 0] $island_x1 [lindex $::ovrgen::template::island 1]
-    set xtap [expr {([dict get $latch right] + $xs) / 2.0}]
+    set xtap [expr {([dict get $son right] + $xs) / 2.0}]
     rect nsd [expr {$xtap - 0.15}] 0.77 [expr {$xtap + 0.15}] 1.21
     rect nsc [expr {$xtap - 0.08}] 0.84 [expr {$xtap + 0.08}] 1.14
     rect m1 [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
     ::ovrgen::metal::record m1 VDDR [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
 
     # RESTORE PATHS
-    set restore [strip n [expr {[dict get $son right] + $act_gap}] $yu b [list \
+    set restore [strip n [expr {[dict get $latch right] + $act_gap}] $yu b [list \
         {c w1 w} [list g RESTORE $wn_write1] [list s $step] [list g r_n $wn_saved] {c VSS w} \
         [list g r $wn_saved] [list s $step] [list g RESTORE $wn_write2] {c w2 w}]]
 
@@ -144,7 +146,7 @@ proc ::ovrgen::srdff {cell params} {
     # The latch and SO driver sit over VDDR contacts, so their VSS climbs to
     # a bar under the VDD rail, which drops through the scan strip's VSS.
     set xv [X scan c.VSS]
-    wire m1 VSS $xv 0 $xv $bar [X son c.VSS] $bar
+    wire m1 VSS $xv 0 $xv $bar [X latch c.VSS] $bar
     foreach c [concat [Get $latch c.VSS] [Get $son c.VSS]] {
         lassign $c x y0 y1
         wire m1 VSS $x [expr {$y1 - 0.1}] $x $bar
@@ -269,7 +271,7 @@ proc ::ovrgen::srdff {cell params} {
     # LATCH WIRING
     # r joins its column and the l1 gate on a Metal1 lane over the island
     # and runs on t2 to its restore gate and save contact; r_n on t3 from
-    # the l2 and SO gates and its column to its restore gate and save
+    # the SO and l2 gates and its column to its restore gate and save
     # contact.
     set xlr [X latch c.r]
     set xrn [X latch c.r_n]
@@ -296,7 +298,12 @@ proc ::ovrgen::srdff {cell params} {
     Riser r_n [lindex [Get $restore g.r_n] 0] $ch $t3
     set xsave [X save c.r_n]
     Via r_n $xsave $t3
-    wire m2 r_n [Middle $l2] $t3 $xsave $t3
+    wire m2 r_n [Middle $so] $t3 $xsave $t3
+
+    # SO lands just west of its column, where t2 and t3 are free. The pad
+    # keeps its Metal2 0.21 from the r_n via on the SO gate and its Metal1
+    # clear of the w1 column.
+    Landing SO [expr {[X son c.SO] - 0.095}] 2.10
 
     # SLAVE NODES
     # s1 runs on t2 from its save gate to the rail section, and on t1 from
