@@ -41,8 +41,8 @@ proc ::ovrgen::srdff_rail {x params} {
         {c Q} {g q_n @q} {c @rail} {g s1 @qb} {c q_n} {b}
         {c s2} {g s1 @slave} {c @rail} {g s2 @core} {s @stack} {g @a @core} {s @apart} {c s1} {s @apart}
         {g @b @tgs} {s @apart} {c m2} {s @apart} {g m1 @master} {c @rail} {g m2 @core} {s @stack} {g @b @core}
-        {s @apart} {c m1} {s @apart} {g @a @tg} {s @apart} {c d_n} {g D @d} {c @rail} {b}
-        {c @rail} {g CLK @clk} {c clkn} {b} {c @rail} {g clkn @clk} {c clkp}
+        {s @apart} {c m1} {s @apart} {g @a @tg} {s @apart} {c d_n} {g D @d} {c @rail} {g CLK @clk} {c clkn} {b}
+        {c @rail} {g clkn @clk} {c clkp}
     }
     set strips {}
     foreach {side y align rail a b} [list n $yn b VSS clkn clkp p $yp t VDD clkp clkn] {
@@ -139,30 +139,28 @@ proc ::ovrgen::srdff_rail {x params} {
     # D AND CLOCK INVERTERS
     # The D and CLK contacts lean towards the VSS contact between them, so
     # they sit at different heights. D stays low enough to keep Cnt.e from
-    # the clock PMOS, and CLK is drawn up to the pin height.
-    # Each pin has a supply column gap of its own, and both pins run down
-    # to the band under clkn and clkp on tracks 3 and 4, so that the
-    # router's Via1 and its Metal2 fit there in every row and phase.
+    # the clock PMOS. D lands on track 3 above its contact and CLK on
+    # track 1 just over its own, on the free tracks between clkn and clkp,
+    # and each pad keeps 0.18 from the column on the far side of its gate.
     set xd [Beside [lindex [Get $nmos g.D] 0] $t2 D $aside]
-    rect m1 [expr {$xd - 0.08}] 1.40 [expr {$xd + 0.145}] 2.07
-    ::ovrgen::metal::record m1 D [expr {$xd - 0.08}] 1.40 [expr {$xd + 0.145}] 2.07
+    set x0 [expr {[X nmos g.D] + 0.15}]
+    wire m1 D $xd $t2 $xd $t3
+    Landing D $x0 $t3
     set x1 [Beside [lindex [Get $nmos g.CLK] 0] $low CLK -0.115]
-    rect m1 [expr {$x1 - 0.145}] $low [expr {$x1 + 0.08}] 2.09
-    ::ovrgen::metal::record m1 CLK [expr {$x1 - 0.145}] $low [expr {$x1 + 0.08}] 2.09
+    wire m1 CLK $x1 1.20 $x1 $low
+    Landing CLK [expr {[X nmos g.CLK] - 0.15}] 1.515
     set xck [Beside [lindex [Get $nmos g.clkn] end] $t2 clkn -0.115]
-    wire m1 clkn [X nmos c.clkn] $t2 $xck $t2
-    Via clkn [X nmos c.clkn] $t3
+    Via clkn $xck $t2
+    Via clkn [X nmos c.clkn] $t2
     Via clkp [X nmos c.clkp] $t4
 
     # CLOCK TRACKS
     # clkn leaves the lowest track, beside the VDDR track, as soon as it is
-    # past the slave's pair, runs on track 2 over the master and steps up to
-    # track 3 past the master's m1, over the D and CLK pins.
+    # past the slave's pair, and runs on track 2 over the master.
     set x0 [X nmos g.clkn]
     set x1 [expr {([X nmos g.clkp] + [X nmos c.m2]) / 2.0}]
     set x2 [X nmos g.clkn 1]
-    set xj [expr {$x2 + 0.215}]
-    wire m2 clkn $x0 $t1 $x1 $t1 $x1 $t2 $xj $t2 $xj $t3 [X nmos c.clkn] $t3
+    wire m2 clkn $x0 $t1 $x1 $t1 $x1 $t2 $xck $t2
     wire m2 clkn $x2 $t1 $x2 $t2
     wire m2 clkp $x0 $t4 [X nmos c.clkp] $t4
 
