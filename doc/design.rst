@@ -603,6 +603,15 @@ VDDR runs mid-row on Metal2 because the block's power grid drops via stacks onto
 
 Our signal pins reach y 1.61. The kit via Via1_XX has a 0.20 high Metal2 pad and a 0.21 high Metal1 pad, so centred at y 1.50 it stays inside the pin and its Metal2 ends 0.21 above the track. Note that the track is 0.40 wide, over the 0.39 width of M2.e, and a Metal2 wire running beside it for more than 1.0 needs 0.24.
 
+Pin access
+~~~~~~~~~~
+
+Reaching y 1.61 is not enough for OpenROAD's detailed router. The first run of the block stopped in global routing with DRT-0073 (no access point) on CLK of ovr_srdff_1, and probes of one pin at a time showed that D, SI, A, B, Q and SO had none either, while every pin of the kit's cells had. The router's pin access tries a Via1 at the centre of each pin rectangle and at some track positions, and accepts it when the via's pads and a short Metal2 stub beside it keep their spacing to the cell's own Metal2. The internal Metal2 of ovr_srdff_1 runs on five tracks at a 0.41 pitch, and a Metal1 pin between two of them had no such position in any row.
+
+Each signal pin of ovr_srdff_1 therefore carries a landing pad, a Metal1 rectangle the size of the Metal1 pad of Via1_XX, centred on a free track between two used ones. SI lands on t2 and A on t3, which it reaches by a Metal1 riser between the save strip's columns. B drops from its bar to land on t4 west of the s2 via, Q lands over s2 at the top of its column, D lands on t3 and CLK on t1. The SO driver moved to the left end of the island, ahead of the tap and the latch and with its output outermost, so that r and r_n start to its right and t2 and t3 stay free over the SO pad. The cell kept its 58 sites.
+
+``ovrgen pins`` (``make pins``) checks this for every row cell before a block is run. For each signal pin in the cell's LEF, one OpenROAD run places the cell 224 times in a floorplan of 16 CoreSite rows: R0 and MY in the R0 rows, MX and R180 in the MX rows, at all seven offsets to the 0.42 Metal2 tracks of the platform (the site is 0.48), and 16 rows because the 0.48 Metal1 tracks shift from row to row. Only that pin is connected, and the run calls ``pin_access`` as the flow does before global routing. DRT names only one placement of each group of equivalent placements (112 groups here), so a failure counts for every placement of a named group, and the run fails when our grouping and DRT's count disagree. A placement also fails when DRT finds no valid access pattern for it (DRT-0085). One run per pin is needed, because DRT reports only the first failing master and pin and then stops. Synthetic one-pin cells in tests/cases, a Metal1 pin between two Metal2 bars, fail in 112 of 224 placements with the bars 0.745 apart and pass in all with 0.750.
+
 Islands across a shared VSS rail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -626,7 +635,7 @@ The cell is drawn by layout/srdff.tcl, with the rail section in layout/srdff_rai
    * - 4.11 to 6.69
      - Scan paths in the NMOS row above the island's clearance: [w2] restore_n·si_p [VSS] si_n·restore_n [w1], with the series node between each pair uncontacted.
    * - 6.59 to 10.99
-     - The VDDR island, 1.80 from the VDDV band on its left, with the latch and SO PMOS and the island tap. The latch and SO NMOS sit above it at y 1.90.
+     - The VDDR island, 1.80 from the VDDV band on its left, with the SO PMOS, the island tap and the latch PMOS from left to right. The SO and latch NMOS sit above them at y 1.90.
    * - 10.89 to 13.69
      - Restore paths: [w1] RESTORE·r_n [VSS] r·RESTORE [w2].
    * - 13.90 to 17.97
@@ -649,8 +658,8 @@ The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a 
    * - ovr_srdff_1
      - 58 sites (27.84 um, 105.24 um2)
      - 52
-     - 40.2 fF
-     - VSS 11.7, VDDR 6.8, VDD 6.2, RESTORE 5.8, r_n 5.6 fF
+     - 39.9 fF
+     - VSS 11.7, VDDR 6.8, VDD 6.2, RESTORE 5.8, r_n 5.6 fF (before the landing pads)
    * - sg13g2_sdfrbpq_1
      - 35 sites (63.50 um2)
      - 42

@@ -145,4 +145,4 @@ The state is that at the end of issue 20. The library holds ovr_srdff_1, as the 
      - In the 68-site layout s1 and s2 carried 10.2 and 7.8 fF of wiring, because they ran about 16 um on Metal2 from the save stacks at the left edge to the core. After extraction clock to Q was 30 % behind sg13g2_sdfrbpq_1 (277 and 273 ps against 212 and 226 ps at typ_1p20V_25C), and the shortest restore pulse grew to 0.81 ns at slow_1p08V_125C.
      - serious
      - The A devices and save stacks sit beside the rail section, whose slave is at its left end, and the rail section is one diffusion chain with its clock pairs crossed in poly. Seven sizes were retuned on the extracted netlist. s1 and s2 now carry 3.8 and 3.4 fF.
-     - The clkq goals, the write rows and the goals on ovr_srdff_1.area_um2 (at most 87.09) and ovr_srdff_1.wiring_fF (at most 30) in ``signoff run``. The clkq goals and the write rows are met at both corners. The area (58 sites against 48) and the wiring (40.2 fF against 30) are pending with their figures as ``ovrgen:goals:ovr_srdff_1.area_um2`` and ``ovrgen:goals:ovr_srdff_1.wiring_fF``.
+     - The clkq goals, the write rows and the goals on ovr_srdff_1.area_um2 (at most 87.09) and ovr_srdff_1.wiring_fF (at most 30) in ``signoff run``. The clkq goals and the write rows are met at both corners. The area (58 sites against 48) and the wiring (39.9 fF against 30) are pending with their figures as ``ovrgen:goals:ovr_srdff_1.area_um2`` and ``ovrgen:goals:ovr_srdff_1.wiring_fF``.

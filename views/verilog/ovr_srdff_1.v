@@ -44,11 +44,11 @@ module ovr_srdff_1 (CLK, D, SI, A, B, RESTORE, Q, SO, VDD, VDDR, VSS);
 	// TIMING AT 0.1 NS AND 3 SG13G2_INV_1 (typ_1p20V_25C)
 	specify
 		(posedge CLK => (Q +: D)) = (0.195, 0.208);
-		(posedge A => (Q +: SI)) = (0.560, 0.205);
-		if (A && !RESTORE) (SI => Q) = (0.718, 0.355);
-		if (A) (RESTORE => Q) = (0.648, 0.298);
-		(posedge B => (SO +: Q)) = (0.518, 0.739);
-		if (B) (posedge CLK => (SO +: D)) = (0.682, 1.008);
+		(posedge A => (Q +: SI)) = (0.561, 0.205);
+		if (A && !RESTORE) (SI => Q) = (0.716, 0.354);
+		if (A) (RESTORE => Q) = (0.647, 0.297);
+		(posedge B => (SO +: Q)) = (0.504, 0.691);
+		if (B) (posedge CLK => (SO +: D)) = (0.667, 0.965);
 		$setuphold(posedge CLK, D, 0.160, 0.041);
 	endspecify
 
