@@ -83,18 +83,21 @@ proc ::ovrgen::srdff {cell params} {
     rect m1 [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
     ::ovrgen::metal::record m1 VDDR [expr {$xtap - 0.08}] 0.79 [expr {$xtap + 0.08}] 1.19
 
-    # RESTORE PATHS
+    # RESTORE PATHS AND A DEVICES
+    # The s2 A device shares the restore strip's w2 contact, so that w2
+    # ends there and leaves track 5 free over the save stacks for the A and
+    # B pins. The s1 A device sits in the lower row under it, where no
+    # island lies, and the two share their gate.
     set restore [strip n [expr {[dict get $latch right] + $act_gap}] $yu b [list \
         {c w1 w} [list g RESTORE $wn_write1] [list s $step] [list g r_n $wn_saved] {c VSS w} \
-        [list g r $wn_saved] [list s $step] [list g RESTORE $wn_write2] {c w2 w}]]
+        [list g r $wn_saved] [list s $step] [list g RESTORE $wn_write2] {c w2 w} \
+        [list g A $wn_write2] {c s2 w}]]
 
-    # SAVE STACKS AND A DEVICES, BESIDE THE SLAVE
-    # The s1 A device sits in the lower row under the s2 one, where no
-    # island lies, and the two share their gate.
+    # SAVE STACKS, BESIDE THE SLAVE
     set save [strip n [expr {[dict get $restore right] + $act_gap}] $yu b [list \
         {c r w} [list g B $wn_save] [list s $stack] [list g s2 $wn_save] {c VSS w} [list g s1 $wn_save] \
-        [list s $stack] [list g B $wn_save] {c r_n w} {b} {c s2 w} [list g A $wn_write2] {c w2 w}]]
-    set xa [X save g.A]
+        [list s $stack] [list g B $wn_save] {c r_n w}]]
+    set xa [X restore g.A]
     set lower [strip n [expr {$xa - 0.41 - 0.15}] $yn b [list {c w1 w} [list g A $wn_write1] {c s1 w}]]
     set rail_from [expr {max($island_x1 + $well_clearance, [dict get $save right] + $well_gap)}]
 
@@ -179,7 +182,7 @@ proc ::ovrgen::srdff {cell params} {
     Join [lindex [Get $island_pa g.r_n] 0] [lindex [Get $latch g.r_n] 0]
     Join [lindex [Get $island_pa g.r] 0] [lindex [Get $latch g.r] 0]
     Join [lindex [Get $island_pb g.r_n] 0] [lindex [Get $son g.r_n] 0]
-    Join [lindex [Get $lower g.A] 0] [lindex [Get $save g.A] 0]
+    Join [lindex [Get $lower g.A] 0] [lindex [Get $restore g.A] 0]
 
     # POLY CONTACTS
     # rail strips
@@ -251,9 +254,9 @@ proc ::ovrgen::srdff {cell params} {
     wire m2 RESTORE $xr $drop $xr $t4 [lindex $gates end] $t4
 
     # w2 runs on t5 from the left end of the scan strip, clear of the bar,
-    # to its restore and A contacts; w1 on t1 from the right end down to
-    # the A device in the lower row.
-    set xs [list [X scan c.w2] [X restore c.w2] [X save c.w2]]
+    # to the contact that its restore and A devices share; w1 on t1 from
+    # the right end down to the A device in the lower row.
+    set xs [list [X scan c.w2] [X restore c.w2]]
     foreach x $xs {
         wire m1 w2 $x 2.5 $x $t5
         Via w2 $x $t5
@@ -308,7 +311,7 @@ proc ::ovrgen::srdff {cell params} {
     # SLAVE NODES
     # s1 runs on t2 from its save gate to the rail section, and on t1 from
     # the lower A device, which steps up before the rail section. s2 runs on
-    # t4 from its save gate and A contact.
+    # t4 from its A contact and save gate.
     set x0 [Riser s1 [lindex [Get $save g.s1] 0] $ch $t2]
     lassign [dict get $section s1] x1 y
     wire m2 s1 $x0 $t2 $x1 $y
@@ -318,30 +321,29 @@ proc ::ovrgen::srdff {cell params} {
     Via s1 $x0 $t1
     wire m2 s1 $x0 $t1 $xj $t1 $xj $t2
 
-    set x0 [Riser s2 [lindex [Get $save g.s2] 0] $ch $t4]
-    set x1 [X save c.s2]
-    Via s2 $x1 $t4
-    lassign [dict get $section s2] x2 y
-    wire m2 s2 $x0 $t4 $x2 $y
+    Riser s2 [lindex [Get $save g.s2] 0] $ch $t4
+    set x0 [X restore c.s2]
+    Via s2 $x0 $t4
+    lassign [dict get $section s2] x1 y
+    wire m2 s2 $x0 $t4 $x1 $y
 
     # A takes its contact on the shared column, between the lower row's
-    # vias, and climbs between the upper row's columns to land on t3, which
-    # is free east of the r_n via.
+    # vias, and climbs between the upper row's columns to land on t5 east of
+    # the w2 via, where the router's Metal2 can leave upwards. The pad sits
+    # 0.02 high to keep M1.b from the s2 via's pad.
     Contact A [lindex [Get $lower g.A] 0] $ch
-    wire m1 A $xa $ch $xa $t3
-    Landing A $xa $t3
+    wire m1 A $xa $ch $xa $t5
+    Landing A [expr {$xa + 0.10}] [expr {$t5 + 0.02}]
 
     # B joins its two gates high over the save stacks, clear of the s2 via
-    # on t4 between them.
+    # on t4 between them, and lands on that lane over t5. As on A, the pad
+    # sits 0.02 above the track, so that the router's Via1 keeps M2.b from
+    # s2 on t4.
     set high 3.165
     set xs [lmap g [Get $save g.B] {Middle $g}]
     foreach g [Get $save g.B] {Contact B $g $high h}
     wire m1 B [lindex $xs 0] $high [lindex $xs end] $high
-    # It drops to land on t4 west of s2, whose via pad begins 0.145 left of
-    # its riser.
-    set xb [expr {[X save g.s2] - 0.145 - 0.21 - 0.145}]
-    wire m1 B $xb $t4 $xb $high
-    Landing B $xb $t4
+    Landing B [X save c.VSS] [expr {$t5 + 0.02}]
 
     ::ovrgen::metal::fill_area 0.09
     set failed {}

@@ -41,8 +41,8 @@ proc ::ovrgen::srdff_rail {x params} {
         {c Q} {g q_n @q} {c @rail} {g s1 @qb} {c q_n} {b}
         {c s2} {g s1 @slave} {c @rail} {g s2 @core} {s @stack} {g @a @core} {s @apart} {c s1} {s @apart}
         {g @b @tgs} {s @apart} {c m2} {s @apart} {g m1 @master} {c @rail} {g m2 @core} {s @stack} {g @b @core}
-        {s @apart} {c m1} {s @apart} {g @a @tg} {s @apart} {c d_n} {g D @d} {c @rail} {g CLK @clk} {c clkn} {b}
-        {c @rail} {g clkn @clk} {c clkp}
+        {s @apart} {c m1} {s @apart} {g @a @tg} {s @apart} {c d_n} {g D @d} {c @rail} {g clkn @clk} {c clkp} {b}
+        {c clkn} {g CLK @clk} {c @rail}
     }
     set strips {}
     foreach {side y align rail a b} [list n $yn b VSS clkn clkp p $yp t VDD clkp clkn] {
@@ -137,31 +137,38 @@ proc ::ovrgen::srdff_rail {x params} {
     wire m2 m1 $x0 $t3 $x1 $t3
 
     # D AND CLOCK INVERTERS
-    # The D and CLK contacts lean towards the VSS contact between them, so
-    # they sit at different heights. D stays low enough to keep Cnt.e from
-    # the clock PMOS. D lands on track 3 above its contact and CLK on
-    # track 1 just over its own, on the free tracks between clkn and clkp,
-    # and each pad keeps 0.18 from the column on the far side of its gate.
+    # The clock inverters run from the right edge inwards, CLK outermost,
+    # so that no clock track passes over CLK. The D and clkn contacts lean
+    # towards the VSS contact between them, so they sit at different
+    # heights. D stays low enough to keep Cnt.e from the clock PMOS and
+    # lands on track 3 above its contact. The clkn via takes the place and
+    # size of a landing pad under the D contact, and CLK lands over its own
+    # contact, clear of everything above it.
     set xd [Beside [lindex [Get $nmos g.D] 0] $t2 D $aside]
     set x0 [expr {[X nmos g.D] + 0.15}]
     wire m1 D $xd $t2 $xd $t3
     Landing D $x0 $t3
-    set x1 [Beside [lindex [Get $nmos g.CLK] 0] $low CLK -0.115]
-    wire m1 CLK $x1 1.20 $x1 $low
-    Landing CLK [expr {[X nmos g.CLK] - 0.15}] 1.515
-    set xck [Beside [lindex [Get $nmos g.clkn] end] $t2 clkn -0.115]
-    Via clkn $xck $t2
-    Via clkn [X nmos c.clkn] $t2
+    set xck [Beside [lindex [Get $nmos g.clkn] end] $low clkn -0.115]
+    set yck 1.515
+    wire m1 clkn $xck 1.20 $xck $low
+    ::ovrgen::draw::via1 clkn [expr {[X nmos g.clkn 2] - 0.15}] $yck h
+    set x1 [Beside [lindex [Get $nmos g.CLK] 0] $low CLK 0.115]
+    set x2 [expr {[X nmos g.CLK] + 0.185}]
+    wire m1 CLK $x1 $low $x1 $t2
+    Landing CLK $x2 $t2
+    Via clkn [X nmos c.clkn] $t1
     Via clkp [X nmos c.clkp] $t4
 
     # CLOCK TRACKS
     # clkn leaves the lowest track, beside the VDDR track, as soon as it is
-    # past the slave's pair, and runs on track 2 over the master.
+    # past the slave's pair, runs on track 2 over the master and drops back
+    # to track 1 at the master's pair, under the D pin.
     set x0 [X nmos g.clkn]
     set x1 [expr {([X nmos g.clkp] + [X nmos c.m2]) / 2.0}]
     set x2 [X nmos g.clkn 1]
-    wire m2 clkn $x0 $t1 $x1 $t1 $x1 $t2 $xck $t2
-    wire m2 clkn $x2 $t1 $x2 $t2
+    set x3 [expr {[X nmos g.clkn 2] - 0.15}]
+    wire m2 clkn $x0 $t1 $x1 $t1 $x1 $t2 $x2 $t2 $x2 $t1 [X nmos c.clkn] $t1
+    rect m2 [expr {$x3 - 0.145}] [expr {$yck - 0.10}] [expr {$x3 + 0.145}] $t1
     wire m2 clkp $x0 $t4 [X nmos c.clkp] $t4
 
     return [dict create right [dict get $nmos right] s1 [list $xs1 $t2] s2 [list $xs2 $t4] \
