@@ -88,8 +88,8 @@ signoff: netlist layout
 	signoff run signoff/ovrgen.toml
 
 # checks the Liberty and Verilog that make built last, so that CI, which
-# runs make first, characterises once
-check: netlist layout inputs rows test signoff
+# runs make first, characterises once; signoff's routed check reads the block
+check: netlist layout inputs rows test block signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -29,6 +29,10 @@ export DIE_AREA = 0 0 110.4 52.92
 export CORE_AREA = 9.6 11.34 100.8 41.58
 export PLACE_DENSITY = 0.60
 
+# The Metal3 VDDR rails run to the die edge, so no pin goes on the Metal3
+# sides.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 export PRE_FLOORPLAN_TCL = $(OVRGEN_ROOT)/block/dont_touch.tcl
 export POST_FLOORPLAN_TCL = $(OVRGEN_ROOT)/block/headers.tcl
 export PDN_TCL = $(OVRGEN_ROOT)/block/pdn.tcl

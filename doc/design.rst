@@ -253,17 +253,17 @@ Clock to Q into three sg13g2_inv_1 at 0.1 ns clock slew, both cells extracted:
      - sg13g2_sdfrbpq_1 rise
      - sg13g2_sdfrbpq_1 fall
    * - typ_1p20V_25C
-     - 202 ps
-     - 218 ps
+     - 207 ps
+     - 222 ps
      - 212 ps
      - 226 ps
    * - slow_1p08V_125C
-     - 307 ps
-     - 336 ps
+     - 314 ps
+     - 342 ps
      - 326 ps
      - 346 ps
 
-Both clkq goals are met, with at least 10 ps rising and 8 ps falling. Shortest A pulse of the write_margin bench (scan 0, scan 1, restore 0, restore 1): 0.26, 0.19, 0.28 and 0.25 ns at typ_1p20V_25C and 0.40, 0.33, 0.46 and 0.41 ns at slow_1p08V_125C, against the 0.5 ns rows. The search steps by about 4 %, so restore 0 at slow_1p08V_125C is two steps inside its row. ``signoff sim signoff/skewed.toml write_margin --schematic`` of the same day, on the schematic with the same sizes, wrote every case within 0.38 ns at mos_sf, 1.08 V, -40 and 125 C. The skewed corners were not run on the extracted layout.
+The delays are those of the 57-site layout with landing pads (The power-gated block), from ``signoff run signoff/ovrgen.toml`` of 23 December 2026 after the change. The 58-site layout before it gave 202 and 218 ps at typ_1p20V_25C and 307 and 336 ps at slow_1p08V_125C. Both clkq goals are met, with at least 5 ps rising and 3.8 ps falling. The other figures of this section come from the 58-site layout and were not read again. Shortest A pulse of the write_margin bench (scan 0, scan 1, restore 0, restore 1): 0.26, 0.19, 0.28 and 0.25 ns at typ_1p20V_25C and 0.40, 0.33, 0.46 and 0.41 ns at slow_1p08V_125C, against the 0.5 ns rows. The search steps by about 4 %, so restore 0 at slow_1p08V_125C is two steps inside its row. ``signoff sim signoff/skewed.toml write_margin --schematic`` of the same day, on the schematic with the same sizes, wrote every case within 0.38 ns at mos_sf, 1.08 V, -40 and 125 C. The skewed corners were not run on the extracted layout.
 
 Faults
 ~~~~~~
@@ -608,7 +608,7 @@ Pin access
 
 Reaching y 1.61 is not enough for OpenROAD's detailed router. The first run of the block stopped in global routing with DRT-0073 (no access point) on CLK of ovr_srdff_1, and probes of one pin at a time showed that D, SI, A, B, Q and SO had none either, while every pin of the kit's cells had. The router's pin access tries a Via1 at the centre of each pin rectangle and at some track positions, and accepts it when the via's pads and a short Metal2 stub beside it keep their spacing to the cell's own Metal2. The internal Metal2 of ovr_srdff_1 runs on five tracks at a 0.41 pitch, and a Metal1 pin between two of them had no such position in any row.
 
-Each signal pin of ovr_srdff_1 therefore carries a landing pad, a Metal1 rectangle the size of the Metal1 pad of Via1_XX, centred on a free track between two used ones. SI lands on t2 and A on t3, which it reaches by a Metal1 riser between the save strip's columns. B drops from its bar to land on t4 west of the s2 via, Q lands over s2 at the top of its column, D lands on t3 and CLK on t1. The SO driver moved to the left end of the island, ahead of the tap and the latch and with its output outermost, so that r and r_n start to its right and t2 and t3 stay free over the SO pad. The cell kept its 58 sites.
+Each signal pin of ovr_srdff_1 therefore carries a landing pad, a Metal1 rectangle the size of the Metal1 pad of Via1_XX, centred on a free track between two used ones. SI lands on t2, Q over s2 at the top of its column and D on t3. A and B land above track 5 and CLK beside the right edge, after the change that the block needed (The power-gated block). The SO driver moved to the left end of the island, ahead of the tap and the latch and with its output outermost, so that r and r_n start to its right and t2 and t3 stay free over the SO pad. The cell kept its 58 sites at this step.
 
 ``ovrgen pins`` (``make pins``) checks this for every row cell before a block is run. For each signal pin in the cell's LEF, one OpenROAD run places the cell 224 times in a floorplan of 16 CoreSite rows: R0 and MY in the R0 rows, MX and R180 in the MX rows, at all seven offsets to the 0.42 Metal2 tracks of the platform (the site is 0.48), and 16 rows because the 0.48 Metal1 tracks shift from row to row. Only that pin is connected, and the run calls ``pin_access`` as the flow does before global routing. DRT names only one placement of each group of equivalent placements (112 groups here), so a failure counts for every placement of a named group, and the run fails when our grouping and DRT's count disagree. A placement also fails when DRT finds no valid access pattern for it (DRT-0085). One run per pin is needed, because DRT reports only the first failing master and pin and then stops. Synthetic one-pin cells in tests/cases, a Metal1 pin between two Metal2 bars, fail in 112 of 224 placements with the bars 0.745 apart and pass in all with 0.750.
 
@@ -622,7 +622,7 @@ The Template probe of the same review records that in flat mode the unstrapped p
 Layout of ovr_srdff_1
 ---------------------
 
-The cell is drawn by layout/srdff.tcl, with the rail section in layout/srdff_rail.tcl. Its floorplan keeps the slave nodes short: the A devices and the save stacks, which write and read s1 and s2, sit next to the rail section, whose slave is at its left end. The latch nodes r and r_n and the write nodes w1 and w2 run further, because they load only the latch, the saved-bit devices and the write stacks, never the clock-to-Q path. From left to right (x in um, in the run of 23 December 2026 named below):
+The cell is drawn by layout/srdff.tcl, with the rail section in layout/srdff_rail.tcl. Its floorplan keeps the slave nodes short: the A devices and the save stacks, which write and read s1 and s2, sit next to the rail section, whose slave is at its left end. The latch nodes r and r_n and the write nodes w1 and w2 run further, because they load only the latch, the saved-bit devices and the write stacks, never the clock-to-Q path. From left to right (x in um of the 58-site layout; the 57-site one moved the s2 A device into the restore strip and the rail section 0.51 to the left):
 
 .. list-table::
    :header-rows: 1
@@ -637,11 +637,11 @@ The cell is drawn by layout/srdff.tcl, with the rail section in layout/srdff_rai
    * - 6.59 to 10.99
      - The VDDR island, 1.80 from the VDDV band on its left, with the SO PMOS, the island tap and the latch PMOS from left to right. The SO and latch NMOS sit above them at y 1.90.
    * - 10.89 to 13.69
-     - Restore paths: [w1] RESTORE·r_n [VSS] r·RESTORE [w2].
+     - Restore paths: [w1] RESTORE·r_n [VSS] r·RESTORE [w2], and the s2 A device A [s2] on the same w2 contact. The s1 A device [w1] A [s1] sits below it in the NMOS row at y 0.48, where no island lies, and shares its gate.
    * - 13.90 to 17.97
-     - Save stacks [r] B·s2 [VSS] s1·B [r_n] and, after a diffusion break, the s2 A device [s2] A [w2]. The s1 A device [w1] A [s1] sits below it in the NMOS row at y 0.48, where no island lies, and shares its gate.
+     - Save stacks [r] B·s2 [VSS] s1·B [r_n].
    * - 18.59 to 27.09
-     - Rail section, one diffusion chain from left to right: Q driver, slave, master, D inverter and clock inverters. The clock pairs of opposite polarity on NMOS and PMOS (around s1 and m1) are crossed in poly.
+     - Rail section, one diffusion chain from left to right: Q driver, slave, master, D inverter and clock inverters, with CLK outermost. The clock pairs of opposite polarity on NMOS and PMOS (around s1 and m1) are crossed in poly.
 
 The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a VSS bar under the VDD rail that drops through the scan strip's VSS contact. Other upper-row VSS contacts drop straight to the rail. Five Metal2 tracks carry the nets between the groups, each net over the stretch that it spans. si_p runs on a Metal1 lane at y 0.60 under the scan strip, and r joins its column and the l1 gate on a Metal1 lane at y 1.30 over the island.
 
@@ -656,10 +656,10 @@ The supplies of the latch and SO NMOS, which sit over VDDR contacts, climb to a 
      - Extracted wiring
      - Five largest nets
    * - ovr_srdff_1
-     - 58 sites (27.84 um, 105.24 um2)
+     - 57 sites (27.36 um, 103.42 um2)
      - 52
-     - 39.9 fF
-     - VSS 11.7, VDDR 6.8, VDD 6.2, RESTORE 5.8, r_n 5.6 fF (before the landing pads)
+     - 39.1 fF
+     - VSS 11.7, VDDR 6.8, VDD 6.2, RESTORE 5.8, r_n 5.6 fF (the 58-site layout)
    * - sg13g2_sdfrbpq_1
      - 35 sites (63.50 um2)
      - 42
@@ -949,3 +949,53 @@ The retention bench reads each buffer's VDDR current over the last microsecond o
      - 227 pA
 
 The SLEEP figure includes the gate current of the header's SLEEP pin. Unloaded, the buffer with A high drew 34.5 pA at typ_1p20V_25C in a probe of the extracted netlist, in line with the Liberty's 41.4 pW. Every retention row, locked and our own, holds at both corners with the buffers in the sequence, with margins as before. In ``signoff run signoff/ovrgen.toml --only spec`` of 23 December 2026, with Gear integration, restored_one read 1.00003 and 0.99981 of VDD, restored_zero 2.7e-7 and 1.2e-6, and vddv_collapsed at most 3.0e-6 and 3.9e-5 at typ_1p20V_25C and slow_1p08V_125C. The standby figures of the bit moved by under 0.1 pA. The saved SO is now read 5 ns into the sequence, because a saved 0 reached 10 % of VDD only 1.2 ns after the buffered B rose at slow_1p08V_125C. ``signoff sim signoff/skewed.toml retention --schematic`` of the same day gave restored values within 1.2e-5 of the rail and vddv_min_frac at most 5.7e-4 at all four corners, mos_sf at -40 and 125 C included. With trapezoidal integration the same command had stopped at mos_sf, -40 C on a time step too small on VDDV at 40.07 us, the second wake-up.
+
+The power-gated block
+---------------------
+
+block/ holds an eight-bit counter whose state sits in eight ovr_srdff_1, chained SI to SO from the port SI to the port SO. The increment and a synchronous CLEAR are kit cells instantiated in the RTL (block/gated_counter.v): one sg13g2_nor2_1 for bit 0, and per higher bit an sg13g2_xor2_1, an sg13g2_nor2b_1 and, for the carry, an sg13g2_and2_1. B, RESTORE and SLEEP each pass through an ovr_aonbuf_1 from their ports. ``make block`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform from scratch, with the built LEF and GDS of our cells and the committed typical Liberty, into build/block. Its clock is CLK at 8 ns, and A, B, RESTORE and SLEEP are false paths because they are pulsed with CLK held low.
+
+Three steps of ours run inside the flow:
+
+- block/dont_touch.tcl, before floorplan, sets every ovr_aonbuf_1, both nets of each (port to buffer and buffer to loads) and the SO nets of the chain dont_touch, so that no port buffer, repair or buffer removal puts a rail-powered stage on them (R6). It fails unless the three buffers take B, RESTORE and SLEEP.
+- block/headers.tcl, after floorplan, places one ovr_hdr_4 FIXED at the left end of each VDD rail line, joins its SLEEP to the SLEEP buffer's output and sets it dont_touch. The lines alternate between their upper and lower row, so the headers of lines 0 and 1 (rows 1 and 2) and of lines 2 and 3 (rows 5 and 6) face each other across a VSS rail (R1).
+- block/vddr_vias.tcl, before detailed routing and so after the last detailed placement, drops two Via2 cuts from the Metal3 VDDR rail onto the VDDR track of every VDDR cell, at a third and two thirds of its width. It fails when a cell gets none, when no two VDDR cells face each other across a VSS rail, and when no sg13g2_and2_1 sits in a row that holds VDDR cells (R3).
+
+tests/block_steps.test runs each step in OpenROAD on small floorplans, with cases just past each of its limits.
+
+The power grid is block/pdn.tcl. The Metal1 followpins carry VDDV, which is the rail VDD of every cell. TopMetal1 carries VDDV, VSS and VDDR stripes, 1.80 wide, every 30 um. The VDDV stripes tie the four rail lines, which meet nowhere else (R5). VDDR also runs on 0.40 wide Metal3 rails over the track of every row, in R0 and MX rows alike, from die edge to die edge, tied to its stripes. Because those rails reach the die edge on the pins' Metal3 layer, the IO placer keeps the pins off the left and right sides. global_connect skips dont_touch instances (ODB-0383), so pdn.tcl releases them for the connection only. The fillers are sg13g2_fill_1 and fill_2: fill goes in after detailed routing, and in a first run a decap's Metal1 sat 0.145 from a router pad on its neighbour (M1.b). The final report's IR analysis is switched off, since VDDV is fed only through the headers and has no pin.
+
+One ovr_hdr_4 is rated for 16 ovr_srdff_1 and 64 sg13g2_nand2_1 at 125 MHz (Rated domain). The block has half the flip-flops and about 40 small kit cells, so a single header would carry it, and every rail line has one header because each line needs its own.
+
+Results
+~~~~~~~
+
+From ``make block`` and ``signoff run signoff/ovrgen.toml --only routed`` of 23 December 2026:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Core
+     - 91.20 by 30.24 um (190 sites, 8 rows), 2757.9 um2
+   * - Utilisation
+     - 52 % (1421 um2 of cells)
+   * - ovrgen cells
+     - 8 ovr_srdff_1, 4 ovr_hdr_4, 3 ovr_aonbuf_1
+   * - Kit cells
+     - 7 sg13g2_xor2_1, 7 sg13g2_nor2b_1, 6 sg13g2_and2_1, 1 sg13g2_nor2_1, 11 sg13g2_buf_1 (ports), 3 sg13g2_buf_4 (clock tree), and fillers
+   * - Headers
+     - u_header_0 to u_header_3 at x 9.60 in rows 1 (MX), 2 (R0), 5 (MX) and 6 (R0)
+   * - Facing VDDR cells
+     - both header pairs and four pairs of ovr_srdff_1
+   * - sg13g2_and2_1 in rows with VDDR cells
+     - four of six
+   * - Detailed routing
+     - 0 violations after the last iteration
+   * - Routed check
+     - the three row cells as drawn, kit DRC clean, LVS with 644 devices matched
+
+The flow took 82 s on this machine's eight cores while the characteriser ran beside it, 38 s of it in detailed routing.
+
+Routing first failed on pin access (Pin access). With the landing pads it reached every pin, but detailed routing then stalled at about 40 violations at B and CLK of every ovr_srdff_1, whose pads sat between two used tracks: the router stacked its default Via2, whose Metal2 pad is upright and 0.29 high, on the Via1 and met the tracks on both sides. The layout now lets both pins leave upwards. The s2 A device moved to the end of the restore strip, where it shares the w2 contact, so that w2 ends there and track 5 is free over the save stacks. A and B land on pads 0.02 above track 5. The clock inverters run inwards from the right edge with CLK outermost, so that no clock track passes over CLK. Dropping the break in the save strip took the cell to 57 sites. ``ovrgen pins`` still finds no valid access pattern for RESTORE in 20 of 224 placements (DRT-0085), although the block routes, so ``make pins`` stays outside ``make check``, with the row ``plan:block:pin_access``.

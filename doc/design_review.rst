@@ -5,7 +5,7 @@ The architecture was reviewed by reading before any design work, and its finding
 
 Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15.
 
-The state is that at the end of issue 20. The library holds ovr_srdff_1, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays, the header ovr_hdr_4 with its layout, LEF, Liberty, model and header bench, and the always-on buffer ovr_aonbuf_1 with its layout, LEF, Liberty, model and buffer bench. The Liberty files also carry the scan and retention constraints. The block and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
+The state is that at the end of issue 21. The library holds ovr_srdff_1, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays, the header ovr_hdr_4 with its layout, LEF, Liberty, model and header bench, and the always-on buffer ovr_aonbuf_1 with its layout, LEF, Liberty, model and buffer bench. The Liberty files also carry the scan and retention constraints. The power-gated block is placed and routed by ``make block``, without its Icarus test and structural checks, and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The state is that at the end of issue 20. The library holds ovr_srdff_1, as the 
      - A flipped VDDR cell in the row below puts its island 0.78 um from ours across the shared VSS rail. Where no metal joins the two, the kit deck applies NW.b1 (1.80 um) and fails.
      - serious
      - VDDR is one net in a block, where NW.b (0.62 um) holds. The cells declare VDDR as a joined port, and the block places VDDR cells in rows that share a VSS rail. If the abutment still reports NW.b1, a 'tool:' row stands, with the kit deck run on two strapped rows.
-     - signoff abutment of ovr_srdff_1 and ovr_hdr_4, which passes with no NW.b1, and ``make rows`` (``ovrgen rows``, the kit deck in flat mode on two rows with strapped VDDR tracks: each cell over its own flipped copy, and ovr_hdr_4 over ovr_srdff_1), which is clean, both in ``make check``. The unstrapped pairs of our cells are clean as well, because the deck joins the two VDDR nets by their labels, so only the unlabelled skeletons of tests/rows.test show the strap's effect. The routed DRC of the block is pending as ``ovrgen:routed:run``.
+     - signoff abutment of ovr_srdff_1 and ovr_hdr_4, which passes with no NW.b1, and ``make rows`` (``ovrgen rows``, the kit deck in flat mode on two rows with strapped VDDR tracks: each cell over its own flipped copy, and ovr_hdr_4 over ovr_srdff_1), which is clean, both in ``make check``. The unstrapped pairs of our cells are clean as well, because the deck joins the two VDDR nets by their labels, so only the unlabelled skeletons of tests/rows.test show the strap's effect. signoff's routed check of the block in ``make check`` (``signoff run signoff/ovrgen.toml`` of 23 December 2026: DRC clean, 644 devices matched by LVS), where the four headers at the left ends of rows 1 and 2 and of rows 5 and 6 face each other across the VSS rails between them, and four pairs of ovr_srdff_1 do so where the placer put them.
    * - R2
      - After a capture of 0, the vector CLK = 0, SI = 1, A = 1 drives Q to 1, while an ff group on CLK and D keeps 0.
      - serious
@@ -30,7 +30,7 @@ The state is that at the end of issue 20. The library holds ovr_srdff_1, as the 
      - A full-row Metal2 VDDR rail leaves sg13g2_and2_1 pin A without a Via1 access point (also and3_1, a21o_1, nor2b_2 and tielo).
      - serious
      - The Metal2 track exists only inside ovrgen cells. The block runs VDDR on Metal3 above it with a Via2 into every VDDR cell, and our signal pins reach y 1.61.
-     - Routing and routed DRC of the block with such a kit cell in a VDDR row, pending as ``ovrgen:routed:run`` and ``plan:block:flow``.
+     - The routed block of ``make block``, whose step before detailed routing fails unless an sg13g2_and2_1 sits in a row with VDDR cells (four did, under the Metal3 VDDR rail), routed with no violation left, and signoff's routed DRC and LVS of 23 December 2026 passed. Our pins reach y 1.61 and also carry landing pads for the router (design notes, Pin access).
    * - R4
      - The NWell of sg13g2_dlhq_1 reaches 0.30 um into our cell from y 1.595, which is 1.747 um from an island 2.04 um in from our edge.
      - serious
@@ -40,7 +40,7 @@ The state is that at the end of issue 20. The library holds ovr_srdff_1, as the 
      - Rails of different row pairs meet only through stripes, so with stripes for VDDR and VSS alone every rail line without a header floats.
      - serious
      - Every VDD rail line gets headers, from pdngen's power-switch insertion or else from VDDV stripes of our own and our placement script.
-     - ``make pdn_trial`` (block/pdn_trial.tcl) of 23 December 2026: pdngen inserted no ovr_hdr_4, with PDN-0223 "Unable to insert power switch ... due to lack of available rows" for every row and stripe, because it keeps only switches that span two rows. The block takes the second way, and its routed LVS is pending as ``ovrgen:routed:run`` and ``plan:block:flow``.
+     - ``make pdn_trial`` (block/pdn_trial.tcl) of 23 December 2026: pdngen inserted no ovr_hdr_4, with PDN-0223 "Unable to insert power switch ... due to lack of available rows" for every row and stripe, because it keeps only switches that span two rows. The block takes the second way: one ovr_hdr_4 on each of its four rail lines and VDDV stripes on TopMetal1, and signoff's routed LVS of 23 December 2026 matched all 644 devices with VDDV as one net.
    * - R6
      - The flow puts a kit buffer on the SLEEP port net. Its output follows the decaying VDDV and turns the headers back on, so VDDV oscillates between about 0.6 and 1.2 V.
      - serious
@@ -145,4 +145,4 @@ The state is that at the end of issue 20. The library holds ovr_srdff_1, as the 
      - In the 68-site layout s1 and s2 carried 10.2 and 7.8 fF of wiring, because they ran about 16 um on Metal2 from the save stacks at the left edge to the core. After extraction clock to Q was 30 % behind sg13g2_sdfrbpq_1 (277 and 273 ps against 212 and 226 ps at typ_1p20V_25C), and the shortest restore pulse grew to 0.81 ns at slow_1p08V_125C.
      - serious
      - The A devices and save stacks sit beside the rail section, whose slave is at its left end, and the rail section is one diffusion chain with its clock pairs crossed in poly. Seven sizes were retuned on the extracted netlist. s1 and s2 now carry 3.8 and 3.4 fF.
-     - The clkq goals, the write rows and the goals on ovr_srdff_1.area_um2 (at most 87.09) and ovr_srdff_1.wiring_fF (at most 30) in ``signoff run``. The clkq goals and the write rows are met at both corners. The area (58 sites against 48) and the wiring (39.9 fF against 30) are pending with their figures as ``ovrgen:goals:ovr_srdff_1.area_um2`` and ``ovrgen:goals:ovr_srdff_1.wiring_fF``.
+     - The clkq goals, the write rows and the goals on ovr_srdff_1.area_um2 (at most 87.09) and ovr_srdff_1.wiring_fF (at most 30) in ``signoff run``. The clkq goals and the write rows are met at both corners. The area (57 sites against 48) and the wiring (39.1 fF against 30) are pending with their figures as ``ovrgen:goals:ovr_srdff_1.area_um2`` and ``ovrgen:goals:ovr_srdff_1.wiring_fF``.

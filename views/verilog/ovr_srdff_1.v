@@ -43,13 +43,13 @@ module ovr_srdff_1 (CLK, D, SI, A, B, RESTORE, Q, SO, VDD, VDDR, VSS);
 
 	// TIMING AT 0.1 NS AND 3 SG13G2_INV_1 (typ_1p20V_25C)
 	specify
-		(posedge CLK => (Q +: D)) = (0.195, 0.208);
-		(posedge A => (Q +: SI)) = (0.561, 0.205);
-		if (A && !RESTORE) (SI => Q) = (0.716, 0.354);
-		if (A) (RESTORE => Q) = (0.647, 0.297);
-		(posedge B => (SO +: Q)) = (0.504, 0.691);
-		if (B) (posedge CLK => (SO +: D)) = (0.667, 0.965);
-		$setuphold(posedge CLK, D, 0.160, 0.041);
+		(posedge CLK => (Q +: D)) = (0.200, 0.212);
+		(posedge A => (Q +: SI)) = (0.564, 0.214);
+		if (A && !RESTORE) (SI => Q) = (0.711, 0.357);
+		if (A) (RESTORE => Q) = (0.644, 0.300);
+		(posedge B => (SO +: Q)) = (0.521, 0.726);
+		if (B) (posedge CLK => (SO +: D)) = (0.686, 0.994);
+		$setuphold(posedge CLK, D, 0.163, 0.042);
 	endspecify
 
 endmodule
