@@ -13,7 +13,8 @@ make          # netlists, lays out and characterises every cell into build/ (GDS
 make check    # tests, structural checks and signoff run, on what make built
 make views    # copies the built Liberty and Verilog over the committed ones in views/
 make pins     # OpenROAD's detailed-router pin access on every signal pin of each cell (not in make check)
-make picture  # a PNG of each cell's layout in build/picture/, drawn by KLayout (not in make check)
+make block    # the power-gated counter, placed and routed by OpenROAD-flow-scripts into build/block (in make check)
+make picture  # a PNG of each cell's layout and of the routed block in build/picture/, drawn by KLayout (not in make check)
 make pdn_trial  # pdngen's power-switch insertion of ovr_hdr_4 on a few rows (not in make check)
 ```
 
@@ -42,7 +43,7 @@ While designing, `signoff sim signoff/ovrgen.toml BENCH --schematic` runs one be
 | layout/ | Magic Tcl layout procedures, the physical template and the KLayout picture script |
 | benches/ | ngspice benches that signoff runs |
 | char/ | each topology's characterisation programs, plan of points and Liberty function |
-| block/ | OpenROAD scripts for the power-gated block, so far the pdngen trial |
+| block/ | the power-gated counter: RTL, constraints, the flow configuration and our flow steps, and the pdngen trial |
 | views/ | committed LEF, Liberty and Verilog, all generated |
 | doc/ | design notes and the design review table |
 | signoff/ | configuration, the specification's limits, pending list |
