@@ -5,11 +5,7 @@ set folder [file dirname [file normalize [info script]]]
 # LISTED MISSES
 
 # known failing cases, "FILE TEST" per line
-# timing-2.4: with the landing pads, B falling 30 % further after CLK rising
-# than the typical Liberty's -0.725 ns still left the capture standing, so
-# the published B setup is more than 30 % pessimistic at typ_1p20V_25C.
 set misses {
-    timing.test timing-2.4
 }
 set listed {}
 foreach {file test} $misses {

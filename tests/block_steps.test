@@ -68,6 +68,18 @@ namespace eval ::block_steps_test {
 
     variable buffer {cell u_sleep_buf ovr_aonbuf_1 A SLEEP X sleep_buffered}
 
+    # width of a cell in sites, from its committed LEF
+    proc lef_sites {cell} {
+        variable root
+        set channel [open [file join $root views lef $cell.lef]]
+        set text [read $channel]
+        close $channel
+        if {![regexp {SIZE\s+([0-9.]+)\s+BY} $text -> width]} {
+            error "no SIZE in the LEF of $cell"
+        }
+        return [expr {round($width / 0.48)}]
+    }
+
     test block_steps-1.1 {eight rows get a header in rows 1, 2, 5 and 6, on the buffer's SLEEP} -body {
         set run [step headers_eight "read_cells\nmake_rows 8\n$buffer" headers.tcl headers]
         list [verdict $run] [dict get $run probes] [lindex [dict get $run said] end]
@@ -179,24 +191,35 @@ namespace eval ::block_steps_test {
         verdict [step vias_short $setup vddr_vias.tcl vias_per_cell]
     } -result {error {vddr_vias: no Metal3 rail over the VDDR track of u_far}}
 
-    # u_high starts at 14.40 and its first Via2 spans 23.525 to 23.815 in
-    # Metal3, its second 32.825 to 33.115.
+    # u_high starts at 14.40, and its two Via2 sit at a third and two thirds
+    # of the width of ovr_srdff_1 in views/lef, 0.145 either side in Metal3.
+    variable srdff_sites [lef_sites ovr_srdff_1]
+    proc via_edge {fraction side} {
+        variable srdff_sites
+        set width [expr {round($srdff_sites * 480)}]
+        set x [expr {14400 + round($width * $fraction / 10.0) * 10 + $side * 145}]
+        return [format %.3f [expr {$x / 1000.0}]]
+    }
+    variable first_end [via_edge 0.333 1]
+    variable first_short [format %.3f [expr {$first_end - 0.005}]]
+    variable second_start [via_edge 0.667 -1]
+    variable second_short [format %.3f [expr {$second_start + 0.005}]]
     test block_steps-3.4 {a rail that ends at the edge of the first via passes with one via} -body {
-        set run [step vias_end_limit "$pair\nconnect_power\nrail 1 9.6 67.2\nrail 2 9.6 23.815" vddr_vias.tcl vias_per_cell]
+        set run [step vias_end_limit "$pair\nconnect_power\nrail 1 9.6 67.2\nrail 2 9.6 $first_end" vddr_vias.tcl vias_per_cell]
         list [verdict $run] [dict get $run probes]
     } -result {{ok {}} {{u_high 1} {u_low 2}}}
 
     test block_steps-3.5 {a rail that ends 5 nm short of the first via fails} -body {
-        verdict [step vias_end_short "$pair\nconnect_power\nrail 1 9.6 67.2\nrail 2 9.6 23.81" vddr_vias.tcl vias_per_cell]
+        verdict [step vias_end_short "$pair\nconnect_power\nrail 1 9.6 67.2\nrail 2 9.6 $first_short" vddr_vias.tcl vias_per_cell]
     } -result {error {vddr_vias: no Metal3 rail over the VDDR track of u_high}}
 
     test block_steps-3.6 {a rail that starts at the edge of the second via passes with one via} -body {
-        set run [step vias_start_limit "$pair\nconnect_power\nrail 1 9.6 67.2\nrail 2 32.825 67.2" vddr_vias.tcl vias_per_cell]
+        set run [step vias_start_limit "$pair\nconnect_power\nrail 1 9.6 67.2\nrail 2 $second_start 67.2" vddr_vias.tcl vias_per_cell]
         list [verdict $run] [dict get $run probes]
     } -result {{ok {}} {{u_high 1} {u_low 2}}}
 
     test block_steps-3.7 {a rail that starts 5 nm past the second via fails} -body {
-        verdict [step vias_start_short "$pair\nconnect_power\nrail 1 9.6 67.2\nrail 2 32.83 67.2" vddr_vias.tcl vias_per_cell]
+        verdict [step vias_start_short "$pair\nconnect_power\nrail 1 9.6 67.2\nrail 2 $second_short 67.2" vddr_vias.tcl vias_per_cell]
     } -result {error {vddr_vias: no Metal3 rail over the VDDR track of u_high}}
 
     test block_steps-3.8 {a row without a rail fails} -body {
@@ -246,7 +269,9 @@ namespace eval ::block_steps_test {
             block_grid"
     }
 
-    # ovr_srdff_1 is 58 sites wide.
+    # the width of ovr_srdff_1 in sites, and one site less
+    variable touch $srdff_sites
+    variable overlap [expr {$srdff_sites - 1}]
     test block_steps-5.1 {VDDR cells that share the VDD rail of rows 0 and 1 fail} -body {
         verdict [step facing_vdd [placed 0 0 1 10 0] vddr_vias.tcl vias_per_cell]
     } -result {error {vddr_vias: no two VDDR cells face each other across a VSS rail}}
@@ -260,20 +285,20 @@ namespace eval ::block_steps_test {
     } -result {error {vddr_vias: no two VDDR cells face each other across a VSS rail}}
 
     test block_steps-5.4 {an upper cell that touches the lower one on its right fails} -body {
-        verdict [step facing_touch_right [placed 1 0 2 58] vddr_vias.tcl vias_per_cell]
+        verdict [step facing_touch_right [placed 1 0 2 $touch] vddr_vias.tcl vias_per_cell]
     } -result {error {vddr_vias: no two VDDR cells face each other across a VSS rail}}
 
     test block_steps-5.5 {an upper cell that touches the lower one on its left fails} -body {
-        verdict [step facing_touch_left [placed 1 58 2 0] vddr_vias.tcl vias_per_cell]
+        verdict [step facing_touch_left [placed 1 $touch 2 0] vddr_vias.tcl vias_per_cell]
     } -result {error {vddr_vias: no two VDDR cells face each other across a VSS rail}}
 
     test block_steps-5.6 {an upper cell one site over the lower one's right end passes} -body {
-        set run [step facing_overlap_right [placed 1 0 2 57] vddr_vias.tcl vias_per_cell]
+        set run [step facing_overlap_right [placed 1 0 2 $overlap] vddr_vias.tcl vias_per_cell]
         list [verdict $run] [lindex [dict get $run said] 1]
     } -result {{ok {}} {placement: VDDR cells facing across a VSS rail: u_low/u_high}}
 
     test block_steps-5.7 {an upper cell one site over the lower one's left end passes} -body {
-        set run [step facing_overlap_left [placed 1 57 2 0] vddr_vias.tcl vias_per_cell]
+        set run [step facing_overlap_left [placed 1 $overlap 2 0] vddr_vias.tcl vias_per_cell]
         list [verdict $run] [lindex [dict get $run said] 1]
     } -result {{ok {}} {placement: VDDR cells facing across a VSS rail: u_low/u_high}}
 
