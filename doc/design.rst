@@ -996,6 +996,6 @@ From ``make block`` and ``signoff run signoff/ovrgen.toml --only routed`` of 23 
    * - Routed check
      - the three row cells as drawn, kit DRC clean, LVS with 644 devices matched
 
-The flow took 82 s on this machine's eight cores while the characteriser ran beside it, 38 s of it in detailed routing.
+The flow took 82 s on this machine's eight cores while the characteriser ran beside it, 38 s of it in detailed routing. In .ci/run on two cores (taskset) of a clean clone at commit df42426, it took about 2 min 30 s, 101 s of it in detailed routing, with the same cell counts, utilisation and a route with no violation, and the whole of .ci/run took 14 min 59 s, within the 60 minutes of the budget.
 
 Routing first failed on pin access (Pin access). With the landing pads it reached every pin, but detailed routing then stalled at about 40 violations at B and CLK of every ovr_srdff_1, whose pads sat between two used tracks: the router stacked its default Via2, whose Metal2 pad is upright and 0.29 high, on the Via1 and met the tracks on both sides. The layout now lets both pins leave upwards. The s2 A device moved to the end of the restore strip, where it shares the w2 contact, so that w2 ends there and track 5 is free over the save stacks. A and B land on pads 0.02 above track 5. The clock inverters run inwards from the right edge with CLK outermost, so that no clock track passes over CLK. Dropping the break in the save strip took the cell to 57 sites. ``ovrgen pins`` still finds no valid access pattern for RESTORE in 20 of 224 placements (DRT-0085), although the block routes, so ``make pins`` stays outside ``make check``, with the row ``plan:block:pin_access``.
