@@ -82,8 +82,9 @@ test:
 
 # The vector sequence in signoff/ovrgen.toml keeps signoff from simulating
 # constraints and some arcs, so a second configuration without it runs the
-# Liberty checks again.
-signoff: netlist layout
+# Liberty checks again. The restore_net bench reads the extracted
+# ovr_aonbuf_1.
+signoff: netlist layout extract
 	signoff run signoff/arcs.toml --only liberty,arcs
 	signoff run signoff/ovrgen.toml
 

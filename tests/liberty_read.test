@@ -208,6 +208,34 @@ namespace eval ::liberty_read_test {
             {related_pin_transition 0.2}
     } -returnCodes error -match glob -result {*expected 2 values in a row, found 3}
 
+    # PIN ATTRIBUTES
+
+    proc width {name map} {
+        variable clean
+        variable work
+        set path [file join $work $name.lib]
+        set channel [open $path w]
+        puts -nonewline $channel [string map $map $clean]
+        close $channel
+        return [::ovrgen::liberty::pin_number $path read_c D min_pulse_width_high]
+    }
+
+    test liberty_read-6.1 {a numeric pin attribute reads} -body {
+        width width {"pin (D) \{" "pin (D) \{\n      min_pulse_width_high : 0.42;"}
+    } -result 0.42
+
+    test liberty_read-6.2 {a missing pin attribute fails} -body {
+        width no_width {}
+    } -returnCodes error -match glob -result {*pin D has no min_pulse_width_high}
+
+    test liberty_read-6.3 {a pin attribute that is not a number fails} -body {
+        width bad_width {"pin (D) \{" "pin (D) \{\n      min_pulse_width_high : fast;"}
+    } -returnCodes error -match glob -result {*min_pulse_width_high "fast" is not a number}
+
+    test liberty_read-6.4 {a pin attribute given twice fails} -body {
+        width two_widths {"pin (D) \{" "pin (D) \{\n      min_pulse_width_high : 0.4;\n      min_pulse_width_high : 0.5;"}
+    } -returnCodes error -match glob -result {*has 2 of min_pulse_width_high}
+
     # OPENSTA
 
     # The pulse width that OpenSTA requires at a clock transition between

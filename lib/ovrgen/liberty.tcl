@@ -560,17 +560,33 @@ proc ::ovrgen::liberty::check {table where} {
     }
 }
 
+# the body of the library group and of one pin of one cell
+proc ::ovrgen::liberty::pin_body {text path cell pin} {
+    set libraries [groups [parse $text $path] library]
+    set library [single $libraries $path "library group"]
+    set library_body [dict get $library body]
+    set cell_body [dict get [single [groups $library_body cell [list $cell]] $path "cell ($cell)"] body]
+    set pin_body [dict get [single [groups $cell_body pin [list $pin]] "$path cell $cell" "pin ($pin)"] body]
+    return [list $library_body $pin_body]
+}
+
+# a numeric attribute of one pin, such as min_pulse_width_high
+proc ::ovrgen::liberty::pin_number {path cell pin name} {
+    set text [::ovrgen::slurp $path]
+    set body [lindex [pin_body $text $path $cell $pin] 1]
+    set value [single [attribute $body $name] "$path cell $cell pin $pin" $name]
+    if {![decimal $value]} {
+        ::ovrgen::fail "$path cell $cell pin $pin: $name \"$value\" is not a number"
+    }
+    return $value
+}
+
 # The table of group in the timing group of pin of cell from related with
 # that timing_type, as a dict of variables, index_1, index_2 and values. A
 # timing group without timing_type is combinational, as in Liberty.
 proc ::ovrgen::liberty::constraint {path cell pin related type group} {
     set text [::ovrgen::slurp $path]
-    set libraries [groups [parse $text $path] library]
-    set library [single $libraries $path "library group"]
-    set library_body [dict get $library body]
-
-    set cell_body [dict get [single [groups $library_body cell [list $cell]] $path "cell ($cell)"] body]
-    set pin_body [dict get [single [groups $cell_body pin [list $pin]] "$path cell $cell" "pin ($pin)"] body]
+    lassign [pin_body $text $path $cell $pin] library_body pin_body
 
     set found {}
     foreach timing [groups $pin_body timing] {

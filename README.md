@@ -41,7 +41,7 @@ While designing, `signoff sim signoff/ovrgen.toml BENCH --schematic` runs one be
 | topologies/ | xschem schematics and symbols, and the Verilog model, one set per topology |
 | cells/ | one xschem schematic per cell, holding its sizes |
 | layout/ | Magic Tcl layout procedures, the physical template and the KLayout picture script |
-| benches/ | ngspice benches that signoff runs |
+| benches/ | ngspice benches that signoff runs, and restore_net.tcl, which writes and runs its own decks |
 | char/ | each topology's characterisation programs, plan of points and Liberty function |
 | block/ | the power-gated counter: RTL, constraints, the flow configuration and our flow steps, and the pdngen trial |
 | views/ | committed LEF, Liberty and Verilog, all generated |
