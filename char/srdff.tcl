@@ -487,7 +487,8 @@ proc ::ovrgen::char::srdff::liberty {results area} {
         [::ovrgen::liberty::lookup_templates 2x3 $transparent_slews $transparent_loads] \
         [list lu_table_template constraint_3x3 {constrained_pin_transition related_pin_transition} \
             [list $constraint_slews $constraint_slews] \
-        lu_table_template constraint_b constrained_pin_transition [list [b_slews $test_slews]]]]
+        lu_table_template constraint_b constrained_pin_transition [list [b_slews $test_slews]] \
+        lu_table_template width_3 related_pin_transition [list $constraint_slews]]]
 
     set leakage [dict get $results leakage]
     set lines [::ovrgen::liberty::cell_head $cell $area {{retention_cell : "ovr_srdff";}} \
@@ -534,7 +535,7 @@ proc ::ovrgen::char::srdff::liberty {results area} {
                 lappend groups "      \}"
             }
         }
-        lappend groups {*}[scalar_lines $pin [dict get $results scalars] [b_slews $test_slews]]
+        lappend groups {*}[scalar_lines $pin [dict get $results scalars] [b_slews $test_slews] $constraint_slews]
         set energies [list {} {}]
         if {$pin eq "D"} {
             set energies [list "!CLK" {} CLK _clock]
@@ -600,9 +601,10 @@ proc ::ovrgen::char::srdff::specify {results slew load} {
 }
 
 # SCAN AND RETENTION CONSTRAINTS
-# Scalars at the grid's fastest slew with 1 fF on Q and SO, except that B
-# falls at the grid's slowest slew before CLK or A rises (R16). Each deck
-# holds two tests, one for each value.
+# Scalars at 0.05 ns with 1 fF on Q and SO, except that B also falls at the
+# grid's slowest slew before CLK or A rises (R16), and that A's pulse width
+# and RESTORE's setup are tables on the constraint grid, because both grow
+# with the slews. Each deck tests both values.
 
 namespace eval ::ovrgen::char::srdff {
     variable pulse_a 0.5        ;# A pulse ahead of a save (the write_margin rows' bound)
@@ -687,11 +689,14 @@ proc ::ovrgen::char::srdff::si_hold_program {corner slew references trials} {
     return $program
 }
 
-# RESTORE rising ahead of A rising: the restore of a saved 0 over a 1 and of
-# a saved 1 over a 0, with SI at the slave's old value, must not come later
-# than with RESTORE long settled.
-proc ::ovrgen::char::srdff::restore_setup_program {corner slew references trials} {
+# RESTORE rising ahead of an A pulse: the restore of a saved 0 over a 1 and
+# of a saved 1 over a 0, with SI at the slave's old value, must come no
+# later than with RESTORE long settled. RESTORE rises at slew and A at
+# a_slew, and A is high for width ns, its published pulse width at a_slew,
+# because a slow RESTORE is still rising through a short pulse.
+proc ::ovrgen::char::srdff::restore_setup_program {corner slew a_slew width delays references trials} {
     set ramp [::ovrgen::char::ramp $slew]
+    set a_ramp [::ovrgen::char::ramp $a_slew]
     set gap [pause $corner]
     set program [begin $corner 0]
     write program $corner 1 $references
@@ -702,11 +707,13 @@ proc ::ovrgen::char::srdff::restore_setup_program {corner slew references trials
         }
         hold_for program $gap
         set setup [dict get $trials $saved]
-        set crossing [expr {[now $program] + $gap + $ramp / 2.0 + max($setup, 0.0)}]
+        set crossing [expr {[now $program] + $gap + max($ramp / 2.0 + $setup, $a_ramp / 2.0)}]
         edge_at program RESTORE 1 $ramp [expr {$crossing - $setup - $ramp / 2.0}]
-        trial program restore_setup_$saved A 1 $ramp Q $level \
-            [dict get $references a_[expr {$level ? "rise" : "fall"}]] $gap [expr {$crossing - $ramp / 2.0}]
-        set_state program A 0 RESTORE 0
+        trial program restore_setup_$saved A 1 $a_ramp Q $level \
+            [dict get $delays a_[expr {$level ? "rise" : "fall"}]] $gap [expr {$crossing - $a_ramp / 2.0}] \
+            [expr {$crossing + $width + $a_ramp / 2.0}]
+        edge_at program A 0 $a_ramp [expr {$crossing + $width - $a_ramp / 2.0}]
+        set_state program RESTORE 0
         hold_for program $gap
         if {!$saved} {
             write program $corner 1 $references
@@ -803,7 +810,37 @@ proc ::ovrgen::char::srdff::b_fall_program {pin corner slew b_slew references tr
     return $program
 }
 
-# The shortest high pulse of CLK, A or B, and low pulse of CLK, that still
+# The shortest A pulse at slew for each write over the opposite value: a
+# scan write of 1 and of 0, and, with RESTORE long settled and SI at the
+# slave's old value, the restore of a saved 1 and of a saved 0.
+proc ::ovrgen::char::srdff::a_pulse_program {corner slew delays references trials} {
+    set ramp [::ovrgen::char::ramp $slew]
+    set gap [pause $corner]
+    set program [begin $corner 0]
+    foreach {key restore level} {scan1 0 1 scan0 0 0 restore1 1 1 restore0 1 0} {
+        if {$restore} {
+            write program $corner $level $references
+            save program $corner
+            write program $corner [expr {!$level}] $references
+            set_state program RESTORE 1
+        } else {
+            set_state program SI $level
+        }
+        hold_for program [steady $corner]
+        set width [dict get $trials $key]
+        set start [expr {[now $program] + $gap}]
+        trial program a_$key A 1 $ramp Q $level [dict get $delays a_[expr {$level ? "rise" : "fall"}]] \
+            $gap $start [expr {$start + $width + $ramp}]
+        edge_at program A 0 $ramp [expr {$start + $width}]
+        if {$restore} {
+            set_state program RESTORE 0
+        }
+        hold_for program $gap
+    }
+    return $program
+}
+
+# The shortest high pulse of CLK or B, and low pulse of CLK, that still
 # moves Q or SO as fast as a long one.
 proc ::ovrgen::char::srdff::pulse_program {pulses corner slew references trials} {
     set ramp [::ovrgen::char::ramp $slew]
@@ -817,7 +854,6 @@ proc ::ovrgen::char::srdff::pulse_program {pulses corner slew references trials}
         foreach {level edge} {1 rise 0 fall} {
             switch -- $pin {
                 CLK {set_state program D $level}
-                A {set_state program SI $level}
                 B {write program $corner $level $references}
             }
             hold_for program [steady $corner]
@@ -889,11 +925,11 @@ proc ::ovrgen::char::srdff::slave_done {figures tag level vdd} {
 proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell results vdd tallyVar} {
     upvar 1 $tallyVar tally
     variable test_slews
+    variable constraint_slews
     variable scalar_slew
     variable pulse_a
     variable pulse_clk
     variable stretch
-    variable steps
     set slew $scalar_slew
     set ramp [::ovrgen::char::ramp $slew]
     set f [::ovrgen::char::factor $stretch $corner]
@@ -925,9 +961,6 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
         si_hold [list si_hold_program $corner $slew] [list \
             fall si_hold_fall Q 1 {} [list [expr {-(2.0 * $si + 0.1)}] $si] \
             rise si_hold_rise Q 0 {} [list [expr {-(2.0 * $si + 0.1)}] $si]] \
-        restore_setup [list restore_setup_program $corner $slew] [list \
-            0 restore_setup_0 Q 0 [dict get $references a_fall] [list [expr {-0.1 * $f}] [expr {0.4 * $f}]] \
-            1 restore_setup_1 Q 1 [dict get $references a_rise] [list [expr {-0.1 * $f}] [expr {0.4 * $f}]]] \
         restore_hold [list restore_hold_program $corner $slew] [list \
             0 restore_hold_0 Q 0 {} [list [expr {-(2.0 * $a + 0.1)}] $a] \
             1 restore_hold_1 Q 1 {} [list [expr {-(2.0 * $a + 0.1)}] $a]] \
@@ -958,12 +991,49 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
             CLK_high0 CLK_high0 Q 0 [dict get $references q_fall] [list $low [expr {3.0 * $q + 0.1}]] \
             CLK_low1 CLK_low1 Q 1 [dict get $references q_rise] [list $low [expr {3.0 * $q + 0.3 * $f}]] \
             CLK_low0 CLK_low0 Q 0 [dict get $references q_fall] [list $low [expr {3.0 * $q + 0.3 * $f}]]] \
-        scan_pulses [list pulse_program {A high B high} $corner $slew] [list \
-            A_high1 A_high1 Q 1 [dict get $references a_rise] [list $low [expr {1.0 * $f}]] \
-            A_high0 A_high0 Q 0 [dict get $references a_fall] [list $low [expr {1.0 * $f}]] \
+        save_pulses [list pulse_program {B high} $corner $slew] [list \
             B_high1 B_high1 SO 1 [dict get $references b_rise] [list $low [expr {1.0 * $f}]] \
             B_high0 B_high0 SO 0 [dict get $references b_fall] [list $low [expr {1.0 * $f}]]]
 
+    # A's pulse width at each slew of the constraint grid
+    foreach a_slew $constraint_slews index [::ovrgen::char::indices $constraint_slews] {
+        set a_low [expr {[::ovrgen::char::ramp $a_slew] + 0.005}]
+        set bracket [list $a_low [expr {$a_low + 1.0 * $f}]]
+        lappend plan a_pulses_$index [list a_pulse_program $corner $a_slew [a_delays $results $a_slew]] [list \
+            scan1 a_scan1 Q 1 [dict get $references a_rise] $bracket \
+            scan0 a_scan0 Q 0 [dict get $references a_fall] $bracket \
+            restore1 a_restore1 Q 1 [dict get $references a_rise] $bracket \
+            restore0 a_restore0 Q 0 [dict get $references a_fall] $bracket]
+    }
+
+    set table [scalar_search $kit $folder $workers $corner $netlist $cell $vdd $references $plan tally]
+
+    # RESTORE's setup on the constraint grid, with A high for its published
+    # pulse width at each A slew
+    set plan {}
+    foreach slew $constraint_slews index [::ovrgen::char::indices $constraint_slews] {
+        set ramp [::ovrgen::char::ramp $slew]
+        foreach a_slew $constraint_slews a_index [::ovrgen::char::indices $constraint_slews] {
+            set a_ramp [::ovrgen::char::ramp $a_slew]
+            set bracket [list [expr {-($a_ramp / 2.0 + 0.1 * $f)}] [expr {$ramp / 2.0 + 0.4 * $f}]]
+            set width [a_pulse $table $a_index]
+            lappend plan restore_setup_${index}_$a_index \
+                [list restore_setup_program $corner $slew $a_slew $width [a_delays $results $a_slew]] [list \
+                0 restore_setup_0 Q 0 [dict get $references a_fall] $bracket \
+                1 restore_setup_1 Q 1 [dict get $references a_rise] $bracket]
+        }
+    }
+    return [dict merge $table \
+        [scalar_search $kit $folder $workers $corner $netlist $cell $vdd $references $plan tally]]
+}
+
+# One search over a plan of groups: name, program, then per key: key, tag,
+# output, level, reference delay (empty for a check that the output
+# stands) and bracket. Pulse groups have a floor. Returns name to key to
+# value.
+proc ::ovrgen::char::srdff::scalar_search {kit folder workers corner netlist cell vdd references plan tallyVar} {
+    upvar 1 $tallyVar tally
+    variable steps
     set groups {}
     foreach {name build keys} $plan {
         set brackets {}
@@ -973,7 +1043,7 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
             dict set tests $name,$key [list $tag $out $level $reference]
         }
         lappend groups [dict create name $name brackets $brackets \
-            floor [string match *_pulses $name] \
+            floor [string match *_pulses* $name] \
             reference [expr {[lsearch -exact -index 4 [lmap {k t o l r b} $keys {list $k $t $o $l $r}] {}] < 0}] \
             make [list [namespace current]::scalar_job $kit $corner $netlist $cell \
                 [list [namespace current]::scalar_trials $build] $references] \
@@ -987,6 +1057,20 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
         dict set table $name $part $value
     }
     return $table
+}
+
+# A to Q at 1 fF for an A slew of the constraint grid, which sizes the
+# windows of a trial edge of A. Below the scan grid's first slew the delay
+# there is used.
+proc ::ovrgen::char::srdff::a_delays {results slew} {
+    set slews [dict get $results test_slews]
+    set slew [expr {max($slew, [lindex $slews 0])}]
+    set delays {}
+    foreach arc {a_rise a_fall} {
+        set values [lmap index [::ovrgen::char::indices $slews] {dict get $results scan $index 0 $arc delay}]
+        dict set delays $arc [::ovrgen::char::interpolate $slews $values $slew]
+    }
+    return $delays
 }
 
 # The program builders take their trials by the part of the key after the
@@ -1008,12 +1092,18 @@ proc ::ovrgen::char::srdff::pulse {scalars group name} {
         [dict get $scalars $group ${name}0]] "$name pulse"]
 }
 
+# A's pulse width at the index-th slew of the constraint grid, the longest
+# of its four writes
+proc ::ovrgen::char::srdff::a_pulse {scalars index} {
+    return [::ovrgen::char::slowest [dict values [dict get $scalars a_pulses_$index]] "A pulse"]
+}
+
 proc ::ovrgen::char::srdff::b_slews {test_slews} {
     variable scalar_slew
     return [list $scalar_slew [lindex $test_slews end]]
 }
 
-proc ::ovrgen::char::srdff::scalar_lines {pin scalars b_slews} {
+proc ::ovrgen::char::srdff::scalar_lines {pin scalars b_slews constraint_slews} {
     set number ::ovrgen::liberty::number
     set larger {apply {{values} {::ovrgen::char::slowest [dict values $values] scalar}}}
     set lines {}
@@ -1024,10 +1114,12 @@ proc ::ovrgen::char::srdff::scalar_lines {pin scalars b_slews} {
             return $lines
         }
         A {
-            return [list "      min_pulse_width_high : [$number [pulse $scalars scan_pulses A_high]];"]
+            set widths [lmap index [::ovrgen::char::indices $constraint_slews] {a_pulse $scalars $index}]
+            return [list "      timing () \{" "        related_pin : \"A\";" "        timing_type : min_pulse_width;" \
+                [::ovrgen::liberty::table 8 rise_constraint width_3 $constraint_slews {} [list $widths]] "      \}"]
         }
         B {
-            lappend lines "      min_pulse_width_high : [$number [pulse $scalars scan_pulses B_high]];"
+            lappend lines "      min_pulse_width_high : [$number [pulse $scalars save_pulses B_high]];"
             set checks [list \
                 A hold_falling rise_constraint [{*}$larger [dict get $scalars b_after_a]] \
                 CLK hold_falling rise_constraint [{*}$larger [dict get $scalars b_after_clk]] \
@@ -1044,9 +1136,16 @@ proc ::ovrgen::char::srdff::scalar_lines {pin scalars b_slews} {
                     [list [dict get $scalars si_hold rise] [dict get $scalars si_hold fall]]]
         }
         RESTORE {
-            set checks [list \
-                A non_seq_setup_rising rise_constraint [{*}$larger [dict get $scalars restore_setup]] \
-                A hold_falling fall_constraint [{*}$larger [dict get $scalars restore_hold]]]
+            set rows {}
+            foreach index [::ovrgen::char::indices $constraint_slews] {
+                lappend rows [lmap a_index [::ovrgen::char::indices $constraint_slews] {
+                    {*}$larger [dict get $scalars restore_setup_${index}_$a_index]
+                }]
+            }
+            lappend lines "      timing () \{" "        related_pin : \"A\";" "        timing_type : non_seq_setup_rising;" \
+                [::ovrgen::liberty::table 8 rise_constraint constraint_3x3 $constraint_slews $constraint_slews $rows] \
+                "      \}"
+            set checks [list A hold_falling fall_constraint [{*}$larger [dict get $scalars restore_hold]]]
         }
         default {
             return {}

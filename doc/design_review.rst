@@ -3,9 +3,9 @@ Design review
 
 The architecture was reviewed by reading before any design work, and its findings are set out in the Design review of the architecture, one section each. We keep those findings here with their state, that is the fix the design now carries and the test or run that covers it. Where that test does not exist yet, the row of signoff's pending list that stands until it does is named instead.
 
-Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15.
+Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15. Row R27 comes from issue 33, on the extracted 57-site cell.
 
-The state is that at the end of issue 21. The library holds ovr_srdff_1, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays, the header ovr_hdr_4 with its layout, LEF, Liberty, model and header bench, and the always-on buffer ovr_aonbuf_1 with its layout, LEF, Liberty, model and buffer bench. The Liberty files also carry the scan and retention constraints. The power-gated block is placed and routed by ``make block``, without its Icarus test and structural checks, and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
+The state is that at the end of issue 33. The library holds ovr_srdff_1, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays, the header ovr_hdr_4 with its layout, LEF, Liberty, model and header bench, and the always-on buffer ovr_aonbuf_1 with its layout, LEF, Liberty, model and buffer bench. The Liberty files also carry the scan and retention constraints. The power-gated block is placed and routed by ``make block``, without its Icarus test and structural checks, and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The state is that at the end of issue 21. The library holds ovr_srdff_1, as the 
      - The plan priced 1,600 runs at 1.5 s. One measured run took 2.4 s and a delay run holds seven instances, which gives about 72 minutes of CI on two cores.
      - serious
      - The budget is counted in run-equivalents, at most 280 per sequential cell and corner. One extracted run is timed first, and every ngspice run has step limits and a watchdog that fails it.
-     - ``bin/ovrgen char`` prints its run-equivalents by kind. Its run of 23 December 2026 used 192 at typ_1p20V_25C and 219 at slow_1p08V_125C, and one extracted transient was timed first (design notes, Characterisation and views). Every deck stops after 400,000 time points and then fails. On two cores (taskset) of this machine, .ci/run took 19 min 10 s on 23 December 2026 with the characterisation run twice, once by make and once by make check, which now checks what make built instead. With ovr_hdr_4, its header bench and a fourth fault, a clean clone at commit f51bf16 took 22 min 27 s on two cores the same day. With ovr_aonbuf_1, the shared characteriser and the buffer bench, a clean clone at commit 7eba8bd took 14 min 3 s on two cores the same day, of which the characterisation of ovr_aonbuf_1 took 3 s at typ_1p20V_25C and 4 s at slow_1p08V_125C. With the power-gated block and signoff's routed check, a clean clone at commit df42426 took 14 min 59 s on two cores the same day, of which the block's flow took about 2 min 30 s.
+     - ``bin/ovrgen char`` prints its run-equivalents by kind. Its run of 24 December 2026 used 337 at typ_1p20V_25C and 380 at slow_1p08V_125C, over the budget, which is pending as ``plan:budget:char_srdff``, and one extracted transient was timed first (design notes, Characterisation and views). Every deck stops after 400,000 time points and then fails. On two cores (taskset) of this machine, .ci/run took 19 min 10 s on 23 December 2026 with the characterisation run twice, once by make and once by make check, which now checks what make built instead. With ovr_hdr_4, its header bench and a fourth fault, a clean clone at commit f51bf16 took 22 min 27 s on two cores the same day. With ovr_aonbuf_1, the shared characteriser and the buffer bench, a clean clone at commit 7eba8bd took 14 min 3 s on two cores the same day, of which the characterisation of ovr_aonbuf_1 took 3 s at typ_1p20V_25C and 4 s at slow_1p08V_125C. With the power-gated block and signoff's routed check, a clean clone at commit df42426 took 14 min 59 s on two cores the same day, of which the block's flow took about 2 min 30 s.
    * - R10
      - Four fault copies that each re-run the characteriser cost 40 to 64 minutes.
      - serious
@@ -146,3 +146,8 @@ The state is that at the end of issue 21. The library holds ovr_srdff_1, as the 
      - serious
      - The A devices and save stacks sit beside the rail section, whose slave is at its left end, and the rail section is one diffusion chain with its clock pairs crossed in poly. Seven sizes were retuned on the extracted netlist. s1 and s2 now carry 3.8 and 3.4 fF.
      - The clkq goals, the write rows and the goals on ovr_srdff_1.area_um2 (at most 87.09) and ovr_srdff_1.wiring_fF (at most 30) in ``signoff run``. The clkq goals and the write rows are met at both corners. The area (57 sites against 48) and the wiring (39.1 fF against 30) are pending with their figures as ``ovrgen:goals:ovr_srdff_1.area_um2`` and ``ovrgen:goals:ovr_srdff_1.wiring_fF``.
+   * - R27
+     - Scalar RESTORE setup and A pulse width, taken at 0.05 ns, failed at the block's 1.11 ns RESTORE slew and 0.3 ns A edges.
+     - serious
+     - Liberty tables over both slews.
+     - restore_net bench, tests/timing.test.

@@ -80,11 +80,12 @@ namespace eval ::liberty_read_test {
             [at [fetch $tables read_a D CK hold_rising rise_constraint]]
     } -result {0.125 {constrained_pin_transition related_pin_transition} -0.25}
 
-    test liberty_read-3.3 {the typical Liberty gives RESTORE's non-sequential setup against A} -body {
+    test liberty_read-3.3 {the typical Liberty gives RESTORE's non-sequential setup against A over both slews} -body {
         set table [fetch [file join $root views lib ovrgen_typ_1p20V_25C.lib] \
             ovr_srdff_1 RESTORE A non_seq_setup_rising rise_constraint]
-        expr {[dict get $table variables] eq "" && [::ovrgen::liberty::decimal [at $table]]}
-    } -result 1
+        list [dict get $table variables] [llength [dict get $table values]] \
+            [::ovrgen::liberty::decimal [at $table constrained_pin_transition 1.0 related_pin_transition 0.3]]
+    } -result {{constrained_pin_transition related_pin_transition} 3 1}
 
     # FAILURES
 

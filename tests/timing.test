@@ -47,7 +47,7 @@ namespace eval ::timing_test {
 
     # SECOND SIMULATION
 
-    proc simulate {name corner source sep names optional} {
+    proc simulate {name corner source sep names optional {params {}}} {
         variable root
         variable work
         variable corners
@@ -66,6 +66,9 @@ namespace eval ::timing_test {
             ".lib [file join $models cornerCAP.lib] cap_[dict get $settings cap]" \
             ".temp [dict get $settings temp]" ".param vdd=[dict get $settings vdd]" \
             ".param sep=[format %.6g $sep]n" ".include $netlist"]
+        dict for {param value} $params {
+            lappend header ".param $param=[format %.6g $value]n"
+        }
         set deck "$title[join $header \n]\n[string range $text [string length $title] end]"
         set runs [::ovrgen::spice::pool $kit [file join $work $name] 1 \
             [list [list $name $deck $names $optional]]]
@@ -99,7 +102,7 @@ namespace eval ::timing_test {
         expr {$value - 0.3 * abs($value)}
     }
 
-    proc judge {name corner source value level kind} {
+    proc judge {name corner source value level kind {params {}}} {
         variable corners
         variable cases
         set vdd [dict get $corners $corner vdd]
@@ -107,7 +110,7 @@ namespace eval ::timing_test {
         foreach sep [list $value [short $value]] {
             if {$kind eq "moved"} {
                 set figures [simulate ${name}_[llength $outcome] $corner [file join $cases $source] $sep \
-                    {ref_ns final extreme} {test_ns}]
+                    {ref_ns final extreme} {test_ns} $params]
                 lappend outcome [moved $figures $level $vdd]
             } else {
                 set figures [simulate ${name}_[llength $outcome] $corner [file join $cases $source] $sep \
@@ -138,9 +141,18 @@ namespace eval ::timing_test {
             judge si_setup_$corner $corner timing_si_setup.sp $value 0 moved
         } -result {1 0}
 
-        test timing-$number.2 "RESTORE setup to A rising at $corner" -body {
-            set value [constraint $corner RESTORE A non_seq_setup_rising rise_constraint]
-            judge restore_setup_$corner $corner timing_restore_setup.sp $value 1 moved
+        # RESTORE at 1.263 ns and A at 0.3294 ns, the last row and middle
+        # column of the table, with A at its pulse width for that slew
+        test timing-$number.2 "RESTORE setup to an A pulse at $corner" -body {
+            set value [lindex [constraint $corner RESTORE A non_seq_setup_rising rise_constraint] 7]
+            set width [lindex [constraint $corner A A min_pulse_width rise_constraint] 1]
+            judge restore_setup_$corner $corner timing_restore_setup.sp $value 1 moved \
+                [list rslew 1.263 aslew 0.3294 width $width]
+        } -result {1 0}
+
+        test timing-$number.5 "A pulse width at 0.3294 ns for the restore of a 1 at $corner" -body {
+            set value [lindex [constraint $corner A A min_pulse_width rise_constraint] 1]
+            judge a_pulse_$corner $corner timing_a_pulse.sp $value 1 moved [list aslew 0.3294]
         } -result {1 0}
 
         test timing-$number.3 "B rising after A falls at $corner" -body {
