@@ -40,7 +40,7 @@ namespace eval ::timing_test {
             if {![regexp $pattern $timing -> values]} {
                 error "the $type check of $pin against $related has no $group"
             }
-            return [lmap value [split [string map {\" ""} $values] ,] {string trim $value}]
+            return [lmap value [split [string map {\" "" \\ ""} $values] ,] {string trim $value}]
         }
         error "pin $pin has no $type check against $related"
     }
@@ -165,6 +165,22 @@ namespace eval ::timing_test {
             judge b_fall_clk_$corner $corner timing_b_fall_clk.sp $value 0 stood
         } -result {1 0}
     }
+
+    # D's hold at slow_1p08V_125C with CLK at 1.263 ns and D at 0.0186 ns,
+    # the first row and last column of both tables. rise_constraint is the
+    # hold of a rising D, which follows a captured 0, and fall_constraint
+    # that of a falling D, which follows a captured 1.
+    test timing-4.1 "D's hold at slow_1p08V_125C, each edge of D at its own table" -body {
+        set corner slow_1p08V_125C
+        set outcome {}
+        foreach {edge group level} {fall fall_constraint 1 rise rise_constraint 0} {
+            set value [lindex [constraint $corner D CLK hold_rising $group] 2]
+            set figures [simulate d_hold_$edge $corner [file join $cases timing_d_hold_$edge.sp] $value \
+                {ref_ns final extreme} {test_ns} {clkslew 1.263 dslew 0.0186}]
+            lappend outcome [moved $figures $level [dict get $corners $corner vdd]]
+        }
+        set outcome
+    } -result {1 1}
 
     cleanupTests
 }
