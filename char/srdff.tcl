@@ -167,10 +167,18 @@ proc ::ovrgen::char::srdff::rewrite {programVar corner level q} {
     hold_for program $gap
 }
 
+# The value that a setup or hold test of D's edge captures. A setup test
+# moves D to that value, and a hold test moves D away from it.
+proc ::ovrgen::char::srdff::captured {kind edge} {
+    return [expr {($edge eq "rise") == ($kind eq "setup")}]
+}
+
 # D against CLK rising: a 1 is captured over a 0, then a 0 over a 1, with D
 # moving setup ns before the clock's threshold (setup) or hold ns after it
 # (hold), and q ns for the output to settle. B, SI and RESTORE are high.
-proc ::ovrgen::char::srdff::constraint_program {corner kind d_slew clk_slew rise fall q} {
+# trials holds the separation of each edge of D, and each test is tagged by
+# D's edge, as Liberty's rise_constraint and fall_constraint are.
+proc ::ovrgen::char::srdff::constraint_program {corner kind d_slew clk_slew trials q} {
     set d_ramp [::ovrgen::char::ramp $d_slew]
     set clk_ramp [::ovrgen::char::ramp $clk_slew]
     set gap [pause $corner]
@@ -178,7 +186,10 @@ proc ::ovrgen::char::srdff::constraint_program {corner kind d_slew clk_slew rise
     set_state program SI 1 RESTORE 1
     hold_for program $gap
 
-    foreach {tag level separation} [list ${kind}_rise 1 $rise ${kind}_fall 0 $fall] {
+    foreach level {1 0} {
+        set edge [expr {$level == ($kind eq "setup") ? "rise" : "fall"}]
+        set tag ${kind}_$edge
+        set separation [dict get $trials $edge]
         if {$level == 0} {
             rewrite program $corner 1 $q
             if {$kind eq "hold"} {
@@ -250,7 +261,8 @@ proc ::ovrgen::char::srdff::constraints {kit folder workers corner netlist cell 
                 set brackets {}
                 set references {}
                 foreach edge {rise fall} {
-                    set reference [dict get $clock $slew_index 0 q_$edge]
+                    set q_edge [expr {[captured $kind $edge] ? "rise" : "fall"}]
+                    set reference [dict get $clock $slew_index 0 q_$q_edge]
                     dict set references $edge $reference
                     dict set brackets "$kind of D, $edge, point $d_index $clk_index" \
                         [bracket $kind [dict get $reference delay] \
@@ -276,7 +288,7 @@ proc ::ovrgen::char::srdff::constraints {kit folder workers corner netlist cell 
 proc ::ovrgen::char::srdff::constraint_worked {kind vdd references key run reference_run} {
     set edge [lindex [split $key ,] 1]
     set edge [string trim $edge]
-    return [::ovrgen::char::worked [dict get $run figures] i0_${kind}_${edge}_q [expr {$edge eq "rise"}] \
+    return [::ovrgen::char::worked [dict get $run figures] i0_${kind}_${edge}_q [captured $kind $edge] \
         $vdd [dict get $references $edge delay]]
 }
 
@@ -289,15 +301,19 @@ proc ::ovrgen::char::srdff::constraint_job {kit corner netlist cell kind d_slew 
     dict for {edge reference} $references {
         set settle [expr {max($settle, 2.0 * [dict get $reference delay] + 3.0 * [dict get $reference slew])}]
     }
-    set program [constraint_program $corner $kind $d_slew $clk_slew {*}[dict values $trials] $settle]
+    set edges {}
+    dict for {key trial} $trials {
+        dict set edges [string trim [lindex [split $key ,] 1]] $trial
+    }
+    set program [constraint_program $corner $kind $d_slew $clk_slew $edges $settle]
 
     set lines {}
     set names {}
     set optional {}
     set clk_ramp [::ovrgen::char::ramp $clk_slew]
-    foreach event [dict get $program events] edge {rise fall} {
+    foreach event [dict get $program events] {
         lassign $event tag pin level out out_level start end
-        set reference [dict get $references $edge]
+        set reference [dict get $references [lindex [split $tag _] 1]]
         set from [expr {$start + $clk_ramp / 2.0 + 1.5 * [dict get $reference delay] + 2.0 * [dict get $reference slew]}]
         lappend lines [::ovrgen::char::dip i0_${tag}_dip q_0 $out_level $from $end]
         lappend names i0_${tag}_dip

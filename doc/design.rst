@@ -393,7 +393,7 @@ Delays are taken at 50 % of VDD and slews between 20 and 80 %, as in the kit's L
 
 The CLK deck of one slew holds all seven loads as separate instances. SO's loads stop at 20 fF, which is a scan neighbour's SI (1.2 fF) and a long wire in the row, and its max_capacitance says so (R24).
 
-A constraint test captures a 1 over a 0 and then a 0 over a 1. It works when Q reaches its new level within the window, stays there, and comes no more than 1 % later than the clock to Q delay of the CLK deck at the same clock slew and 1 fF. This is the push-out that signoff's arcs check uses for hold. The search starts from a bracket taken from that delay and the two ramps and halves it four times. The published value is the working end of the last bracket, and a bracket whose ends were never shown to work and to fail stops the characterisation. At the smallest slews the last step is 17 ps for setup and 22 ps for hold at typ_1p20V_25C, and at a D slew of 0.3294 ns it is 55 ps.
+A constraint test captures a 1 over a 0 and then a 0 over a 1. A setup test moves D to the captured value before the clock and a hold test moves D away from it after the clock, and each figure goes under D's own edge. A test works when Q reaches its new level within the window, stays there, and comes no more than 1 % later than the clock to Q delay of the CLK deck at the same clock slew and 1 fF. This is the push-out that signoff's arcs check uses for hold. The search starts from a bracket taken from that delay and the two ramps and halves it four times. The published value is the working end of the last bracket, and a bracket whose ends were never shown to work and to fail stops the characterisation. At the smallest slews the last step is 17 ps for setup and 22 ps for hold at typ_1p20V_25C, and at a D slew of 0.3294 ns it is 55 ps.
 
 Internal energy is the charge drawn from VDD (Q arcs) or VDDR (SO arcs and the saved state) over the event's window, times VDD, less the leakage of the window and less the charge that the supply put into the load. Pin capacitance is the charge of the pin's source over its edge, divided by VDD, with every output still. D has two internal_power groups, one with CLK low, where the master follows it, and one with CLK high. Leakage is read from operating points with the slave and the latch set by nodeset, for the four stored states with VDD up and for sleep (VDD at 0 V) with each saved value.
 
@@ -407,7 +407,7 @@ The Verilog model is topologies/srdff.v under the cell's name with a specify blo
 Results
 ~~~~~~~
 
-Setup and hold of D at 0.0186 ns on both D and CLK, from the characterisation of 23 December 2026 (``make views``):
+Setup and hold of D at 0.0186 ns on both D and CLK, from the characterisation of 24 December 2026 (``make views``). Each figure is named by D's own edge, as in the Liberty's rise_constraint and fall_constraint, so the hold of D rising follows a captured 0 and the hold of D falling a captured 1.
 
 .. list-table::
    :header-rows: 1
@@ -418,15 +418,15 @@ Setup and hold of D at 0.0186 ns on both D and CLK, from the characterisation of
      - Hold, D rising
      - Hold, D falling
    * - typ_1p20V_25C
-     - 133 ps
-     - 160 ps
-     - 15 ps
-     - 41 ps
+     - 136 ps
+     - 163 ps
+     - 42 ps
+     - 16 ps
    * - slow_1p08V_125C
-     - 228 ps
-     - 247 ps
-     - 27 ps
-     - 68 ps
+     - 208 ps
+     - 252 ps
+     - 70 ps
+     - 28 ps
 
 VDDR current per bit in sleep, from the characteriser's operating points in the same run, with SO unloaded: 44.7 pA (saved 1) and 48.6 pA (saved 0) at typ_1p20V_25C, and 192 and 164 pA at slow_1p08V_125C. The retention bench, which loads SO with a second cell's SI, gives 44.9 and 50.2 pA at typ_1p20V_25C in ``signoff run signoff/ovrgen.toml`` of the same day. The cell leaks 588 pW with VDD up at typ_1p20V_25C (542 to 636 pW over the stored states) in that characterisation, against 721 pW for sg13g2_sdfrbpq_1 in the kit's Liberty. Pin capacitance at typ_1p20V_25C in the same run is 3.25 fF on CLK, 1.89 fF on D, 1.19 fF on SI, 1.93 fF on A, 1.37 fF on B and 8.08 fF on RESTORE.
 
@@ -543,7 +543,7 @@ These searches used 145 run-equivalents at typ_1p20V_25C and 168 at slow_1p08V_1
 Checks of the constraints
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/arcs.toml simulates SI's setup and hold, RESTORE's hold and B's setup to CLK at 0.05 ns, and its run of 24 December 2026 passed all 124 items. It does not simulate non-sequential checks or pulse widths, nor B's checks against A and B after CLK, since the legal inputs never hold A and B high together. tests/timing.test is our own second simulation, with decks in tests/cases and the solver options of the characteriser. At both corners it runs SI's setup (SI falling), RESTORE's setup (a saved 1, RESTORE at 1.263 ns, A at 0.3294 ns and its published width), A's pulse width at 0.3294 ns (the restore of a saved 1), B rising after A and B falling ahead of CLK (B at 0.05 ns) once at the published value, where the cell must work, and once 30 % short of it, where it must be disturbed. In the run of 24 December 2026 nine of the ten pairs passed. At slow_1p08V_125C the restore at RESTORE's published setup (780 ps) came 1.03 % later than with RESTORE settled, against 0.98 % in the characteriser's deck, so the published value lies within a picosecond of the 1 % boundary. That case is a listed miss in tests/all.tcl.
+signoff/arcs.toml simulates SI's setup and hold, RESTORE's hold and B's setup to CLK at 0.05 ns, and its run of 24 December 2026 passed all 124 items. It does not simulate non-sequential checks or pulse widths, nor B's checks against A and B after CLK, since the legal inputs never hold A and B high together. tests/timing.test is our own second simulation, with decks in tests/cases and the solver options of the characteriser. At both corners it runs SI's setup (SI falling), RESTORE's setup (a saved 1, RESTORE at 1.263 ns, A at 0.3294 ns and its published width), A's pulse width at 0.3294 ns (the restore of a saved 1), B rising after A and B falling ahead of CLK (B at 0.05 ns) once at the published value, where the cell must work, and once 30 % short of it, where it must be disturbed. In the run of 24 December 2026 nine of the ten pairs passed. At slow_1p08V_125C the restore at RESTORE's published setup (780 ps) came 1.03 % later than with RESTORE settled, against 0.98 % in the characteriser's deck, so the published value lies within a picosecond of the 1 % boundary. That case is a listed miss in tests/all.tcl. The same file runs D's hold at slow_1p08V_125C with CLK at 1.263 ns and D at 0.0186 ns, a captured 1 with D falling at fall_constraint (492 ps) and a captured 0 with D rising at rise_constraint (211 ps), and both held in the run of 24 December 2026.
 
 The restore_net bench (benches/restore_net.tcl), which signoff runs at both corners, takes the published figures through the block's RESTORE net: ovr_aonbuf_1 into the RESTORE pins of eight ovr_srdff_1 on 60 um of Metal2 in eight RC segments. Odd bits save a 1 and even bits a 0, and SI of each bit is SO of the one before. The bench captures, saves, writes the opposite value by scan, captures the opposite value and restores, with A at 0.3 ns slew and its published width, and RESTORE crossing 50 % at the far pin the published setup ahead of A. It reads both figures from the corner's Liberty at the slews that a first run of the same deck measures, and moves A until the simulated lead is within 2 ps of the setup. In ``signoff run signoff/ovrgen.toml --only spec`` of 24 December 2026 every bit wrote and restored both values at both corners:
 

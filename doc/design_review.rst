@@ -3,9 +3,9 @@ Design review
 
 The architecture was reviewed by reading before any design work, and its findings are set out in the Design review of the architecture, one section each. We keep those findings here with their state, that is the fix the design now carries and the test or run that covers it. Where that test does not exist yet, the row of signoff's pending list that stands until it does is named instead.
 
-Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15. Row R27 comes from issue 33, on the extracted 57-site cell.
+Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15. Rows R27 and R28 come from issues 33 and 34, on the extracted 57-site cell.
 
-The state is that at the end of issue 33. The library holds ovr_srdff_1, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays, the header ovr_hdr_4 with its layout, LEF, Liberty, model and header bench, and the always-on buffer ovr_aonbuf_1 with its layout, LEF, Liberty, model and buffer bench. The Liberty files also carry the scan and retention constraints. The power-gated block is placed and routed by ``make block``, without its Icarus test and structural checks, and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
+The state is that at the end of issue 34. The library holds ovr_srdff_1, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays, the header ovr_hdr_4 with its layout, LEF, Liberty, model and header bench, and the always-on buffer ovr_aonbuf_1 with its layout, LEF, Liberty, model and buffer bench. The Liberty files also carry the scan and retention constraints. The power-gated block is placed and routed by ``make block``, without its Icarus test and structural checks, and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,8 @@ The state is that at the end of issue 33. The library holds ovr_srdff_1, as the 
      - serious
      - Liberty tables over both slews.
      - restore_net bench, tests/timing.test.
+   * - R28
+     - D's hold tables carried rise and fall swapped, so OpenSTA passed a slow-corner hold that captured the wrong value.
+     - serious
+     - Each hold test is named by D's own edge.
+     - tests/timing.test (timing-4.1).
