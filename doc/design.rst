@@ -536,7 +536,7 @@ The tests are defined as follows:
 - A pulse is at least one rail-to-rail ramp wide from 50 % to 50 %, so that it reaches the rail, and a pulse width that works at every step is published as the shortest pulse tested. The CLK high pulse did so at both corners.
 - B rises after A falls at the end of a 0.5 ns A pulse, the bound of the write_margin rows, and after CLK falls at the end of a 0.5 ns CLK pulse.
 
-Negative separations mean that the second edge may come first. The negative figures for B falling ahead of CLK and A rising say that the latch survives a capture or a scan write that overlaps the end of the save, by the half-swing rule above. The controller's sequence keeps A and B apart and B low while CLK is high, as the architecture requires, and these figures are the margin behind it.
+Negative separations mean that the second edge may come first. The negative figures for B falling ahead of CLK and A rising say that the latch survives a capture or a scan write that overlaps the end of the save, by the half-swing rule above. The controller's sequence keeps A and B apart and B low while CLK is high, as the architecture requires, and these figures are the margin behind it at the two characterised corners only. Both Liberty files are for typ_1p20V_25C and slow_1p08V_125C. At a fast corner (ff, 1.32 V) the published SI hold and the negative B separations fail, so there the controller must keep A and B apart and B low while CLK is high with no overlap at all, because the sequence is the only protection.
 
 These searches used 145 run-equivalents at typ_1p20V_25C and 168 at slow_1p08V_125C in the run of 24 December 2026 (table above), of which the tables of RESTORE's setup and A's pulse width took about 90 and 100.
 
