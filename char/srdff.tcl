@@ -187,7 +187,7 @@ proc ::ovrgen::char::srdff::constraint_program {corner kind d_slew clk_slew tria
     hold_for program $gap
 
     foreach level {1 0} {
-        set edge [expr {$level == ($kind eq "setup") ? "rise" : "fall"}]
+        set edge [expr {[captured $kind rise] == $level ? "rise" : "fall"}]
         set tag ${kind}_$edge
         set separation [dict get $trials $edge]
         if {$level == 0} {
