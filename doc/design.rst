@@ -348,7 +348,7 @@ A run-equivalent is one instance simulated for up to 12 ns, so a deck of seven i
      - 380
      - 115 s
 
-The six leakage states are operating points and are not counted. The budget is 280 per corner, which both corners exceed since RESTORE's setup and A's pulse width became tables over the slews. That stands in signoff/pending as ``plan:budget:char_srdff``. With 2 workers, an earlier run of the same day without the scan and retention constraints (192 and 229 run-equivalents) took 5 min 8 s on this machine, with 9 min 28 s of processor time.
+The six leakage states are operating points and are not counted. The budget is 280 per corner, which both corners exceed since RESTORE's setup and A's pulse width became tables over the slews. That stands in signoff/pending as ``plan:budget:char_srdff``. In the two-core .ci/run of a clean clone at commit e9a490e the characterisation of ovr_srdff_1 took 300 s at typ_1p20V_25C and 298 s at slow_1p08V_125C. With 2 workers, an earlier run of the same day without the scan and retention constraints (192 and 229 run-equivalents) took 5 min 8 s on this machine, with 9 min 28 s of processor time.
 
 Grids and definitions
 ~~~~~~~~~~~~~~~~~~~~~

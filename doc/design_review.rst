@@ -60,7 +60,7 @@ The state is that at the end of issue 34. The library holds ovr_srdff_1, as the 
      - The plan priced 1,600 runs at 1.5 s. One measured run took 2.4 s and a delay run holds seven instances, which gives about 72 minutes of CI on two cores.
      - serious
      - The budget is counted in run-equivalents, at most 280 per sequential cell and corner. One extracted run is timed first, and every ngspice run has step limits and a watchdog that fails it.
-     - ``bin/ovrgen char`` prints its run-equivalents by kind. Its run of 24 December 2026 used 337 at typ_1p20V_25C and 380 at slow_1p08V_125C, over the budget, which is pending as ``plan:budget:char_srdff``, and one extracted transient was timed first (design notes, Characterisation and views). Every deck stops after 400,000 time points and then fails. On two cores (taskset) of this machine, .ci/run took 19 min 10 s on 23 December 2026 with the characterisation run twice, once by make and once by make check, which now checks what make built instead. With ovr_hdr_4, its header bench and a fourth fault, a clean clone at commit f51bf16 took 22 min 27 s on two cores the same day. With ovr_aonbuf_1, the shared characteriser and the buffer bench, a clean clone at commit 7eba8bd took 14 min 3 s on two cores the same day, of which the characterisation of ovr_aonbuf_1 took 3 s at typ_1p20V_25C and 4 s at slow_1p08V_125C. With the power-gated block and signoff's routed check, a clean clone at commit df42426 took 14 min 59 s on two cores the same day, of which the block's flow took about 2 min 30 s.
+     - ``bin/ovrgen char`` prints its run-equivalents by kind. Its run of 24 December 2026 used 337 at typ_1p20V_25C and 380 at slow_1p08V_125C, over the budget, which is pending as ``plan:budget:char_srdff``, and one extracted transient was timed first (design notes, Characterisation and views). Every deck stops after 400,000 time points and then fails. On two cores (taskset) of this machine, .ci/run took 19 min 10 s on 23 December 2026 with the characterisation run twice, once by make and once by make check, which now checks what make built instead. With ovr_hdr_4, its header bench and a fourth fault, a clean clone at commit f51bf16 took 22 min 27 s on two cores the same day. With ovr_aonbuf_1, the shared characteriser and the buffer bench, a clean clone at commit 7eba8bd took 14 min 3 s on two cores the same day, of which the characterisation of ovr_aonbuf_1 took 3 s at typ_1p20V_25C and 4 s at slow_1p08V_125C. With the power-gated block and signoff's routed check, a clean clone at commit df42426 took 14 min 59 s on two cores the same day, of which the block's flow took about 2 min 30 s. With the tables of RESTORE's setup and A's pulse width, the restore_net bench and the new second simulations, a clean clone at commit e9a490e took 27 min 21 s on two cores on 24 December 2026, of which the characterisation of ovr_srdff_1 took 300 s at typ_1p20V_25C and 298 s at slow_1p08V_125C.
    * - R10
      - Four fault copies that each re-run the characteriser cost 40 to 64 minutes.
      - serious
