@@ -526,7 +526,7 @@ RESTORE's setup is taken with A high for exactly its published width at A's slew
      - 963 / 882 / 476 ps
      - 1013 / 780 / 440 ps
 
-In the block, ovr_aonbuf_1 drives eight RESTORE pins (about 8 fF each at typ_1p20V_25C) and the wire, and RESTORE reaches the far pin with a slew of 0.74 ns at typ_1p20V_25C and 1.11 ns at slow_1p08V_125C (restore_net bench, below). There the controller must lead A by about 0.48 and 0.71 ns, where the scalars measured with 0.05 ns edges gave 88 and 149 ps and failed.
+In the block, ovr_aonbuf_1 drives eight RESTORE pins (about 8 fF each at typ_1p20V_25C) and the wire, and RESTORE reaches the far pin with a slew of 0.74 ns at typ_1p20V_25C and 1.11 ns at slow_1p08V_125C (restore_net bench, below). There the controller must lead A by about 0.48 and 0.71 ns. The scalars that the characterisation of 23 December 2026 took with 0.05 ns edges, 88 and 149 ps, failed in the same bench on 24 December 2026, before the tables replaced them.
 
 The tests are defined as follows:
 
@@ -922,7 +922,7 @@ Sizing
 
 The load is the B net of the block's eight-bit scan chain: eight B pins of ovr_srdff_1 (1.37 fF each in the typical Liberty) and 60 um of Metal2, which is 152 ohm and 10.1 fF with the Metal2 values of set_layer_rc in the ihp-sg13g2 platform of OpenROAD-flow-scripts, about 21 fF in all. Its output slew must stay under 0.5 ns at slow_1p08V_125C. In schematic probes into 21 fF (not kept in the repository), an output PMOS of one 0.58 um finger, the most that the island takes in one finger, gave a 20 to 80 % rise of 265 ps at slow_1p08V_125C, and two fingers of 0.56 um, as in sg13g2_buf_1, gave 142 ps. The single finger meets the slew with room, keeps the island short and leaks less, so it was kept. The input inverter's size moved the delay by under 10 ps.
 
-The same buffer drives RESTORE, whose eight pins (about 8 fF each in the typical Liberty) and wire come to about 75 fF. There RESTORE reaches the far pin with a slew of 0.74 ns at typ_1p20V_25C and 1.11 ns at slow_1p08V_125C in the restore_net bench, inside RESTORE's max_transition of 1.263 ns. RESTORE's setup to A is a table over that slew (Scan and retention constraints), so with the single finger the controller leads A by about 0.5 ns at typ_1p20V_25C and 0.7 ns at slow_1p08V_125C. In a restore that is paced in nanoseconds this costs nothing.
+The same buffer drives RESTORE, whose eight pins (about 8 fF each in the typical Liberty) and wire come to about 75 fF. There RESTORE reaches the far pin with a slew of 0.74 ns at typ_1p20V_25C and 1.11 ns at slow_1p08V_125C in the restore_net bench of ``signoff run signoff/ovrgen.toml --only spec`` of 24 December 2026, inside RESTORE's max_transition of 1.263 ns. RESTORE's setup to A is a table over that slew (Scan and retention constraints), so with the single finger the controller leads A by about 0.5 ns at typ_1p20V_25C and 0.7 ns at slow_1p08V_125C. In a restore that is paced in nanoseconds this costs nothing.
 
 Layout
 ~~~~~~

@@ -20,29 +20,13 @@ namespace eval ::timing_test {
 
     # LIBERTY
 
-    # The values of one constraint group of a pin's timing group with the
-    # given related pin and timing type.
-    proc constraint {corner pin related type group} {
+    # The published value of a constraint group of ovr_srdff_1 at a point of
+    # its template's variables, from the committed Liberty of the corner.
+    proc constraint {corner pin related type group {point {}}} {
         variable root
-        set text [::ovrgen::slurp [file join $root views lib ovrgen_$corner.lib]]
-        set start [string first "pin ($pin) \{" $text]
-        if {$start < 0} {
-            error "no pin $pin"
-        }
-        set end [string first "\n    \}" $text $start]
-        set block [string range $text $start $end]
-        foreach timing [lrange [split [string map [list "timing () \{" \x01] $block] \x01] 1 end] {
-            if {[string first "related_pin : \"$related\";" $timing] < 0
-                    || ![regexp "timing_type : $type;" $timing]} {
-                continue
-            }
-            set pattern [string map [list GROUP $group] {GROUP \([a-z0-9_]+\) \{[^\}]*?values \(([^)]*)\);}]
-            if {![regexp $pattern $timing -> values]} {
-                error "the $type check of $pin against $related has no $group"
-            }
-            return [lmap value [split [string map {\" "" \\ ""} $values] ,] {string trim $value}]
-        }
-        error "pin $pin has no $type check against $related"
+        set table [::ovrgen::liberty::constraint [file join $root views lib ovrgen_$corner.lib] \
+            ovr_srdff_1 $pin $related $type $group]
+        return [::ovrgen::liberty::lookup $table $point]
     }
 
     # SECOND SIMULATION
@@ -122,12 +106,12 @@ namespace eval ::timing_test {
     }
 
     test timing-1.1 {the reader takes SI's setup against A falling} -body {
-        llength [constraint typ_1p20V_25C SI A setup_falling fall_constraint]
+        ::ovrgen::liberty::decimal [constraint typ_1p20V_25C SI A setup_falling fall_constraint]
     } -result 1
 
     test timing-1.2 {the reader fails on a check that the Liberty lacks} -body {
         constraint typ_1p20V_25C SI CLK setup_rising rise_constraint
-    } -returnCodes error -result {pin SI has no setup_rising check against CLK}
+    } -returnCodes error -match glob -result {*pin SI has no timing group from CLK of type setup_rising}
 
     test timing-1.3 {30 % short of a negative separation lies further from zero} -body {
         list [short 1.0] [short -1.0]
@@ -141,17 +125,18 @@ namespace eval ::timing_test {
             judge si_setup_$corner $corner timing_si_setup.sp $value 0 moved
         } -result {1 0}
 
-        # RESTORE at 1.263 ns and A at 0.3294 ns, the last row and middle
-        # column of the table, with A at its pulse width for that slew
+        # RESTORE at 1.263 ns and A at 0.3294 ns, with A at its pulse width
+        # for that slew
         test timing-$number.2 "RESTORE setup to an A pulse at $corner" -body {
-            set value [lindex [constraint $corner RESTORE A non_seq_setup_rising rise_constraint] 7]
-            set width [lindex [constraint $corner A A min_pulse_width rise_constraint] 1]
+            set value [constraint $corner RESTORE A non_seq_setup_rising rise_constraint \
+                {constrained_pin_transition 1.263 related_pin_transition 0.3294}]
+            set width [constraint $corner A A min_pulse_width rise_constraint {related_pin_transition 0.3294}]
             judge restore_setup_$corner $corner timing_restore_setup.sp $value 1 moved \
                 [list rslew 1.263 aslew 0.3294 width $width]
         } -result {1 0}
 
         test timing-$number.5 "A pulse width at 0.3294 ns for the restore of a 1 at $corner" -body {
-            set value [lindex [constraint $corner A A min_pulse_width rise_constraint] 1]
+            set value [constraint $corner A A min_pulse_width rise_constraint {related_pin_transition 0.3294}]
             judge a_pulse_$corner $corner timing_a_pulse.sp $value 1 moved [list aslew 0.3294]
         } -result {1 0}
 
@@ -161,20 +146,20 @@ namespace eval ::timing_test {
         } -result {1 0}
 
         test timing-$number.4 "B falling ahead of CLK rising, B at 0.05 ns, at $corner" -body {
-            set value [lindex [constraint $corner B CLK setup_rising fall_constraint] 0]
+            set value [constraint $corner B CLK setup_rising fall_constraint {constrained_pin_transition 0.05}]
             judge b_fall_clk_$corner $corner timing_b_fall_clk.sp $value 0 stood
         } -result {1 0}
     }
 
-    # D's hold at slow_1p08V_125C with CLK at 1.263 ns and D at 0.0186 ns,
-    # the first row and last column of both tables. rise_constraint is the
-    # hold of a rising D, which follows a captured 0, and fall_constraint
-    # that of a falling D, which follows a captured 1.
+    # D's hold at slow_1p08V_125C with CLK at 1.263 ns and D at 0.0186 ns.
+    # rise_constraint is the hold of a rising D, which follows a captured 0,
+    # and fall_constraint that of a falling D, which follows a captured 1.
     test timing-4.1 "D's hold at slow_1p08V_125C, each edge of D at its own table" -body {
         set corner slow_1p08V_125C
         set outcome {}
         foreach {edge group level} {fall fall_constraint 1 rise rise_constraint 0} {
-            set value [lindex [constraint $corner D CLK hold_rising $group] 2]
+            set value [constraint $corner D CLK hold_rising $group \
+                {constrained_pin_transition 0.0186 related_pin_transition 1.263}]
             set figures [simulate d_hold_$edge $corner [file join $cases timing_d_hold_$edge.sp] $value \
                 {ref_ns final extreme} {test_ns} {clkslew 1.263 dslew 0.0186}]
             lappend outcome [moved $figures $level [dict get $corners $corner vdd]]
