@@ -29,6 +29,17 @@ namespace eval ::timing_test {
         return [::ovrgen::liberty::lookup $table $point]
     }
 
+    # The published high pulse width of a pin at a slew: its min_pulse_width
+    # table where it has one, and otherwise its scalar attribute.
+    proc high_width {corner pin slew} {
+        variable root
+        set liberty [file join $root views lib ovrgen_$corner.lib]
+        if {[catch {::ovrgen::liberty::constraint $liberty ovr_srdff_1 $pin $pin min_pulse_width rise_constraint} table]} {
+            return [::ovrgen::liberty::pin_number $liberty ovr_srdff_1 $pin min_pulse_width_high]
+        }
+        return [::ovrgen::liberty::lookup $table [list related_pin_transition $slew]]
+    }
+
     # SECOND SIMULATION
 
     proc simulate {name corner source sep names optional {params {}}} {
@@ -162,6 +173,20 @@ namespace eval ::timing_test {
                 {constrained_pin_transition 0.0186 related_pin_transition 1.263}]
             set figures [simulate d_hold_$edge $corner [file join $cases timing_d_hold_$edge.sp] $value \
                 {ref_ns final extreme} {test_ns} {clkslew 1.263 dslew 0.0186}]
+            lappend outcome [moved $figures $level [dict get $corners $corner vdd]]
+        }
+        set outcome
+    } -result {1 1}
+
+    # CLK's high pulse at slow_1p08V_125C with 0.3294 ns CLK edges, which is
+    # shorter than its ramp where the published width is, capturing each value
+    test timing-5.1 "CLK high pulse width with 0.3294 ns edges at slow_1p08V_125C, both values" -body {
+        set corner slow_1p08V_125C
+        set value [high_width $corner CLK 0.3294]
+        set outcome {}
+        foreach level {1 0} {
+            set figures [simulate clk_high_$level $corner [file join $cases timing_clk_high_$level.sp] $value \
+                {ref_ns final extreme} {test_ns} {clkslew 0.3294}]
             lappend outcome [moved $figures $level [dict get $corners $corner vdd]]
         }
         set outcome

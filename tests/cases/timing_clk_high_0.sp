@@ -1,0 +1,36 @@
+ovr_srdff_1 capture of a 0 by a CLK high pulse of the published width
+
+* Both instances capture the opposite value with a fast CLK pulse at 1 ns,
+* then D moves to 0 at 3 ns. The second CLK pulse rises through 50 % at
+* 6 ns with slew clkslew. It is 4 ns wide in instance r and sep ns wide in
+* instance t, both from 50 % to 50 %. A pulse shorter than its ramp is the
+* triangle that its two edges leave, so each edge keeps its 50 % time and
+* its slope. SI, A, B and RESTORE are low, as in the characteriser.
+.param edge=0.0833n
+.param clkramp={clkslew/0.6}
+.param peak={vdd*min(1, 0.5+sep/(2*clkramp))}
+vvdd vdd 0 {vdd}
+vclkr clkr 0 pwl(0 0 1n 0 {1n+edge} {vdd} 2n {vdd} {2n+edge} 0
++ {6n-clkramp/2} 0 {6n+clkramp/2} {vdd} {10n-clkramp/2} {vdd} {10n+clkramp/2} 0)
+vclkt clkt 0 pwl(0 0 1n 0 {1n+edge} {vdd} 2n {vdd} {2n+edge} 0
++ {6n-clkramp/2} 0 {6n+min(clkramp, sep)/2} {peak}
++ {6n+max(sep-clkramp/2, sep/2+0.1p)} {peak} {6n+sep+clkramp/2} 0)
+vd d 0 pwl(0 {vdd} 3n {vdd} {3n+edge} 0)
+vlow low 0 0
+xr clkr d low low low low qr sor vdd vdd 0 ovr_srdff_1
+xt clkt d low low low low qt sot vdd vdd 0 ovr_srdff_1
+cqr qr 0 1f
+cqt qt 0 1f
+csor sor 0 1f
+csot sot 0 1f
+
+* the solver options of signoff's own decks, which the characteriser uses
+.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09
+.tran 1p 16n 0 10p
+
+.meas tran ref_ns trig v(clkr) val='vdd/2' rise=2 targ v(qr) val='vdd/2' fall=1 td=4n
+.meas tran test_ns trig v(clkt) val='vdd/2' rise=2 targ v(qt) val='vdd/2' fall=1 td=4n
+.meas tran final find v(qt) at=15.9n
+.meas tran extreme max v(qt) from=12n to=15.9n
+
+.end
