@@ -10,12 +10,14 @@ namespace eval ::ovrgen::char::srdff {
     variable transparent_slews {0.05 1.263}
     variable transparent_loads {0.001 0.039 0.3}
     variable constraint_slews {0.0186 0.3294 1.263}
+    variable width_slews {0.0186 0.3294 1.263 2.5074}     ;# CLK's pulse widths, to its max_transition
     variable quiet_slew 0.0966
 
     # SO drives a scan neighbour's SI and its wire, no more (R24)
     variable so_loads {0.001 0.0025 0.005 0.0075 0.01 0.015 0.02}
 
     variable steps 4            ;# bisection steps of every search
+    variable width_steps 6      ;# bisection steps of CLK's and B's pulse widths
 
     # WINDOWS (ns, ns/pF)
     variable stretch {typ_1p20V_25C 1.0 slow_1p08V_125C 1.7}
@@ -332,6 +334,7 @@ proc ::ovrgen::char::srdff::characterise {root kit build cell corner workers} {
     variable transparent_loads
     variable so_loads
     variable constraint_slews
+    variable width_slews
     variable quiet_slew
     variable steps
 
@@ -339,7 +342,7 @@ proc ::ovrgen::char::srdff::characterise {root kit build cell corner workers} {
     set vdd [dict get [::ovrgen::char::corner $corner] vdd]
     set tally {}
     set results [dict create cell $cell corner $corner vdd $vdd slews $slews loads $loads \
-        test_slews $test_slews so_loads $so_loads constraint_slews $constraint_slews \
+        test_slews $test_slews so_loads $so_loads constraint_slews $constraint_slews width_slews $width_slews \
         transparent_slews $transparent_slews transparent_loads $transparent_loads]
 
     # DELAYS, ENERGY, CAPACITANCE AND LEAKAGE
@@ -494,6 +497,7 @@ proc ::ovrgen::char::srdff::liberty {results area} {
     set transparent_slews [dict get $results transparent_slews]
     set transparent_loads [dict get $results transparent_loads]
     set constraint_slews [dict get $results constraint_slews]
+    set width_slews [dict get $results width_slews]
 
     set templates [concat \
         [::ovrgen::liberty::lookup_templates 7x7 $slews $loads] \
@@ -504,7 +508,8 @@ proc ::ovrgen::char::srdff::liberty {results area} {
         [list lu_table_template constraint_3x3 {constrained_pin_transition related_pin_transition} \
             [list $constraint_slews $constraint_slews] \
         lu_table_template constraint_b constrained_pin_transition [list [b_slews $test_slews]] \
-        lu_table_template width_3 related_pin_transition [list $constraint_slews]]]
+        lu_table_template width_3 related_pin_transition [list $constraint_slews] \
+        lu_table_template width_4 related_pin_transition [list $width_slews]]]
 
     set leakage [dict get $results leakage]
     set lines [::ovrgen::liberty::cell_head $cell $area {{retention_cell : "ovr_srdff";}} \
@@ -551,7 +556,8 @@ proc ::ovrgen::char::srdff::liberty {results area} {
                 lappend groups "      \}"
             }
         }
-        lappend groups {*}[scalar_lines $pin [dict get $results scalars] [b_slews $test_slews] $constraint_slews]
+        lappend groups {*}[scalar_lines $pin [dict get $results scalars] [b_slews $test_slews] $constraint_slews \
+            $width_slews]
         set energies [list {} {}]
         if {$pin eq "D"} {
             set energies [list "!CLK" {} CLK _clock]
@@ -618,9 +624,10 @@ proc ::ovrgen::char::srdff::specify {results slew load} {
 
 # SCAN AND RETENTION CONSTRAINTS
 # Scalars at 0.05 ns with 1 fF on Q and SO, except that B also falls at the
-# grid's slowest slew before CLK or A rises (R16), and that A's pulse width
-# and RESTORE's setup are tables on the constraint grid, because both grow
-# with the slews. Each deck tests both values.
+# grid's slowest slew before CLK or A rises (R16), that the pulse widths are
+# tables over the pulsed pin's slew, and that RESTORE's setup is a table on
+# the constraint grid, because these grow with the slews. Each deck tests
+# both values.
 
 namespace eval ::ovrgen::char::srdff {
     variable pulse_a 0.5        ;# A pulse ahead of a save (the write_margin rows' bound)
@@ -857,8 +864,9 @@ proc ::ovrgen::char::srdff::a_pulse_program {corner slew delays references trial
 }
 
 # The shortest high pulse of CLK or B, and low pulse of CLK, that still
-# moves Q or SO as fast as a long one.
-proc ::ovrgen::char::srdff::pulse_program {pulses corner slew references trials} {
+# moves Q or SO as fast as a long one. delays holds CLK to Q and B to SO at
+# the pulse's slew.
+proc ::ovrgen::char::srdff::pulse_program {pulses corner slew delays references trials} {
     set ramp [::ovrgen::char::ramp $slew]
     set gap [pause $corner]
     set program [begin $corner 0]
@@ -877,7 +885,7 @@ proc ::ovrgen::char::srdff::pulse_program {pulses corner slew references trials}
             set width [dict get $trials $tag]
             set start [expr {[now $program] + $gap}]
             set out [expr {$pin eq "B" ? "SO" : "Q"}]
-            set reference [dict get $references [dict get {CLK q A a B b} $pin]_$edge]
+            set reference [dict get $delays [dict get {CLK q B b} $pin]_$edge]
             if {$polarity eq "high"} {
                 trial program $tag $pin 1 $ramp $out $level $reference $gap $start \
                     [expr {$start + $width + $ramp}]
@@ -942,6 +950,7 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
     upvar 1 $tallyVar tally
     variable test_slews
     variable constraint_slews
+    variable width_slews
     variable scalar_slew
     variable pulse_a
     variable pulse_clk
@@ -967,7 +976,6 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
     set a [expr {max([dict get $references a_rise], [dict get $references a_fall])}]
     set q [expr {max([dict get $references q_rise], [dict get $references q_fall])}]
     set b [expr {max([dict get $references b_rise], [dict get $references b_fall])}]
-    set low [expr {$ramp + 0.005}]
 
     # name, program, then per key: key, tag, output, level, reference, bracket
     set plan [list \
@@ -1000,16 +1008,31 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
         }
     }
 
-    # two pulse widths in each deck
-    lappend plan \
-        clock_pulses [list pulse_program {CLK high CLK low} $corner $slew] [list \
-            CLK_high1 CLK_high1 Q 1 [dict get $references q_rise] [list $low [expr {3.0 * $q + 0.1}]] \
-            CLK_high0 CLK_high0 Q 0 [dict get $references q_fall] [list $low [expr {3.0 * $q + 0.1}]] \
-            CLK_low1 CLK_low1 Q 1 [dict get $references q_rise] [list $low [expr {3.0 * $q + 0.3 * $f}]] \
-            CLK_low0 CLK_low0 Q 0 [dict get $references q_fall] [list $low [expr {3.0 * $q + 0.3 * $f}]]] \
-        save_pulses [list pulse_program {B high} $corner $slew] [list \
-            B_high1 B_high1 SO 1 [dict get $references b_rise] [list $low [expr {1.0 * $f}]] \
-            B_high0 B_high0 SO 0 [dict get $references b_fall] [list $low [expr {1.0 * $f}]]]
+    # CLK's high and low pulse widths over CLK's slew, and B's high pulse
+    # width over B's. A search starts just above the pulse's ramp, so that
+    # no published pulse is a triangle that stops short of the rail. It takes
+    # width_steps, because at fast edges the bracket reaches several delays
+    # above the width, and four steps would leave up to 45 ps (typ) of it.
+    foreach clk_slew $width_slews index [::ovrgen::char::indices $width_slews] {
+        set delays [clock_delays $results $clk_slew]
+        set clk_q [expr {max([dict get $delays q_rise], [dict get $delays q_fall])}]
+        set floor [expr {[::ovrgen::char::ramp $clk_slew] + 0.005}]
+        set high [list $floor [expr {$floor + 3.0 * $clk_q + 0.1}]]
+        set low [list $floor [expr {$floor + 3.0 * $clk_q + 0.3 * $f}]]
+        lappend plan clock_pulses_$index [list pulse_program {CLK high CLK low} $corner $clk_slew $delays] [list \
+            CLK_high1 CLK_high1 Q 1 [dict get $delays q_rise] $high \
+            CLK_high0 CLK_high0 Q 0 [dict get $delays q_fall] $high \
+            CLK_low1 CLK_low1 Q 1 [dict get $delays q_rise] $low \
+            CLK_low0 CLK_low0 Q 0 [dict get $delays q_fall] $low]
+    }
+    foreach b_slew $constraint_slews index [::ovrgen::char::indices $constraint_slews] {
+        set delays [save_delays $results $b_slew]
+        set floor [expr {[::ovrgen::char::ramp $b_slew] + 0.005}]
+        set bracket [list $floor [expr {$floor + 1.0 * $f}]]
+        lappend plan save_pulses_$index [list pulse_program {B high} $corner $b_slew $delays] [list \
+            B_high1 B_high1 SO 1 [dict get $delays b_rise] $bracket \
+            B_high0 B_high0 SO 0 [dict get $delays b_fall] $bracket]
+    }
 
     # A's pulse width at each slew of the constraint grid
     foreach a_slew $constraint_slews index [::ovrgen::char::indices $constraint_slews] {
@@ -1045,11 +1068,12 @@ proc ::ovrgen::char::srdff::scalars {kit folder workers corner netlist cell resu
 
 # One search over a plan of groups: name, program, then per key: key, tag,
 # output, level, reference delay (empty for a check that the output
-# stands) and bracket. Pulse groups have a floor. Returns name to key to
-# value.
+# stands) and bracket. Pulse groups have a floor, and those of CLK and B
+# take width_steps. Returns name to key to value.
 proc ::ovrgen::char::srdff::scalar_search {kit folder workers corner netlist cell vdd references plan tallyVar} {
     upvar 1 $tallyVar tally
     variable steps
+    variable width_steps
     set groups {}
     foreach {name build keys} $plan {
         set brackets {}
@@ -1064,6 +1088,9 @@ proc ::ovrgen::char::srdff::scalar_search {kit folder workers corner netlist cel
             make [list [namespace current]::scalar_job $kit $corner $netlist $cell \
                 [list [namespace current]::scalar_trials $build] $references] \
             judge [list [namespace current]::scalar_worked $vdd $tests]]
+        if {[regexp {^(clock|save)_pulses_} $name]} {
+            lset groups end [dict replace [lindex $groups end] steps $width_steps]
+        }
     }
     set values [::ovrgen::char::search $kit $folder $workers $groups $steps tally scalars]
 
@@ -1075,18 +1102,29 @@ proc ::ovrgen::char::srdff::scalar_search {kit folder workers corner netlist cel
     return $table
 }
 
-# A to Q at 1 fF for an A slew of the constraint grid, which sizes the
-# windows of a trial edge of A. Below the scan grid's first slew the delay
-# there is used.
-proc ::ovrgen::char::srdff::a_delays {results slew} {
-    set slews [dict get $results test_slews]
+# Delays at 1 fF for a slew of a trial edge, which size its windows: A to
+# Q, B to SO and CLK to Q. Below a grid's first slew the delay there is used.
+proc ::ovrgen::char::srdff::delays_at {results table grid arcs slew} {
+    set slews [dict get $results $grid]
     set slew [expr {max($slew, [lindex $slews 0])}]
     set delays {}
-    foreach arc {a_rise a_fall} {
-        set values [lmap index [::ovrgen::char::indices $slews] {dict get $results scan $index 0 $arc delay}]
+    foreach arc $arcs {
+        set values [lmap index [::ovrgen::char::indices $slews] {dict get $results $table $index 0 $arc delay}]
         dict set delays $arc [::ovrgen::char::interpolate $slews $values $slew]
     }
     return $delays
+}
+
+proc ::ovrgen::char::srdff::a_delays {results slew} {
+    return [delays_at $results scan test_slews {a_rise a_fall} $slew]
+}
+
+proc ::ovrgen::char::srdff::save_delays {results slew} {
+    return [delays_at $results scan test_slews {b_rise b_fall} $slew]
+}
+
+proc ::ovrgen::char::srdff::clock_delays {results slew} {
+    return [delays_at $results clock slews {q_rise q_fall} $slew]
 }
 
 # The program builders take their trials by the part of the key after the
@@ -1114,20 +1152,31 @@ proc ::ovrgen::char::srdff::a_pulse {scalars index} {
     return [::ovrgen::char::slowest [dict values [dict get $scalars a_pulses_$index]] "A pulse"]
 }
 
+# a min_pulse_width group of pin over its slews, one width table per
+# polarity: {group template name ...}, where name is the pulse's key before
+# its value and the groups of scalars are prefix_INDEX
+proc ::ovrgen::char::srdff::width_group {pin scalars prefix slews tables} {
+    set lines [list "      timing () \{" "        related_pin : \"$pin\";" "        timing_type : min_pulse_width;"]
+    foreach {group template name} $tables {
+        set widths [lmap index [::ovrgen::char::indices $slews] {pulse $scalars ${prefix}_$index $name}]
+        lappend lines [::ovrgen::liberty::table 8 $group $template $slews {} [list $widths]]
+    }
+    lappend lines "      \}"
+    return $lines
+}
+
 proc ::ovrgen::char::srdff::b_slews {test_slews} {
     variable scalar_slew
     return [list $scalar_slew [lindex $test_slews end]]
 }
 
-proc ::ovrgen::char::srdff::scalar_lines {pin scalars b_slews constraint_slews} {
-    set number ::ovrgen::liberty::number
+proc ::ovrgen::char::srdff::scalar_lines {pin scalars b_slews constraint_slews width_slews} {
     set larger {apply {{values} {::ovrgen::char::slowest [dict values $values] scalar}}}
     set lines {}
     switch -- $pin {
         CLK {
-            lappend lines "      min_pulse_width_high : [$number [pulse $scalars clock_pulses CLK_high]];" \
-                "      min_pulse_width_low : [$number [pulse $scalars clock_pulses CLK_low]];"
-            return $lines
+            return [width_group CLK $scalars clock_pulses $width_slews \
+                {rise_constraint width_4 CLK_high fall_constraint width_4 CLK_low}]
         }
         A {
             set widths [lmap index [::ovrgen::char::indices $constraint_slews] {a_pulse $scalars $index}]
@@ -1135,7 +1184,7 @@ proc ::ovrgen::char::srdff::scalar_lines {pin scalars b_slews constraint_slews} 
                 [::ovrgen::liberty::table 8 rise_constraint width_3 $constraint_slews {} [list $widths]] "      \}"]
         }
         B {
-            lappend lines "      min_pulse_width_high : [$number [pulse $scalars save_pulses B_high]];"
+            set lines [width_group B $scalars save_pulses $constraint_slews {rise_constraint width_3 B_high}]
             set checks [list \
                 A hold_falling rise_constraint [{*}$larger [dict get $scalars b_after_a]] \
                 CLK hold_falling rise_constraint [{*}$larger [dict get $scalars b_after_clk]] \

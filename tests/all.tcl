@@ -7,7 +7,6 @@ set folder [file dirname [file normalize [info script]]]
 # known failing cases, "FILE TEST" per line
 set misses {
     timing.test timing-3.2
-    timing.test timing-5.1
 }
 set listed {}
 foreach {file test} $misses {

@@ -29,15 +29,34 @@ namespace eval ::timing_test {
         return [::ovrgen::liberty::lookup $table $point]
     }
 
-    # The published high pulse width of a pin at a slew: its min_pulse_width
-    # table where it has one, and otherwise its scalar attribute.
-    proc high_width {corner pin slew} {
+    # The published high or low pulse width of a pin at a slew: its
+    # min_pulse_width table where it has one, and otherwise its scalar
+    # attribute.
+    proc pulse_width {corner pin polarity slew} {
         variable root
         set liberty [file join $root views lib ovrgen_$corner.lib]
-        if {[catch {::ovrgen::liberty::constraint $liberty ovr_srdff_1 $pin $pin min_pulse_width rise_constraint} table]} {
-            return [::ovrgen::liberty::pin_number $liberty ovr_srdff_1 $pin min_pulse_width_high]
+        set group [dict get {high rise_constraint low fall_constraint} $polarity]
+        if {[catch {::ovrgen::liberty::constraint $liberty ovr_srdff_1 $pin $pin min_pulse_width $group} table]} {
+            return [::ovrgen::liberty::pin_number $liberty ovr_srdff_1 $pin min_pulse_width_$polarity]
         }
         return [::ovrgen::liberty::lookup $table [list related_pin_transition $slew]]
+    }
+
+    # A pulse of the published width at a slew, for each value that it
+    # captures or saves. Where the published width lies at the pulse's ramp,
+    # 30 % short of it can still work, so only the published width is run.
+    proc pulse_outcome {name corner pin polarity slew} {
+        variable cases
+        variable corners
+        set value [pulse_width $corner $pin $polarity $slew]
+        set outcome {}
+        foreach level {1 0} {
+            set source [file join $cases timing_[string tolower $pin]_${polarity}_$level.sp]
+            set figures [simulate ${name}_$level $corner $source $value {ref_ns final extreme} {test_ns} \
+                [list [string tolower $pin]slew $slew]]
+            lappend outcome [moved $figures $level [dict get $corners $corner vdd]]
+        }
+        return $outcome
     }
 
     # SECOND SIMULATION
@@ -151,6 +170,21 @@ namespace eval ::timing_test {
             judge a_pulse_$corner $corner timing_a_pulse.sp $value 1 moved [list aslew 0.3294]
         } -result {1 0}
 
+        test timing-$number.6 "CLK low pulse width with 1.263 ns edges at $corner, both values" -body {
+            pulse_outcome clk_low_$corner $corner CLK low 1.263
+        } -result {1 1}
+
+        test timing-$number.7 "B high pulse width with 0.3294 ns edges at $corner, both values" -body {
+            pulse_outcome b_high_$corner $corner B high 0.3294
+        } -result {1 1}
+
+        # between grid points, where OpenSTA interpolates
+        test timing-$number.8 "CLK high at 2.0 ns, CLK low and B high at 0.174 ns edges at $corner" -body {
+            concat [pulse_outcome clk_high_between_$corner $corner CLK high 2.0] \
+                [pulse_outcome clk_low_between_$corner $corner CLK low 0.174] \
+                [pulse_outcome b_high_between_$corner $corner B high 0.174]
+        } -result {1 1 1 1 1 1}
+
         test timing-$number.3 "B rising after A falls at $corner" -body {
             set value [constraint $corner B A hold_falling rise_constraint]
             judge b_after_a_$corner $corner timing_b_after_a.sp $value 1 moved
@@ -178,18 +212,8 @@ namespace eval ::timing_test {
         set outcome
     } -result {1 1}
 
-    # CLK's high pulse at slow_1p08V_125C with 0.3294 ns CLK edges, which is
-    # shorter than its ramp where the published width is, capturing each value
     test timing-5.1 "CLK high pulse width with 0.3294 ns edges at slow_1p08V_125C, both values" -body {
-        set corner slow_1p08V_125C
-        set value [high_width $corner CLK 0.3294]
-        set outcome {}
-        foreach level {1 0} {
-            set figures [simulate clk_high_$level $corner [file join $cases timing_clk_high_$level.sp] $value \
-                {ref_ns final extreme} {test_ns} {clkslew 0.3294}]
-            lappend outcome [moved $figures $level [dict get $corners $corner vdd]]
-        }
-        set outcome
+        pulse_outcome clk_high slow_1p08V_125C CLK high 0.3294
     } -result {1 1}
 
     cleanupTests

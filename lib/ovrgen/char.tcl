@@ -402,7 +402,8 @@ proc ::ovrgen::char::settled {bracket outcomes what {floor 0}} {
 # judge, one that takes a key, the step's run and the reference run and
 # tells whether the cell worked at the key's trial. A group with floor set
 # has brackets whose failing end is a floor. A group with reference set
-# judges its delays against a run of its working ends, as step 0.
+# judges its delays against a run of its working ends, as step 0. A group
+# with steps set takes that many steps instead of the search's.
 proc ::ovrgen::char::search {kit folder workers groups steps tallyVar kind} {
     upvar 1 $tallyVar tally
     set points {}
@@ -431,9 +432,21 @@ proc ::ovrgen::char::search {kit folder workers groups steps tallyVar kind} {
         set references [batch $kit $folder $workers $jobs tally $kind]
     }
 
-    for {set step 1} {$step <= $steps} {incr step} {
-        set jobs {}
+    set deepest $steps
+    foreach group $groups {
+        if {[dict exists $group steps]} {
+            set deepest [expr {max($deepest, [dict get $group steps])}]
+        }
+    }
+    for {set step 1} {$step <= $deepest} {incr step} {
+        set stepping {}
         foreach group $groups {
+            if {$step <= ([dict exists $group steps] ? [dict get $group steps] : $steps)} {
+                lappend stepping $group
+            }
+        }
+        set jobs {}
+        foreach group $stepping {
             set trials {}
             foreach key [dict keys [dict get $group brackets]] {
                 dict set trials $key [middle [dict get $points $key bracket]]
@@ -442,7 +455,7 @@ proc ::ovrgen::char::search {kit folder workers groups steps tallyVar kind} {
         }
         set runs [batch $kit $folder $workers $jobs tally $kind]
 
-        foreach group $groups {
+        foreach group $stepping {
             set run [dict get $runs [dict get $group name]_$step]
             set reference {}
             if {[dict exists $references [dict get $group name]_0]} {
