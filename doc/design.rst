@@ -337,18 +337,18 @@ A run-equivalent is one instance simulated for up to 12 ns, so a deck of seven i
      - 56
      - 64
      - 72
-     - 145
-     - 337
-     - 104 s
+     - 218
+     - 410
+     - 103 s
    * - slow_1p08V_125C
      - 56
      - 84
      - 72
-     - 168
-     - 380
-     - 115 s
+     - 249
+     - 461
+     - 107 s
 
-The six leakage states are operating points and are not counted. The budget is 280 per corner, which both corners exceed since RESTORE's setup and A's pulse width became tables over the slews. That stands in signoff/pending as ``plan:budget:char_srdff``. In the two-core .ci/run of a clean clone at commit e9a490e the characterisation of ovr_srdff_1 took 300 s at typ_1p20V_25C and 298 s at slow_1p08V_125C. With 2 workers, an earlier run of the same day without the scan and retention constraints (192 and 229 run-equivalents) took 5 min 8 s on this machine, with 9 min 28 s of processor time.
+The six leakage states are operating points and are not counted. The budget is 280 per corner, which both corners exceed since RESTORE's setup and the pulse widths became tables over the slews. That stands in signoff/pending as ``plan:budget:char_srdff``. In the two-core .ci/run of a clean clone at commit e9a490e, before CLK's and B's widths became tables (337 and 380 run-equivalents), the characterisation of ovr_srdff_1 took 300 s at typ_1p20V_25C and 298 s at slow_1p08V_125C. With 2 workers, an earlier run of the same day without the scan and retention constraints (192 and 229 run-equivalents) took 5 min 8 s on this machine, with 9 min 28 s of processor time.
 
 Grids and definitions
 ~~~~~~~~~~~~~~~~~~~~~
@@ -435,7 +435,7 @@ In ``signoff run signoff/ovrgen.toml`` of 24 December 2026, liberty and logic pa
 Scan and retention constraints
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A controller runs the save, sleep and restore sequence, and these checks let timing analysis protect it at every slew up to the pins' max_transition of 1.263 ns. Most are scalars at 0.05 ns on both pins, the slew that signoff assumes for a scalar constraint, with 1 fF on Q and SO. B's setup to CLK and to A rising is a table over B's slew at 0.05 and 1.263 ns, the grid's slowest (R16). RESTORE's setup to A and A's high pulse width grow with the slews, so both are tables on the constraint grid (0.0186, 0.3294 and 1.263 ns), given below. Each deck tests both values, and the larger of the two is published, except for SI, whose Liberty groups carry both edges. The figures come from the characterisation of 24 December 2026 (``make views``).
+A controller runs the save, sleep and restore sequence, and these checks let timing analysis protect it. The pulse widths of CLK, A and B and RESTORE's setup to A grow with the slews, so they are tables up to each pin's max_transition (1.263 ns, and 2.5074 ns on CLK), given below. B's setup to CLK and to A rising is a table over B's slew at 0.05 and 1.263 ns, the grid's slowest (R16). The other checks, SI's setup and hold, RESTORE's hold and B rising after A and after CLK, are scalars taken with 0.05 ns edges on both pins, the slew that signoff assumes for a scalar constraint. They were not simulated with slower edges, so timing analysis applies them at slews where they have not been shown to hold. Every check is taken with 1 fF on Q and SO. Each deck tests both values, and the larger of the two is published, except for SI, whose Liberty groups carry both edges. The figures come from the characterisation of 24 December 2026 (``make views``).
 
 .. list-table::
    :header-rows: 1
@@ -478,35 +478,50 @@ A controller runs the save, sleep and restore sequence, and these checks let tim
      - -757 / -1124 ps
      - -996 / -1488 ps
    * - CLK high / low
-     - min_pulse_width_high / _low
-     - 124 / 233 ps
-     - 200 / 333 ps
+     - CLK, min_pulse_width (rise / fall_constraint)
+     - table below
+     - table below
    * - A high
-     - min_pulse_width on A
+     - A, min_pulse_width
      - table below
      - table below
    * - B high
-     - min_pulse_width_high
-     - 544 ps
-     - 894 ps
+     - B, min_pulse_width
+     - table below
+     - table below
 
-A's pulse width is the longest of four writes over the opposite value: a scan write of 1 and of 0, and, with RESTORE long settled and SI at the slave's old value, the restore of a saved 1 and of a saved 0. A pulse with slow edges spends less of its width above threshold, so the ratioed writes need a longer one.
+Each pulse width is a table over the pulsed pin's own slew (related_pin_transition). CLK's high pulse captures a 1 over a 0 and a 0 over a 1 with D settled, and its low pulse does the same at the rising edge that ends it. B's high pulse saves each value over the opposite one. A's width is the longest of four writes over the opposite value: a scan write of 1 and of 0, and, with RESTORE long settled and SI at the slave's old value, the restore of a saved 1 and of a saved 0. A pulse with slow edges spends less of its width above threshold, so the widths grow with the slew, and from 0.3294 ns on most of them are one ramp wide (see the tests below). A and B stop at their max_transition of 1.263 ns. Figures are typ_1p20V_25C / slow_1p08V_125C.
 
 .. list-table::
    :header-rows: 1
 
-   * - A slew
-     - typ_1p20V_25C
-     - slow_1p08V_125C
+   * - Slew
+     - CLK high
+     - CLK low
+     - A high
+     - B high
    * - 0.0186 ns
-     - 349 ps
-     - 567 ps
+     - 194 / 216 ps
+     - 205 / 336 ps
+     - 349 / 567 ps
+     - 474 / 833 ps
    * - 0.3294 ns
-     - 617 ps
-     - 767 ps
+     - 569 / 575 ps
+     - 572 / 582 ps
+     - 617 / 767 ps
+     - 742 / 1298 ps
    * - 1.263 ns
-     - 2173 ps
-     - 2216 ps
+     - 2132 / 2142 ps
+     - 2135 / 2148 ps
+     - 2173 / 2216 ps
+     - 2126 / 2137 ps
+   * - 2.5074 ns
+     - 4212 / 4223 ps
+     - 4215 / 4230 ps
+     -
+     -
+
+At 0.0186 ns the capture of a 0 sets CLK's high width. The capture of a 1 works from 115 ps at typ_1p20V_25C and 186 ps at slow_1p08V_125C.
 
 RESTORE's setup is taken with A high for exactly its published width at A's slew, because a slow RESTORE that is still rising through a short pulse leaves the restore stack's RESTORE device conducting weakly, and the restore of a saved 1 does not finish. A sequence that meets both figures therefore restores. The rows are RESTORE's slew and the columns A's slew (index_1 and index_2 of the Liberty table).
 
@@ -533,17 +548,17 @@ The tests are defined as follows:
 - A test whose output moves (SI and RESTORE setup, B after A and after CLK, the pulse widths) works when the output reaches its level, never moves back by a tenth of the swing, and comes no more than 1 % later than in the same deck at the bracket's working end, which runs first as a step of its own. A working end that does not work stops the characterisation.
 - SI's setup also needs the slave nodes s1 and s2 to be 30 % of the swing apart, the right way round, when A crosses. At the Q-based boundary (409 ps for SI falling at typ_1p20V_25C) the slave sits near its balance point after A falls, and a second simulation with another time step resolved it the other way 0.55 ns later.
 - A test whose output must stand (SI and RESTORE hold, B falling ahead of CLK and A) works when the output ends within 10 % of its level and never moves by half the swing, which is signoff's allowance for an output that should stand.
-- A pulse is at least one rail-to-rail ramp wide from 50 % to 50 %, so that it reaches the rail, and a pulse width that works at every step is published as the shortest pulse tested. The CLK high pulse did so at both corners.
+- A pulse is at least one rail-to-rail ramp wide from 50 % to 50 %, so that it reaches the rail, and a pulse width that works at every step is published as the shortest pulse tested. CLK's widths from 0.3294 ns on and A's and B's at 1.263 ns did so at both corners. The searches of CLK's and B's widths take six bisection steps and all others four.
 - B rises after A falls at the end of a 0.5 ns A pulse, the bound of the write_margin rows, and after CLK falls at the end of a 0.5 ns CLK pulse.
 
 Negative separations mean that the second edge may come first. The negative figures for B falling ahead of CLK and A rising say that the latch survives a capture or a scan write that overlaps the end of the save, by the half-swing rule above. The controller's sequence keeps A and B apart and B low while CLK is high, as the architecture requires, and these figures are the margin behind it at the two characterised corners only. Both Liberty files are for typ_1p20V_25C and slow_1p08V_125C. At a fast corner (ff, 1.32 V) the published SI hold and the negative B separations fail, so there the controller must keep A and B apart and B low while CLK is high with no overlap at all, because the sequence is the only protection.
 
-These searches used 145 run-equivalents at typ_1p20V_25C and 168 at slow_1p08V_125C in the run of 24 December 2026 (table above), of which the tables of RESTORE's setup and A's pulse width took about 90 and 100.
+These searches used 218 run-equivalents at typ_1p20V_25C and 249 at slow_1p08V_125C in the run of 24 December 2026 (Runs, above).
 
 Checks of the constraints
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/arcs.toml simulates SI's setup and hold, RESTORE's hold and B's setup to CLK at 0.05 ns, and its run of 24 December 2026 passed all 124 items. It does not simulate non-sequential checks or pulse widths, nor B's checks against A and B after CLK, since the legal inputs never hold A and B high together. tests/timing.test is our own second simulation, with decks in tests/cases and the solver options of the characteriser. At both corners it runs SI's setup (SI falling), RESTORE's setup (a saved 1, RESTORE at 1.263 ns, A at 0.3294 ns and its published width), A's pulse width at 0.3294 ns (the restore of a saved 1), B rising after A and B falling ahead of CLK (B at 0.05 ns) once at the published value, where the cell must work, and once 30 % short of it, where it must be disturbed. In the run of 24 December 2026 nine of the ten pairs passed. At slow_1p08V_125C the restore at RESTORE's published setup (780 ps) came 1.03 % later than with RESTORE settled, against 0.98 % in the characteriser's deck, so the published value lies within a picosecond of the 1 % boundary. That case is a listed miss in tests/all.tcl. The same file runs D's hold at slow_1p08V_125C with CLK at 1.263 ns and D at 0.0186 ns, a captured 1 with D falling at fall_constraint (492 ps) and a captured 0 with D rising at rise_constraint (211 ps), and both held in the run of 24 December 2026.
+signoff/arcs.toml simulates SI's setup and hold, RESTORE's hold and B's setup to CLK at 0.05 ns, and each pulse width at 18.6 ps, and its run of 24 December 2026 passed all 130 items. It does not simulate non-sequential checks, nor B's checks against A and B after CLK, since the legal inputs never hold A and B high together. tests/timing.test is our own second simulation, with decks in tests/cases and the solver options of the characteriser. At both corners it runs SI's setup (SI falling), RESTORE's setup (a saved 1, RESTORE at 1.263 ns, A at 0.3294 ns and its published width), A's pulse width at 0.3294 ns (the restore of a saved 1), B rising after A and B falling ahead of CLK (B at 0.05 ns) once at the published value, where the cell must work, and once 30 % short of it, where it must be disturbed. In the run of 24 December 2026 nine of the ten pairs passed. At slow_1p08V_125C the restore at RESTORE's published setup (780 ps) came 1.03 % later than with RESTORE settled, against 0.98 % in the characteriser's deck, so the published value lies within a picosecond of the 1 % boundary. That case is a listed miss in tests/all.tcl. At both corners it also runs the pulse widths at the published width only, for both values, because 30 % short of a width that is one ramp wide still works: CLK low at 1.263 ns and B high at 0.3294 ns, and between grid points, where OpenSTA interpolates, CLK high at 2.0 ns and CLK low and B high at 0.174 ns. CLK high at 0.3294 ns runs at slow_1p08V_125C. The decks keep each edge's 50 % time and slope, so a pulse shorter than its ramp is the triangle that its two edges leave. All of these passed on 24 December 2026. The closest was B high at 0.3294 ns at typ_1p20V_25C, whose save of a 0 came 0.92 % later than with a long pulse. The same file runs D's hold at slow_1p08V_125C with CLK at 1.263 ns and D at 0.0186 ns, a captured 1 with D falling at fall_constraint (492 ps) and a captured 0 with D rising at rise_constraint (211 ps), and both held in the run of 24 December 2026.
 
 The restore_net bench (benches/restore_net.tcl), which signoff runs at both corners, takes the published figures through the block's RESTORE net: ovr_aonbuf_1 into the RESTORE pins of eight ovr_srdff_1 on 60 um of Metal2 in eight RC segments. Odd bits save a 1 and even bits a 0, and SI of each bit is SO of the one before. The bench captures, saves, writes the opposite value by scan, captures the opposite value and restores, with A at 0.3 ns slew and its published width, and RESTORE crossing 50 % at the far pin the published setup ahead of A. It reads both figures from the corner's Liberty at the slews that a first run of the same deck measures, and moves A until the simulated lead is within 2 ps of the setup. In ``signoff run signoff/ovrgen.toml --only spec`` of 24 December 2026 every bit wrote and restored both values at both corners:
 

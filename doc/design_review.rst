@@ -3,9 +3,9 @@ Design review
 
 The architecture was reviewed by reading before any design work, and its findings are set out in the Design review of the architecture, one section each. We keep those findings here with their state, that is the fix the design now carries and the test or run that covers it. Where that test does not exist yet, the row of signoff's pending list that stands until it does is named instead.
 
-Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15. Rows R27 and R28 come from issues 33 and 34, on the extracted 57-site cell.
+Rows R14 to R17 come from a second review of the plan, also by reading only, which was filed as issue 5. Rows R18 to R25 come from the Review of the first schematic and the Review of the changed plan in the same document, which simulated the first schematic and a slave built from the plan's sizes. Row R26 comes from the extracted 68-site layout, measured in ``signoff run`` before the floorplan of issue 15. Rows R27 to R29 come from issues 33, 34 and 38, on the extracted 57-site cell.
 
-The state is that at the end of issue 34. The library holds ovr_srdff_1, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays, the header ovr_hdr_4 with its layout, LEF, Liberty, model and header bench, and the always-on buffer ovr_aonbuf_1 with its layout, LEF, Liberty, model and buffer bench. The Liberty files also carry the scan and retention constraints. The power-gated block is placed and routed by ``make block``, without its Icarus test and structural checks, and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
+The state is that at the end of issue 38. The library holds ovr_srdff_1, as the corrected schematic with its benches (retention, clkq, write_margin), its wired 58-site layout with the LEF, the Liberty files of both corners from our characteriser, and the Verilog model with specify delays, the header ovr_hdr_4 with its layout, LEF, Liberty, model and header bench, and the always-on buffer ovr_aonbuf_1 with its layout, LEF, Liberty, model and buffer bench. The Liberty files also carry the scan and retention constraints. The power-gated block is placed and routed by ``make block``, without its Icarus test and structural checks, and the other cells do not exist yet. Their rows in signoff/pending are named below, the signoff rows under ``ovrgen:`` and our own under ``plan:``.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The state is that at the end of issue 34. The library holds ovr_srdff_1, as the 
      - The plan priced 1,600 runs at 1.5 s. One measured run took 2.4 s and a delay run holds seven instances, which gives about 72 minutes of CI on two cores.
      - serious
      - The budget is counted in run-equivalents, at most 280 per sequential cell and corner. One extracted run is timed first, and every ngspice run has step limits and a watchdog that fails it.
-     - ``bin/ovrgen char`` prints its run-equivalents by kind. Its run of 24 December 2026 used 337 at typ_1p20V_25C and 380 at slow_1p08V_125C, over the budget, which is pending as ``plan:budget:char_srdff``, and one extracted transient was timed first (design notes, Characterisation and views). Every deck stops after 400,000 time points and then fails. On two cores (taskset) of this machine, .ci/run took 19 min 10 s on 23 December 2026 with the characterisation run twice, once by make and once by make check, which now checks what make built instead. With ovr_hdr_4, its header bench and a fourth fault, a clean clone at commit f51bf16 took 22 min 27 s on two cores the same day. With ovr_aonbuf_1, the shared characteriser and the buffer bench, a clean clone at commit 7eba8bd took 14 min 3 s on two cores the same day, of which the characterisation of ovr_aonbuf_1 took 3 s at typ_1p20V_25C and 4 s at slow_1p08V_125C. With the power-gated block and signoff's routed check, a clean clone at commit df42426 took 14 min 59 s on two cores the same day, of which the block's flow took about 2 min 30 s. With the tables of RESTORE's setup and A's pulse width, the restore_net bench and the new second simulations, a clean clone at commit e9a490e took 27 min 21 s on two cores on 24 December 2026, of which the characterisation of ovr_srdff_1 took 300 s at typ_1p20V_25C and 298 s at slow_1p08V_125C.
+     - ``bin/ovrgen char`` prints its run-equivalents by kind. Its run of 24 December 2026 used 410 at typ_1p20V_25C and 461 at slow_1p08V_125C, over the budget, which is pending as ``plan:budget:char_srdff``, and one extracted transient was timed first (design notes, Characterisation and views). Every deck stops after 400,000 time points and then fails. On two cores (taskset) of this machine, .ci/run took 19 min 10 s on 23 December 2026 with the characterisation run twice, once by make and once by make check, which now checks what make built instead. With ovr_hdr_4, its header bench and a fourth fault, a clean clone at commit f51bf16 took 22 min 27 s on two cores the same day. With ovr_aonbuf_1, the shared characteriser and the buffer bench, a clean clone at commit 7eba8bd took 14 min 3 s on two cores the same day, of which the characterisation of ovr_aonbuf_1 took 3 s at typ_1p20V_25C and 4 s at slow_1p08V_125C. With the power-gated block and signoff's routed check, a clean clone at commit df42426 took 14 min 59 s on two cores the same day, of which the block's flow took about 2 min 30 s. With the tables of RESTORE's setup and A's pulse width, the restore_net bench and the new second simulations, a clean clone at commit e9a490e took 27 min 21 s on two cores on 24 December 2026, of which the characterisation of ovr_srdff_1 took 300 s at typ_1p20V_25C and 298 s at slow_1p08V_125C.
    * - R10
      - Four fault copies that each re-run the characteriser cost 40 to 64 minutes.
      - serious
@@ -156,3 +156,8 @@ The state is that at the end of issue 34. The library holds ovr_srdff_1, as the 
      - serious
      - Each hold test is named by D's own edge.
      - tests/timing.test (timing-4.1).
+   * - R29
+     - CLK's high and low and B's high pulse widths, scalars from 0.05 ns edges, failed with 0.33 and 1.263 ns edges at both corners.
+     - serious
+     - Liberty tables over the pulsed pin's slew.
+     - tests/timing.test (timing-5.1, N.6 to N.8).
