@@ -29,26 +29,14 @@ namespace eval ::timing_test {
         return [::ovrgen::liberty::lookup $table $point]
     }
 
-    # The published high or low pulse width of a pin at a slew: its
-    # min_pulse_width table where it has one, and otherwise its scalar
-    # attribute.
-    proc pulse_width {corner pin polarity slew} {
-        variable root
-        set liberty [file join $root views lib ovrgen_$corner.lib]
-        set group [dict get {high rise_constraint low fall_constraint} $polarity]
-        if {[catch {::ovrgen::liberty::constraint $liberty ovr_srdff_1 $pin $pin min_pulse_width $group} table]} {
-            return [::ovrgen::liberty::pin_number $liberty ovr_srdff_1 $pin min_pulse_width_$polarity]
-        }
-        return [::ovrgen::liberty::lookup $table [list related_pin_transition $slew]]
-    }
-
     # A pulse of the published width at a slew, for each value that it
     # captures or saves. Where the published width lies at the pulse's ramp,
     # 30 % short of it can still work, so only the published width is run.
     proc pulse_outcome {name corner pin polarity slew} {
         variable cases
         variable corners
-        set value [pulse_width $corner $pin $polarity $slew]
+        set group [dict get {high rise_constraint low fall_constraint} $polarity]
+        set value [constraint $corner $pin $pin min_pulse_width $group [list related_pin_transition $slew]]
         set outcome {}
         foreach level {1 0} {
             set source [file join $cases timing_[string tolower $pin]_${polarity}_$level.sp]
